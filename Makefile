@@ -5,8 +5,9 @@ SHELL     := /bin/bash
 PYTHON3   ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
-# pytest-xdist workers; each test file stays on one worker (its fixtures run once)
-TEST_JOBS ?= 4
+# pytest-xdist workers, one a core; tests go out one by one and the heavy
+# results are made once a run for all workers (tests/conftest.py)
+TEST_JOBS ?= $(shell nproc)
 SHARED_REFS ?= ../shared/references
 
 .PHONY: setup references library test clean
@@ -28,7 +29,7 @@ library: setup
 	$(PY) -m nrerl.views
 
 test: setup
-	$(PY) -m pytest -n $(TEST_JOBS) --dist loadfile tests
+	$(PY) -m pytest -n $(TEST_JOBS) --dist load --durations=25 tests
 
 clean:
 	rm -rf build

@@ -17,15 +17,15 @@ def cell_cdl(tpl, name):
 
 def extracted(tpl, name, workdir=None):
     """Magic extraction of the built cell: (spice path, CDL internal net -> extracted node)."""
-    sub = netlist.read(cell_cdl(tpl, name), name)
+    sub = netlist.read(cell_cdl(tpl, name), name, tpl["kit"]["grid_um"])
     spice = extract.extract(cell_gds(name), name, sub.pins,
                             workdir or tmpl.BUILD / "extract" / name, tpl=tpl)
-    return spice, extract.internal_nets(spice, name, cell_cdl(tpl, name))
+    return spice, extract.internal_nets(spice, name, cell_cdl(tpl, name), tpl=tpl)
 
 
 def build_cell(tpl, name):
     entry = tmpl.cell(tpl, name)
-    sub = netlist.read(cell_cdl(tpl, name), name)
+    sub = netlist.read(cell_cdl(tpl, name), name, tpl["kit"]["grid_um"])
     placement = place.place(tpl, sub)
     routing = route.route(tpl, placement, sub.pins, entry["boot_nets"], entry["phases"])
     layout, _ = draw.draw(tpl, placement, routing)

@@ -3,6 +3,7 @@
 Everything is judged from what the kit's tools write (result databases and
 logs), never from their exit codes; a run that produced no verdict is an error.
 """
+import random
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -68,12 +69,6 @@ def _value_bbox(value):
 
 # ---------------------------------------------------------------- DRC
 
-def _checks(tpl):
-    if "checks" not in tpl:
-        raise template.TemplateError("template lacks section: checks")
-    return tpl["checks"]
-
-
 def _require_cell(gds_path, cell_name):
     gds_path = Path(gds_path)
     if not gds_path.is_file():
@@ -99,7 +94,7 @@ def run_drc(gds_path, top_cell, workdir, mp=None, tpl=None):
     result database or any rule deck did not finish.
     """
     tpl = tpl or template.load()
-    cfg = _checks(tpl)
+    cfg = tpl["checks"]
     deck = kit.klayout_tech() / "drc" / "run_drc.py"
     if not deck.is_file():
         raise kit.NoKit(f"nokit: {deck} not found")
@@ -155,7 +150,7 @@ def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
     The verdict is the log's; the .lvsdb must agree when the log says match.
     """
     tpl = tpl or template.load()
-    run_mode = run_mode or _checks(tpl)["lvs_run_mode"]
+    run_mode = run_mode or tpl["checks"]["lvs_run_mode"]
     if run_mode not in ("flat", "deep"):
         raise ValueError(f"run_mode must be flat or deep, not {run_mode!r}")
     deck = kit.klayout_tech() / "lvs" / "run_lvs.py"
@@ -274,7 +269,7 @@ def abutment_array(cell_gds, cell_name, out_gds, cols=None, rows=None, tpl=None)
     """cols x rows copies of the cell, abutting, flipped so that every
     neighbour pair (plain/flipped in x, in y) occurs. Returns the top name."""
     tpl = tpl or template.load()
-    cfg = _checks(tpl)
+    cfg = tpl["checks"]
     cols = cols or cfg["abutment_cols"]
     rows = rows or cfg["abutment_rows"]
     layout = _new_layout(tpl)
@@ -294,7 +289,7 @@ def kit_row(cell_gds, cell_name, out_gds, tpl=None):
     """The cell between kit cells in the two kit rows it spans, with full kit
     rows below and above; all rails continuous. Returns the top name."""
     tpl = tpl or template.load()
-    cfg = _checks(tpl)
+    cfg = tpl["checks"]
     kit_gds = kit.path(tpl["kit"]["stdcell_gds"])
     if not kit_gds.is_file():
         raise kit.NoKit(f"nokit: {kit_gds} not found")
@@ -318,13 +313,19 @@ def kit_row(cell_gds, cell_name, out_gds, tpl=None):
         _place(top, left, lbox, 0, kit_r, 0.0, y)
         _place(top, right, rbox, 0, kit_r, lbox.width() + box.width(), y)
     _place(top, cell, box, 0, 0, lbox.width(), 0.0)
-    for kit_r in (-1, 2):
-        x = 0.0
-        for kc, kbox in _fill_row(kit_cells, cfg, width, tpl):
-            _place(top, kc, kbox, 0, kit_r % 2, x, kit_r * row_h)
-            x += kbox.width()
+    _full_kit_rows(top, kit_cells, cfg, width, (-1, 2), tpl)
     _write(layout, out_gds)
     return top.name
+
+
+def _full_kit_rows(top, kit_cells, cfg, width_um, kit_rows, tpl):
+    """Whole kit rows (kit_row_cells, then fills) of width_um at the given kit row numbers."""
+    row_h = tpl["site"]["kit_row_height_um"]
+    for kit_r in kit_rows:
+        x = 0.0
+        for kc, kbox in _fill_row(kit_cells, cfg, width_um, tpl):
+            _place(top, kc, kbox, 0, kit_r % 2, x, kit_r * row_h)
+            x += kbox.width()
 
 
 def _fill_row(kit_cells, cfg, width_um, tpl):
@@ -347,6 +348,106 @@ def _fill_row(kit_cells, cfg, width_um, tpl):
     if abs(left) > dbu / 2:
         raise ValueError(f"kit fillers cannot close a row of {width_um:g} um ({left:g} um left)")
     return chosen
+
+
+def mixed_rows(cell_gds, out_gds, tpl=None):
+    """Our cells ({name: gds}), each in all four orientations once, spread over
+    checks.mixed_rows.double_rows double rows in a seeded order, with a kit
+    column (a kit cell in each of the two kit rows, padded with fills to equal
+    width) between any two of ours and at the row ends; rows padded flush, full
+    kit rows below and above. Returns the top name."""
+    tpl = tpl or template.load()
+    cfg = tpl["checks"]
+    mix = cfg["mixed_rows"]
+    if not cell_gds:
+        raise ValueError("mixed_rows needs at least one cell")
+    kit_gds = kit.path(tpl["kit"]["stdcell_gds"])
+    if not kit_gds.is_file():
+        raise kit.NoKit(f"nokit: {kit_gds} not found")
+    layout = _new_layout(tpl)
+    ours = {}
+    for name in sorted(cell_gds):
+        cell = _import_cell(layout, cell_gds[name], name)
+        box = _boundary(layout, cell, tpl)
+        _check_cell_size(box, tpl, name)
+        ours[name] = (cell, box)
+    kit_cells = {}
+    for name in sorted({*mix["kit_cells"], *cfg["kit_row_cells"], *cfg["kit_fill_cells"]}):
+        kc = _import_cell(layout, kit_gds, name)
+        kit_cells[name] = (kc, _boundary(layout, kc, tpl))
+    rng = random.Random(mix["seed"])
+    order = [(ours[name], flips) for name in sorted(ours) for flips in sorted(_ORIENT)]
+    rng.shuffle(order)
+    draw = _deck(rng, mix["kit_cells"])
+    n_rows = mix["double_rows"]
+    rows = [_mixed_row(order[k::n_rows], kit_cells, draw, rng, cfg, tpl) for k in range(n_rows)]
+    width = max(w for _, w in rows)
+    row_h = tpl["site"]["kit_row_height_um"]
+    top = layout.create_cell(f"nrerl_mixed_rows_seed{mix['seed']}")
+    for k, (row, row_w) in enumerate(rows):
+        # flush ends: every double row as wide as the widest, so rails run on
+        ends = [p for kit_r in (0, 1)
+                for p in _padded(kit_cells, cfg, 0, kit_r, row_w, width - row_w, tpl)]
+        for cell, box, fx, fy, x, y in row + ends:
+            _place(top, cell, box, fx, fy, x, y + 2 * k * row_h)
+    _full_kit_rows(top, kit_cells, cfg, width, (-1, 2 * n_rows), tpl)
+    _write(layout, out_gds)
+    return top.name
+
+
+def _deck(rng, names):
+    """Endless draw of names: each shuffled round holds every name once, so
+    every name appears as soon as there are as many draws as names."""
+    while True:
+        round_ = list(names)
+        rng.shuffle(round_)
+        yield from round_
+
+
+def _mixed_row(ours, kit_cells, draw, rng, cfg, tpl):
+    """One double row from x = 0: kit column, our cell, kit column, ...
+    Returns ([(cell, box, flip_x, flip_y, x_um, y_um)], width_um)."""
+    row = _kit_column(kit_cells, draw, rng, cfg, 0.0, tpl)
+    x = _right(row)
+    for (cell, box), (fx, fy) in ours:
+        row.append((cell, box, fx, fy, x, 0.0))
+        row += _kit_column(kit_cells, draw, rng, cfg, x + box.width(), tpl)
+        x = _right(row)
+    return row, x
+
+
+def _right(placed):
+    return max(x + box.width() for _, box, _, _, x, _ in placed)
+
+
+def _kit_column(kit_cells, draw, rng, cfg, x_um, tpl):
+    """A drawn kit cell in each kit row of a double row (row 0 R0 or MY, row 1
+    MX or R180, the MY flip drawn too), the narrower padded with fills."""
+    picks = [(kit_cells[next(draw)], rng.randrange(2)) for _ in (0, 1)]
+    col_w = max(kbox.width() for (_, kbox), _ in picks)
+    row_h = tpl["site"]["kit_row_height_um"]
+    placed = []
+    for kit_r, ((kc, kbox), fx) in enumerate(picks):
+        placed.append((kc, kbox, fx, kit_r, x_um, kit_r * row_h))
+        placed += _padded(kit_cells, cfg, fx, kit_r, x_um + kbox.width(),
+                          col_w - kbox.width(), tpl)
+    return placed
+
+
+def _padded(kit_cells, cfg, flip_x, kit_r, x_um, width_um, tpl):
+    """Kit fill cells (widest first) covering width_um of kit row kit_r from x_um."""
+    row_h = tpl["site"]["kit_row_height_um"]
+    dbu = tpl["kit"]["dbu_um"]
+    fills = sorted((kit_cells[n] for n in cfg["kit_fill_cells"]),
+                   key=lambda kb: (-kb[1].width(), kb[0].name))
+    placed, left = [], width_um
+    for kc, kbox in fills:
+        while kbox.width() <= left + dbu / 2:
+            placed.append((kc, kbox, flip_x, kit_r, x_um + width_um - left, kit_r * row_h))
+            left -= kbox.width()
+    if abs(left) > dbu / 2:
+        raise ValueError(f"kit fillers cannot pad {width_um:g} um ({left:g} um left)")
+    return placed
 
 
 def _write(layout, out_gds):
@@ -375,7 +476,7 @@ def kit_xor(cell_gds, cell_name, tpl=None):
     """Names of kit standard cells identical to ours on the XOR layers
     (same boundary size, boundary lower-left as origin). Expected: []."""
     tpl = tpl or template.load()
-    names = _checks(tpl)["xor_layers"]
+    names = tpl["checks"]["xor_layers"]
     kit_gds = kit.path(tpl["kit"]["stdcell_gds"])
     if not kit_gds.is_file():
         raise kit.NoKit(f"nokit: {kit_gds} not found")

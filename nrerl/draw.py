@@ -103,8 +103,8 @@ def vias(tpl, routing):
     return out
 
 
-def pin_bars(tpl, routing):
-    """Metal2 bar of each pin net over its rows; its pin shape is the whole bar."""
+def bars(tpl, routing):
+    """Metal2 bar of each routed net over its rows; a pin net's pin shape is the whole bar."""
     pads = tpl["pads"]
     end = pads["via1_m2_um"][1] / 2
     w = pads["wire_m2_um"]
@@ -137,8 +137,10 @@ def draw(tpl, placement, routing, layout=None):
         put("Metal1", [b])
         put("Metal1.pin", [b])
         cell.shapes(layer["Metal1.text"]).insert(db.DText(net, b.center().x, b.center().y))
-    for net, b in pin_bars(tpl, routing).items():
+    for net, b in bars(tpl, routing).items():
         put("Metal2", [b])
+        if net not in routing.pins:
+            continue
         put("Metal2.pin", [b])
         # label at the bar's top node, clear of the rail labels
         top = row_y(tpl, routing.bars[net][2])

@@ -217,8 +217,9 @@ def _fit(pairs, known):
     return new
 
 
-def internal_nets(spice_path, cell_name, cdl_path):
-    """Map the hand CDL's internal nets to nodes of the extracted subckt.
+def _lay_onto(spice_path, cell_name, cdl_path, tpl):
+    """Lay the hand CDL onto the extracted subckt: (CDL net -> extracted node,
+    CDL device -> extracted device name).
 
     Ports map to themselves; each CDL device is laid onto the extracted devices
     whose gate, bulk and drain/source nets agree with what is already mapped,
@@ -226,8 +227,9 @@ def internal_nets(spice_path, cell_name, cdl_path):
     fit is an error. The node given is the one carrying the net's C, so a bench
     can probe v(<instance>.<node>).
     """
-    cdl = netlist.read(cdl_path, cell_name)
-    ext = netlist.read(spice_path, cell_name)
+    grid_um = (tpl or template.load())["kit"]["grid_um"]
+    cdl = netlist.read(cdl_path, cell_name, grid_um)
+    ext = netlist.read(spice_path, cell_name, grid_um)
     ports, body = _read_subckt(spice_path, cell_name)
     nodes = set(ports) | {n for l in body if l[0] in "XxRr"
                           for n in l.split()[1:5 if l[0] in "Xx" else 3]}
@@ -253,4 +255,37 @@ def internal_nets(spice_path, cell_name, cdl_path):
             progress = True
         if not progress:
             raise ExtractError(f"{cell_name}: cannot place {[d.name for d in pending]} uniquely")
-    return {c: e for c, e in known.items() if c not in cdl.pins}
+    devices = {}
+    for dev in cdl.devices:
+        hits = [e.name for e in ext.devices if e.model == dev.model
+                and any(_fit(o, known) == {} for o in _orientations(dev, e, net))]
+        if len(hits) != 1:
+            raise ExtractError(f"{cell_name}: {dev.name} lies on {len(hits)} extracted devices")
+        devices[dev.name] = hits[0]
+    return {c: e for c, e in known.items() if c not in cdl.pins}, devices
+
+
+def internal_nets(spice_path, cell_name, cdl_path, tpl=None):
+    """The hand CDL's internal nets -> nodes of the extracted subckt (_lay_onto)."""
+    return _lay_onto(spice_path, cell_name, cdl_path, tpl)[0]
+
+
+def with_gate_port(spice_path, cell_name, cdl_path, devices, port, out_path, tpl=None):
+    """A copy of the extracted subckt in which the CDL's `devices` take their
+    gate from a new port `port` (their gate node keeps its wires and C), so a
+    bench can drive those gates apart from the pin they share with others."""
+    mapped = _lay_onto(spice_path, cell_name, cdl_path, tpl)[1]
+    missing = sorted(set(devices) - set(mapped))
+    if missing:
+        raise ExtractError(f"{cell_name}: no devices {missing} in the CDL")
+    ext_names = {mapped[d] for d in devices}
+    out = []
+    for line in netlist._lines(Path(spice_path).read_text()):
+        words = line.split()
+        if words[0] == ".subckt" and words[1] == cell_name:
+            words.append(port)
+        elif words[0] in ext_names:
+            words[2] = port
+        out.append(" ".join(words))
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return Path(out_path)

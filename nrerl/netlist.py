@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .template import on_grid
+
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -42,6 +44,18 @@ def _um(value):
     return round(float(m.group(1)) * _SI.get(m.group(2), 1.0) * 1e6, 6)
 
 
+def _size_um(path, device, key, value, grid_um):
+    """W or L of a device in um: > 0 and on the manufacturing grid."""
+    size = _um(value)
+    if size <= 0:
+        problem = "must be > 0"
+    elif not on_grid(size, grid_um):
+        problem = f"is off the {grid_um:g} um manufacturing grid"
+    else:
+        return size
+    raise NetlistError(f"{path}: device {device} {key}={value} {problem}")
+
+
 def _lines(text):
     """Join '+' continuations, drop comments."""
     out = []
@@ -56,7 +70,8 @@ def _lines(text):
     return out
 
 
-def read(path, cell):
+def read(path, cell, grid_um):
+    """Pins and devices of `cell`; every W and L > 0 and on grid_um (the template's kit.grid_um)."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -79,8 +94,9 @@ def read(path, cell):
             if len(nodes) != 5 or "W" not in params or "L" not in params:
                 raise NetlistError(f"{path}: cannot read device line {line!r}")
             d, g, s, b, model = nodes
-            devices.append(Device(words[0], d, g, s, b, model,
-                                  _um(params["W"]), _um(params["L"])))
+            w_um = _size_um(path, words[0], "W", params["W"], grid_um)
+            l_um = _size_um(path, words[0], "L", params["L"], grid_um)
+            devices.append(Device(words[0], d, g, s, b, model, w_um, l_um))
     raise NetlistError(f"{path} has no subckt {cell!r}")
 
 

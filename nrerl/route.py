@@ -1,8 +1,9 @@
-"""Routing: CP-SAT on the cell's grid, Metal1 both ways, one Metal2 pin bar per pin net.
+"""Routing: CP-SAT on the cell's grid, Metal1 both ways, one Metal2 bar per pin net
+and per internal net that has terminals in both halves.
 
-Every pin net owns one Metal2 bar on a column of its own: the bar is its pin
-and its only way across the VDD rail. Metal1 joins each terminal to the bar
-through Via1. The grid pitch is chosen in the template so that nodes of
+Every such net owns one Metal2 bar on a column of its own: the bar is its only
+way across the VDD rail, and a pin net's bar is its pin. Metal1 joins each
+terminal to the bar through Via1. The grid pitch is chosen in the template so that nodes of
 different nets keep the Metal1, Via1 and Metal2 spacings; the one local rule
 left to the model is Metal1 area (M1.d): a Via1 or a lone contact always gets
 a Metal1 segment.
@@ -23,9 +24,10 @@ class RouteError(RuntimeError):
 
 @dataclass(frozen=True)
 class Routing:
-    bars: dict     # net -> (column, lowest row, highest row) of its Metal2 pin bar
+    bars: dict     # net -> (column, lowest row, highest row) of its Metal2 bar
     edges: dict    # net -> tuple of ((col, row), (col, row)) Metal1 segments
     vias: dict     # net -> tuple of (col, row) Via1 positions
+    pins: frozenset  # nets whose bar is a pin (the others cross the rail only)
 
 
 def _grid(tpl, n_cols):
@@ -150,18 +152,30 @@ def phase_track_rows(tpl):
 def _span(tpl, net, vias, phase_nets):
     """Rows a bar covers: a phase pin's bar crosses all six phase tracks, so
     whichever line feeds it lands a Via2 on it; any other bar runs from its
-    lowest to its highest Via1."""
+    lowest to its highest Via1, grown towards the cell's middle row until it
+    has the Metal2 area M2.d asks (a net in one half may have a single Via1)."""
     rows = [v[1] for v in vias]
     if net in phase_nets:
         rows += phase_track_rows(tpl)
-    return min(rows), max(rows)
+    lo, hi = min(rows), max(rows)
+    pads, pitch = tpl["pads"], tpl["grid"]["row_pitch_um"]
+    min_len = tpl["rules"]["M2.d"] / pads["wire_m2_um"] - pads["via1_m2_um"][1]
+    middle = round(tpl["site"]["height_um"] / 2 / pitch)
+    while (hi - lo) * pitch < min_len - 1e-9:
+        if hi < middle:
+            hi += 1
+        else:
+            lo -= 1
+    return lo, hi
 
 
 def route(tpl, placement, pins, boot_nets=(), phase_nets=()):
-    nets = sorted(n for n in placement.terminals if n in pins)
+    halves_of = {n: {_half_of(tpl, v[1]) for g in groups for v in g}
+                 for n, groups in placement.terminals.items()}
+    nets = sorted(n for n in placement.terminals if n in pins or len(halves_of[n]) == 2)
     unrouted = sorted(set(placement.terminals) - set(nets))
     if unrouted:
-        raise RouteError(f"{placement.cell}: nets without a pin are not routed yet: {unrouted}")
+        raise RouteError(f"{placement.cell}: internal nets within one half are not routed yet: {unrouted}")
     fixed = dict(placement.supply)
     for net, groups in placement.terminals.items():
         for group in groups:
@@ -172,7 +186,6 @@ def route(tpl, placement, pins, boot_nets=(), phase_nets=()):
     rp = tpl["router"]
     weight = lambda n: rp["boot_weight"] if n in boot_nets else 1  # noqa: E731
 
-    halves_of = {n: {_half_of(tpl, v[1]) for g in placement.terminals[n] for v in g} for n in nets}
     crossing = {n for n in nets if len(halves_of[n]) == 2}
     forbidden = []
     for _ in range(rp["bar_attempts"]):
@@ -185,7 +198,7 @@ def route(tpl, placement, pins, boot_nets=(), phase_nets=()):
             edges = {n: tuple(e for h in halves for e in h[0].get(n, ())) for n in nets}
             vias = {n: tuple(v for h in halves for v in h[1].get(n, ())) for n in nets}
             spans = {n: (bars[n],) + _span(tpl, n, vias[n], phase_nets) for n in nets}
-            return Routing(spans, edges, vias)
+            return Routing(spans, edges, vias, frozenset(n for n in nets if n in pins))
         forbidden.append(bars)
     raise RouteError(f"{placement.cell}: no routing after {len(forbidden)} bar assignments")
 

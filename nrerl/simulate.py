@@ -1,4 +1,4 @@
-"""Transient benches of the nRERL buffer: chain, Verilog twin, Liberty arcs.
+"""Transient benches of nRERL stages: chain, Verilog twin, Liberty arcs.
 
 Clocked power (template `phases`): phase j is a trapezoid of amplitude vphi that
 rises for rise_t*T, stays high for high_t*T, falls for fall_t*T and rests low
@@ -6,15 +6,19 @@ for low_t*T (period count*T), delayed by j*T. A stage at phase i takes
 PHI_FI/FL/BL/BI = phases i, i+1, i+2, i+3 (mod count); stage k of a chain sits at
 phase k mod count and hands bit n over at n*P + k*T.
 
+A chain is a sequence of parts (Part: a cell, its netlist, its logic), used in
+turn: stage k is parts[k % len(parts)], so one part makes a chain of one cell
+and several make a mixed chain.
+
 The chain input is driven like a previous stage would: an ideal source that
 follows phase 0 when the bit is 1 (the other rail when 0), through an
 sg13_lv_nmos switch gated by phase count-1 into A/AB, with cross-coupled clamps
 on A/AB. The last counted stage is followed by one more instance that recovers
 its outputs; that instance is not counted.
 
-The cell netlist is a file path: the hand CDL (its M lines become X lines for
-the kit subckt) or an extracted SPICE file. Instances are wired by port name,
-so the port order of the file does not matter.
+A netlist is a file path: the hand CDL (its M lines become X lines for the kit
+subckt) or an extracted SPICE file. Instances are wired by port name, so the
+port order of the file does not matter.
 
 Every run gets its own folder with deck, the kit .spiceinit and ngspice output;
 ngspice runs in batch mode with one thread.
@@ -23,18 +27,16 @@ import math
 import re
 import shutil
 import subprocess
-import time
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from nrerl import kit, template
+from nrerl.netlist import read as read_cdl
 
-PHASE_PINS = ("PHI_FI", "PHI_FL", "PHI_BL", "PHI_BI")
 DATA_PINS = ("A", "AB", "Y", "YB")
 RAIL_PINS = ("VDD", "VSS")
-DEFAULT_INTERNAL = {"N1": "N1", "N2": "N2"}
 FF = 1e-15
 NS = 1e-9
 PS = 1e-12
@@ -49,8 +51,6 @@ class SimError(RuntimeError):
 
 def _settings(tpl=None):
     tpl = tpl or template.load()
-    if "sim" not in tpl:
-        raise SimError("template has no 'sim' section")
     ph = tpl["phases"]
     span = ph["rise_t"] + ph["high_t"] + ph["fall_t"] + ph["low_t"]
     if span != ph["count"]:
@@ -65,6 +65,7 @@ class Clock:
         if t_ns <= 0 or vphi_v <= 0:
             raise SimError(f"T and vphi must be positive (T={t_ns} ns, vphi={vphi_v} V)")
         self.count = phases["count"]
+        self.offsets = phases["pin_offsets"]   # pin -> phase offset from its stage's
         self.t = t_ns * NS
         self.v = vphi_v
         self.rise = phases["rise_t"] * self.t
@@ -111,13 +112,63 @@ class Clock:
         return n * self.period + j * self.t
 
 
-def phase_of(stage, pin, count):
-    """Phase index feeding `pin` of stage `stage`."""
-    return (stage + PHASE_PINS.index(pin)) % count
-
-
 # --------------------------------------------------------------------------
 # netlist handling
+
+@dataclass(frozen=True)
+class Part:
+    """One cell as a chain stage.
+
+    netlist     hand CDL or extracted subckt file
+    internal    CDL internal net -> the netlist's node for it (extract.internal_nets);
+                a net not listed has its CDL name (as in the hand CDL)
+    function    Y of A in Liberty syntax, "A" or "!A" (template `function`)
+    boot_nets   nets that ride above vphi (template `boot_nets`)
+    logic_gates gates of the logic switches PHI_FL drives (hand CDL): where the
+                previous stage's token is boosted
+    phase_pins  (pin, phase offset from the stage's own phase) of every clocked pin
+    """
+    cell: str
+    netlist: str
+    function: str
+    boot_nets: tuple
+    logic_gates: tuple
+    phase_pins: tuple
+    internal: dict = field(default_factory=dict)
+
+    def node(self, net):
+        return self.internal.get(net, net)
+
+
+def part(tpl, cell, netlist, internal=None):
+    """The Part of a template cell: logic, bootstrapped nets and phase pins
+    from the template, logic switch gates from the hand CDL."""
+    entry = template.cell(tpl, cell)
+    sub = read_cdl(template.ROOT / entry["cdl"], cell, tpl["kit"]["grid_um"])
+    gates = tuple(sorted({d.g for d in sub.devices if "PHI_FL" in (d.d, d.s)}))
+    offsets = tpl["phases"]["pin_offsets"]
+    return Part(cell, str(netlist), entry["function"], tuple(entry["boot_nets"]), gates,
+                tuple((pin, offsets[pin]) for pin in entry["phases"]), dict(internal or {}))
+
+
+LOGIC = {"A": lambda a: a, "!A": lambda a: 1 - a}
+
+
+def expected(parts, bits, n_stages):
+    """The bit each counted stage should give for each input bit."""
+    seqs, cur = [], list(bits)
+    for k in range(n_stages):
+        function = _part(parts, k).function
+        if function not in LOGIC:
+            raise SimError(f"{_part(parts, k).cell}: function {function!r} is not one of {sorted(LOGIC)}")
+        cur = [LOGIC[function](b) for b in cur]
+        seqs.append(cur)
+    return seqs
+
+
+def _part(parts, k):
+    return parts[k % len(parts)]
+
 
 def _logical_lines(text):
     out = []
@@ -143,16 +194,35 @@ def kit_netlist(netlist_text):
     return "\n".join(("X" + l if l[:1] in ("M", "m") else l) for l in _logical_lines(netlist_text)) + "\n"
 
 
-def _check_ports(ports, cell):
-    needed = set(PHASE_PINS + DATA_PINS) | {"VSS"}
+def _check_ports(ports, p):
+    needed = {pin for pin, _ in p.phase_pins} | set(DATA_PINS) | {"VSS"}
     missing = needed - set(ports)
     unknown = set(ports) - needed - set(RAIL_PINS)
     if missing or unknown:
-        raise SimError(f"{cell}: ports missing {sorted(missing)}, unknown {sorted(unknown)}")
+        raise SimError(f"{p.cell}: ports missing {sorted(missing)}, unknown {sorted(unknown)}")
 
 
 def _instance(name, ports, cell, nets):
     return f"{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
+
+
+def _load(parts):
+    """(netlist text of every cell of the chain, cell -> port list)."""
+    texts, ports, seen = [], {}, {}
+    for p in parts:
+        if p.cell in seen:
+            if seen[p.cell] != p:
+                raise SimError(f"two different parts of cell {p.cell} in one chain")
+            continue
+        path = Path(p.netlist)
+        if not path.is_file():
+            raise SimError(f"netlist {path} not found")
+        text = path.read_text()
+        ports[p.cell] = subckt_ports(text, p.cell)
+        _check_ports(ports[p.cell], p)
+        texts.append(text)
+        seen[p.cell] = p
+    return "\n".join(texts), ports
 
 
 # --------------------------------------------------------------------------
@@ -171,43 +241,106 @@ def _header(corner, tpl, clock, t_stop, step_frac=None):
     ]
 
 
-def _sources(clock, bits, t_stop, tpl):
-    sim = tpl["sim"]
+def _supplies(clock, t_stop, tpl):
+    """The six phases and the VDD rail: (deck lines, [(source, node)])."""
     lines = [f"VP{j} p{j} 0 {clock.pwl(j, t_stop)}" for j in range(clock.count)]
-    lines.append(f"VDDR vdd 0 {sim['vdd_rail_v']:g}")
-    bit = lambda n: n >= 0 and bits[n % len(bits)] == 1
-    lines.append(f"VDA da 0 {clock.pwl(0, t_stop, gate=bit)}")
-    lines.append(f"VDAB dab 0 {clock.pwl(0, t_stop, gate=lambda n: n >= 0 and not bit(n))}")
-    dev = f"{tpl['kit']['device']} w={sim['driver_w_um']}u l={tpl['devices']['l_um']}u"
-    gate = f"p{clock.count - 1}"
-    lines += [f"XDRA da {gate} a0 0 {dev}", f"XDRB dab {gate} ab0 0 {dev}",
-              f"XDCA a0 ab0 0 0 {dev}", f"XDCB ab0 a0 0 0 {dev}"]
-    return lines
+    lines.append(f"VDDR vdd 0 {tpl['sim']['vdd_rail_v']:g}")
+    return lines, [(f"VP{j}", f"p{j}") for j in range(clock.count)] + [("VDDR", "vdd")]
 
 
-def _stages(ports, cell, count, n_inst, tapped=()):
+def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
+    """Two ideal sources that follow `phase` in the cycles whose bit of `seq`
+    is 1 (the second: 0), each through a switch gated by phase `gate` to y (yb).
+
+    As the driver of a chain (phase 0, gate -1 into a0/ab0) they act as a
+    previous stage's forward path; as the recovery of a last stage's outputs
+    (phase s+3, gate s+4 for stage s) as a next stage's backward path: without
+    it that output stays charged and the next different token drives it
+    against its clamp for a whole phase, a loss of the bench, not the chain."""
+    dev = f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
+    ones = lambda n: n >= 0 and seq[n % len(seq)] == 1  # noqa: E731
+    src = name.lower()
+    lines = [f"V{name} {src} 0 {clock.pwl(phase, t_stop, gate=ones)}",
+             f"V{name}B {src}b 0 {clock.pwl(phase, t_stop, gate=lambda n: n >= 0 and not ones(n))}",
+             f"X{name} {src} p{gate % clock.count} {y} 0 {dev}",
+             f"X{name}B {src}b p{gate % clock.count} {yb} 0 {dev}"]
+    return lines, [(f"V{name}", src), (f"V{name}B", f"{src}b")]
+
+
+def _driver(clock, bits, t_stop, tpl):
+    """The chain input, driven like a previous stage would, with its clamps."""
+    lines, sources = _ideal_rails(clock, t_stop, tpl, "DA", bits, 0, -1, "a0", "ab0")
+    dev = f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
+    return lines + [f"XDCA a0 ab0 0 0 {dev}", f"XDCB ab0 a0 0 0 {dev}"], sources
+
+
+def _bench_sources(clock, bits, t_stop, tpl, parts, n_inst, fanout=None):
+    """Supplies, driver and the recovery of every output no stage takes back:
+    the last instance's and each fan-out branch's (see _stages)."""
+    lines, sources = _supplies(clock, t_stop, tpl)
+    pieces = [_driver(clock, bits, t_stop, tpl)]
+    last = n_inst - 1
+    pieces.append(_ideal_rails(clock, t_stop, tpl, "RA", expected(parts, bits, n_inst)[last],
+                               last + 3, last + 4, f"a{last + 1}", f"ab{last + 1}"))
+    for k, n in (fanout or {}).items():
+        outs = expected(parts, bits, k + 2)[k + 1]
+        for e in range(n):
+            pieces.append(_ideal_rails(clock, t_stop, tpl, f"RF{k}_{e}", outs, k + 4, k + 5,
+                                       f"g{k}_{e}", f"gb{k}_{e}"))
+    for more, srcs in pieces:
+        lines += more
+        sources += srcs
+    return lines, sources
+
+
+def stage_phases(p, k, count, rewire=None):
+    """pin -> phase index of stage k; `rewire` {pin: offset} overrides the part's offsets."""
+    offsets = dict(p.phase_pins)
+    unknown = set(rewire or {}) - set(offsets)
+    if unknown:
+        raise SimError(f"{p.cell}: rewire names pins it has not as phases: {sorted(unknown)}")
+    offsets.update(rewire or {})
+    return {pin: (k + off) % count for pin, off in offsets.items()}
+
+
+def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None):
     """Instances XS0..XS{n_inst-1}; each phase pin behind its own ammeter, and
-    the A/AB pins of the `tapped` stages behind ammeters VIA{k}/VIAB{k}."""
+    the A/AB pins of the `tapped` stages behind ammeters VIA{k}/VIAB{k}.
+    rewire {k: {pin: offset}} wires stage k's pins to other phases; fanout
+    {k: n} puts n more inputs of stage k's cell on its A/AB, each with one
+    stage of load behind it, powered straight from the phases."""
     lines = []
     for k in range(n_inst):
+        p = _part(parts, k)
         nets = {"A": f"a{k}", "AB": f"ab{k}", "Y": f"a{k + 1}", "YB": f"ab{k + 1}",
                 "VDD": "vdd", "VSS": "0"}
         if k in tapped:
             for pin, net in (("A", f"a{k}"), ("AB", f"ab{k}")):
                 nets[pin] = f"{net}_in"
                 lines.append(f"VI{pin}{k} {net} {net}_in 0")
-        for pin in PHASE_PINS:
+        for pin, j in stage_phases(p, k, count, (rewire or {}).get(k)).items():
             nets[pin] = f"s{k}_{pin.lower()}"
-            lines.append(f"VM{k}_{pin.lower()} p{phase_of(k, pin, count)} {nets[pin]} 0")
-        lines.append(_instance(f"XS{k}", ports, cell, nets))
+            lines.append(f"VM{k}_{pin.lower()} p{j} {nets[pin]} 0")
+        lines.append(_instance(f"XS{k}", ports[p.cell], p.cell, nets))
+        for e in range((fanout or {}).get(k, 0)):
+            for i, q in enumerate((p, _part(parts, k + 1))):
+                a, ab = (f"a{k}", f"ab{k}") if i == 0 else (f"f{k}_{e}", f"fb{k}_{e}")
+                out = (f"f{k}_{e}", f"fb{k}_{e}") if i == 0 else (f"g{k}_{e}", f"gb{k}_{e}")
+                fnets = {"A": a, "AB": ab, "Y": out[0], "YB": out[1], "VDD": "vdd", "VSS": "0",
+                         **{pin: f"p{j}" for pin, j in stage_phases(q, k + i, count).items()}}
+                lines.append(_instance(f"XF{k}_{e}_{i}", ports[q.cell], q.cell, fnets))
     return lines
 
 
-def _power_lets(stages, count):
+def _power_lets(parts, stages, count, sources, rewire=None):
+    """pw{k}: the power stage k takes from its phase pins; pall: what every
+    source of the bench delivers."""
     out = []
     for k in stages:
-        terms = [f"v(p{phase_of(k, pin, count)})*i(vm{k}_{pin.lower()})" for pin in PHASE_PINS]
+        terms = [f"v(p{j})*i(vm{k}_{pin.lower()})"
+                 for pin, j in stage_phases(_part(parts, k), k, count, (rewire or {}).get(k)).items()]
         out.append(f"let pw{k} = " + " + ".join(terms))
+    out.append("let pall = " + " + ".join(f"-v({node})*i({name.lower()})" for name, node in sources))
     return out
 
 
@@ -283,29 +416,21 @@ def _integrate(w, node, t0, t1):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)))
 
 
-def _load(netlist_path, cell):
-    path = Path(netlist_path)
-    if not path.is_file():
-        raise SimError(f"netlist {path} not found")
-    text = path.read_text()
-    ports = subckt_ports(text, cell)
-    _check_ports(ports, cell)
-    return text, ports
-
-
 def _check_bits(bits):
     if not bits or any(b not in (0, 1) for b in bits):
         raise SimError(f"bits must be a non-empty list of 0/1, got {bits!r}")
 
 
 def _cycles(sim, clock, bits, n_stages):
-    """Total cycles so that every stage has sampled every bit once, and the
+    """Total cycles so that every stage has sampled every bit once, and every
+    stage's whole token (PHI_FL's rise to PHI_BI's fall) of each bit of the
     energy window (_energy_window) fits after warm-up."""
     fill = n_stages + 1  # stages up to the terminator must be active
     if sim["warmup_cycles"] * clock.count < fill:
         raise SimError(f"warmup_cycles={sim['warmup_cycles']} too short to fill {n_stages}+1 stages")
     last = len(bits) + math.ceil((n_stages + 1) / clock.count)
-    return max(last, sim["warmup_cycles"] + len(bits))
+    token_end = (n_stages + clock.offsets["PHI_BI"]) * clock.t + clock.corners()[3]
+    return max(last, sim["warmup_cycles"] + len(bits) - 1 + math.ceil(token_end / clock.period - 1e-9))
 
 
 def _energy_window(sim, clock, bits):
@@ -336,103 +461,127 @@ def _decide(y, yb, vphi, sim):
 # --------------------------------------------------------------------------
 # 1. chain
 
-def chain(netlist_path, cell, corner, t_ns, vphi_v, bits, n_stages, workdir,
-          internal=None, tpl=None):
-    """Chain of n_stages counted stages (+1 terminator) fed with `bits` repeated.
+def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire=None, fanout=None):
+    """Chain of n_stages counted stages (+1 terminator), stage k = parts[k % len],
+    fed with `bits` repeated. rewire and fanout as _stages.
 
     Returns dict:
       seqs[k]      bits decided at stage k's outputs at the end of its charging
                    window (None where |Y-YB| < decide_split_frac*vphi)
-      logic_ok     every stage returned `bits`
-      full_swing   levels on inner stages (min of highs, max of lows), volts:
+      expected[k]  what the parts' logic says they should be
+      logic_ok     seqs == expected
+      full_swing   levels on inner stages, volts (min of highs, max of lows):
                    y_charged_v (driven rail at the sample), y_boosted_v (driven
-                   rail peak while PHI_BL is high), y_low_v, n_high_v (driven N
-                   while PHI_FL is high), n_low_v, and n_high_over_vphi
-      peak_boot_v  highest voltage of A/AB/Y/YB of the inner stages after warm-up
+                   rail peak while PHI_BL is high), y_low_v (undriven rail, its
+                   highest anywhere from PHI_FL's rise to PHI_BI's fall),
+                   n_high_v (the driven logic node N1/N2 while PHI_FL is
+                   high), n_low_v, and n_high_over_vphi; full_swing_stage
+                   the same of each inner stage
+      peak_boot_v  highest voltage of the inner stages' boot_nets after warm-up
       peak_node    where it happened
-      energy_fj    phase-source energy per inner stage per cycle, whole cycles
-                   after warm-up; energy_fj_stage lists each inner stage
+      energy_fj    phase energy per inner stage per cycle, whole cycles after
+                   warm-up; energy_fj_stage lists each inner stage
+      energy_fj_bench  what every source of the bench delivers per cycle
+                   (phases, driver, VDD rail), whole cycles after warm-up;
+                   energy_fj_bench_cycles lists each cycle
       arcs[k]      "Y rise" etc. -> delay/transition of inner stage k, as arcs()
                    measures them (None where a threshold is not crossed)
-    `internal` maps "N1"/"N2" to the netlist's names of the sources of M1/M2.
     """
     tpl = _settings(tpl)
     sim = tpl["sim"]
     _check_bits(bits)
     inner = _inner_stages(sim, n_stages)
-    internal = {**DEFAULT_INTERNAL, **(internal or {})}
-    text, ports = _load(netlist_path, cell)
+    want = expected(parts, bits, n_stages)
+    text, ports = _load(parts)
     clock = Clock(tpl["phases"], t_ns, vphi_v)
     cycles = _cycles(sim, clock, bits, n_stages)
     t_stop = cycles * clock.period
 
     nodes = [f"{r}{k}" for k in range(n_stages + 2) for r in ("a", "ab")]
-    probes = {}
+    pin_node = lambda k, net: {"A": f"a{k}", "AB": f"ab{k}", "Y": f"a{k + 1}", "YB": f"ab{k + 1}"}.get(net)  # noqa: E731
+    probes = {}   # (stage, CDL net) -> bench node
     for k in inner:
-        for key in ("N1", "N2"):
-            probes[(k, key)] = f"v(xs{k}.{internal[key].lower()})"
-    vectors = ([f"v({n})" for n in nodes] + list(probes.values()) + [f"pw{k}" for k in inner]
-               + [f"v(p{j})" for j in range(clock.count)])
-    deck = (_header(corner, tpl, clock, t_stop) + _sources(clock, bits, t_stop, tpl)
-            + _stages(ports, cell, clock.count, n_stages + 1)
-            + _control(_power_lets(inner, clock.count), vectors))
+        for j, nets in ((k, ("N1", "N2", *_part(parts, k).boot_nets)), (k + 1, _part(parts, k + 1).logic_gates)):
+            for net in nets:
+                probes[(j, net)] = pin_node(j, net) or f"xs{j}.{_part(parts, j).node(net).lower()}"
+    vectors = ([f"v({n})" for n in nodes] + [f"v({n})" for n in sorted(set(probes.values()) - set(nodes))]
+               + [f"pw{k}" for k in inner] + ["pall"] + [f"v(p{j})" for j in range(clock.count)])
+    src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_stages + 1, fanout)
+    deck = (_header(corner, tpl, clock, t_stop) + src_lines
+            + _stages(parts, ports, clock.count, n_stages + 1, rewire=rewire, fanout=fanout)
+            + _control(_power_lets(parts, inner, clock.count, sources, rewire), vectors))
     w = _by_node(_run(workdir, deck, text))
-    probe = {key: re.sub(r"^v\((.*)\)$", r"\1", v) for key, v in probes.items()}
 
-    seqs = []
-    for k in range(n_stages):
-        seq = []
-        for n in range(len(bits)):
-            ts = _sample_time(clock, sim, k, n)
-            seq.append(_decide(_at(w, f"a{k + 1}", ts), _at(w, f"ab{k + 1}", ts), vphi_v, sim))
-        seqs.append(seq)
+    seqs = [[_decide(_at(w, f"a{k + 1}", _sample_time(clock, sim, k, n)),
+                     _at(w, f"ab{k + 1}", _sample_time(clock, sim, k, n)), vphi_v, sim)
+             for n in range(len(bits))] for k in range(n_stages)]
 
-    lv = {"y_charged_v": [], "y_boosted_v": [], "y_low_v": [], "n_high_v": [], "n_low_v": []}
+    tokens = range(sim["warmup_cycles"], sim["warmup_cycles"] + len(bits))
+    per_stage_levels = {}
     for k in inner:
-        for n in range(len(bits)):
-            b = bits[n]
-            hi, lo = (f"a{k + 1}", f"ab{k + 1}") if b else (f"ab{k + 1}", f"a{k + 1}")
-            nh, nl = (probe[(k, "N1")], probe[(k, "N2")]) if b else (probe[(k, "N2")], probe[(k, "N1")])
+        lv = per_stage_levels[k] = {"y_charged_v": [], "y_boosted_v": [], "y_low_v": [], "n_high_v": [],
+                                    "n_low_v": []}
+        for n in tokens:
+            a_in, y = (want[k - 1][n % len(bits)] if k else bits[n % len(bits)]), want[k][n % len(bits)]
+            hi, lo = (f"a{k + 1}", f"ab{k + 1}") if y else (f"ab{k + 1}", f"a{k + 1}")
+            nh, nl = (probes[(k, "N1")], probes[(k, "N2")]) if a_in else (probes[(k, "N2")], probes[(k, "N1")])
             ts = _sample_time(clock, sim, k, n)
-            lv["y_charged_v"].append(_at(w, hi, ts))
-            lv["y_low_v"].append(_at(w, lo, ts))
-            fl0 = clock.rise_start(k + 1, n) + clock.rise
+            fl0 = clock.rise_start(k + 1, n)
             bl0 = clock.rise_start(k + 2, n) + clock.rise
-            lv["y_boosted_v"].append(_window_max(w, hi, bl0, bl0 + clock.high))
-            lv["n_high_v"].append(_window_max(w, nh, fl0, fl0 + clock.high))
-            lv["n_low_v"].append(_window_max(w, nl, fl0, fl0 + clock.high))
-    full = {key: (min(v) if key in ("y_charged_v", "y_boosted_v", "n_high_v") else max(v))
-            for key, v in lv.items()}
-    full["n_high_over_vphi"] = full["n_high_v"] / vphi_v
+            bi_end = clock.rise_start(k + 3, n) + clock.rise + clock.high + clock.fall
+            lv["y_charged_v"].append(_at(w, hi, ts))
+            lv["y_low_v"].append(_window_max(w, lo, fl0, bi_end))
+            # boosted where the next stage's logic switch sees it (its gate),
+            # while that stage's PHI_FL (our PHI_BL) is high
+            lv["y_boosted_v"].append(max(_window_max(w, probes[(k + 1, g)], bl0, bl0 + clock.high)
+                                         for g in _part(parts, k + 1).logic_gates))
+            lv["n_high_v"].append(_window_max(w, nh, fl0 + clock.rise, fl0 + clock.rise + clock.high))
+            lv["n_low_v"].append(_window_max(w, nl, fl0 + clock.rise, fl0 + clock.rise + clock.high))
+    def levels(lists):
+        out = {key: (min(v) if key in ("y_charged_v", "y_boosted_v", "n_high_v") else max(v))
+               for key, v in lists.items()}
+        out["n_high_over_vphi"] = out["n_high_v"] / vphi_v
+        return out
+
+    full_stage = {k: levels(lv) for k, lv in per_stage_levels.items()}
+    full = levels({key: [x for lv in per_stage_levels.values() for x in lv[key]] for key in lv})
 
     t0 = sim["warmup_cycles"] * clock.period
     steady = w["time"] >= t0
     peak, where = -np.inf, None
-    for k in inner:
-        for node in (f"a{k}", f"ab{k}", f"a{k + 1}", f"ab{k + 1}"):
+    for (k, net), node in probes.items():
+        if net in _part(parts, k).boot_nets:
             v = float(w[node][steady].max())
             if v > peak:
-                peak, where = v, node
+                peak, where = v, f"stage {k} {net}"
 
     # each inner stage's arcs, read as arcs() reads them (first 1 / 0 after warm-up)
     after = range(sim["warmup_cycles"], cycles)
-    cycle = {"Y": next((c for c in after if bits[c % len(bits)] == 1), None),
-             "YB": next((c for c in after if bits[c % len(bits)] == 0), None)}
-    stage_arcs = {k: {f"{pin} {edge}": _arc_times(w, clock, sim["liberty"], k,
-                                                   f"{'a' if pin == 'Y' else 'ab'}{k + 1}", edge, cycle[pin])
-                      for pin, edge in OUTPUT_EDGES if cycle[pin] is not None}
-                  for k in inner}
+    stage_arcs = {}
+    for k in inner:
+        cycle = {"Y": next((c for c in after if want[k][c % len(bits)] == 1), None),
+                 "YB": next((c for c in after if want[k][c % len(bits)] == 0), None)}
+        stage_arcs[k] = {f"{pin} {edge}": _arc_times(w, clock, sim["liberty"], k,
+                                                      f"{'a' if pin == 'Y' else 'ab'}{k + 1}", edge, cycle[pin])
+                         for pin, edge in OUTPUT_EDGES if cycle[pin] is not None}
 
     n_cyc = len(bits)
-    per_stage = [_integrate(w, f"pw{k}", *_energy_window(sim, clock, bits)) / n_cyc / FF for k in inner]
+    e0, e1 = _energy_window(sim, clock, bits)
+    per_stage = [_integrate(w, f"pw{k}", e0, e1) / n_cyc / FF for k in inner]
+    per_cycle = [_integrate(w, "pall", e0 + n * clock.period, e0 + (n + 1) * clock.period) / FF
+                 for n in range(n_cyc)]
     return {
         "seqs": seqs,
-        "logic_ok": all(s == list(bits) for s in seqs),
+        "expected": want,
+        "logic_ok": seqs == want,
         "full_swing": full,
+        "full_swing_stage": full_stage,
         "peak_boot_v": peak,
         "peak_node": where,
         "energy_fj": float(np.mean(per_stage)),
         "energy_fj_stage": per_stage,
+        "energy_fj_bench": float(np.mean(per_cycle)),
+        "energy_fj_bench_cycles": per_cycle,
         "cycles": cycles,
         "energy_cycles": n_cyc,
         "arcs": stage_arcs,
@@ -456,20 +605,21 @@ def _digital_edges(clock, j, t_stop):
     return ev, 1 if up < (-j * clock.t) % clock.period < down else 0
 
 
-def verilog_bits(func_v_path, bits, n_stages, t_ns, workdir, tpl=None):
-    """Per-stage sequences of the functional model in the same chain.
+def verilog_bits(models, cells, bits, n_stages, t_ns, workdir, tpl=None):
+    """Per-stage sequences of the functional models in the same chain.
 
-    Phase j is 1 from the middle of its rise to the middle of its fall; the
-    chain input A (AB) follows digital phase 0 in cycles whose bit is 1 (0) and
-    falls at the middle of phase 2's fall, as the analog driver and stage 0's
-    backward path make it. Y/YB are read at the same instants as chain().
+    models {cell: Verilog file}; stage k is cells[k % len(cells)]. Phase j is 1
+    from the middle of its rise to the middle of its fall; the chain input A
+    (AB) follows digital phase 0 in cycles whose bit is 1 (0) and falls at the
+    middle of phase 2's fall, as the analog driver and stage 0's backward path
+    make it. Y/YB are read at the same instants as chain().
     """
     tpl = _settings(tpl)
     sim = tpl["sim"]
     _check_bits(bits)
-    func = Path(func_v_path)
-    if not func.is_file():
-        raise SimError(f"functional model {func} not found")
+    missing = [str(models.get(c)) for c in cells if c not in models or not Path(models[c]).is_file()]
+    if missing:
+        raise SimError(f"functional models not found: {missing}")
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise kit.NoKit(f"nokit: {tool} not on PATH")
@@ -504,8 +654,9 @@ def verilog_bits(func_v_path, bits, n_stages, t_ns, workdir, tpl=None):
         body.append(f"    #({dt_ns:.3f}) {stmt}" if dt_ns > 0 else f"    {stmt}")
         now = t
     n_inst = n_stages + 1
-    insts = [f"  nrerl_buf_x1 s{k} (.A(a[{k}]), .AB(ab[{k}]), "
-             + ", ".join(f".{pin}(p[{phase_of(k, pin, count)}])" for pin in PHASE_PINS)
+    insts = [f"  {cells[k % len(cells)]} s{k} (.A(a[{k}]), .AB(ab[{k}]), "
+             + ", ".join(f".{pin}(p[{(k + clock.offsets[pin]) % count}])"
+                         for pin in tpl["cells"][cells[k % len(cells)]]["phases"])
              + f", .Y(a[{k + 1}]), .YB(ab[{k + 1}]));" for k in range(n_inst)]
     tb = "\n".join([
         "`timescale 1ns / 1ps", "module tb;",
@@ -519,7 +670,8 @@ def verilog_bits(func_v_path, bits, n_stages, t_ns, workdir, tpl=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "tb.v").write_text(tb)
-    comp = subprocess.run(["iverilog", "-g2005", "-o", "tb.vvp", "tb.v", str(func.resolve())],
+    sources = sorted({str(Path(models[c]).resolve()) for c in cells})
+    comp = subprocess.run(["iverilog", "-g2005", "-o", "tb.vvp", "tb.v", *sources],
                           cwd=workdir, capture_output=True, text=True)
     if comp.returncode != 0:
         raise SimError(f"iverilog failed in {workdir}:\n{comp.stderr}")
@@ -562,7 +714,7 @@ def _arc_times(w, clock, lib, stage, node, edge, n):
     rising = edge == "rise"
     # phase steps from the start of cycle n, not wrapped: stage k's pulses
     # for bit n all lie after its own start n*P + k*T
-    step = {pin: stage + PHASE_PINS.index(pin) for pin in PHASE_PINS}
+    step = {pin: stage + off for pin, off in clock.offsets.items()}
     j = step[related_pin(edge)]
     start = clock.rise_start(j, n) + (0.0 if rising else clock.rise + clock.high)
     v = clock.v
@@ -583,26 +735,29 @@ def _arc_times(w, clock, lib, stage, node, edge, n):
     return {"delay_ns": (t_mid - t_ref) / NS, "transition_ns": (t_b - t_a) / NS * lib["slew_derate"]}
 
 
-def arcs(netlist_path, cell, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None):
-    """Liberty arcs and pin capacitances of the cell placed at phase 1.
+def arcs(p, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None, load=None):
+    """Liberty arcs and pin capacitances of Part p placed at phase 1.
 
-    Bench: input driver (as in chain()), one stage that drives the cell under
-    test as a real previous stage does (the inputs' boosted level, and so the
-    delay, depend on it), the cell under test (stage 1), one more stage as
-    Y/YB's real load plus cload_ff on Y and on YB, and a terminator. The
+    Bench: input driver (as in chain()), one stage of Part `load` (default p)
+    that drives the cell under test as a real previous stage does (the
+    inputs' boosted level, and so the delay, depend on it), the cell under
+    test (stage 1), one stage of `load` as Y/YB's real load plus cload_ff on
+    Y and on YB, and a terminator of `load`. The
     template bits are fed; Y's arcs are read in the first cycle after warm-up
-    whose bit is 1, YB's in the first whose bit is 0.
+    in which the cell under test gives 1, YB's in the first in which it gives 0.
 
     Returns {"arcs": {(out, edge): {delay_ns, transition_ns, related_pin}},
              "cap_ff": {pin: fF}, "energy_fj": phase energy the cell keeps per cycle}.
     Thresholds are the Liberty header's (template sim.liberty), all of vphi.
     Input transition: the related pin is a phase, a linear ramp 0 -> vphi in
     rise_t*T, so its 20-80 % transition is (upper - lower) * rise_t * T.
-    Capacitances are charge over swing, both measured: A/AB of the load stage
-    while this stage's PHI_FL charges them (what Y/YB see); a phase pin of
-    this stage while that phase rises (for PHI_FL/PHI_BL this includes the
-    output they drive, with the load stage on it). A load that keeps the
-    output's boost below the upper threshold is an error: no slew exists there.
+    Capacitances are charge over swing, both measured: cap_ff A/AB of the
+    cell under test while the driving stage's PHI_FL charges them; load_ff
+    A/AB of the load stage while this stage's PHI_FL charges them (what Y/YB
+    see); cap_ff of a phase pin of this stage while that phase rises (for
+    PHI_FL/PHI_BL this includes the output they drive, with the load stage on
+    it). A load that keeps the output's boost below the upper threshold is an
+    error: no slew exists there.
     """
     tpl = _settings(tpl)
     sim = tpl["sim"]
@@ -613,26 +768,31 @@ def arcs(netlist_path, cell, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None):
     _check_bits(bits)
     if 1 not in bits or 0 not in bits:
         raise SimError("sim.bits needs a 1 and a 0: no edge of Y or YB to measure")
-    text, ports = _load(netlist_path, cell)
+    parts = [load or p, p, load or p, load or p]
+    text, ports = _load(parts)
     clock = Clock(tpl["phases"], t_ns, vphi_v)
     dut = 1
     n_counted = dut + 2  # driving stage, cell under test, its real load; +1 terminator
     cycles = _cycles(sim, clock, bits, n_counted)
     t_stop = cycles * clock.period
     y, yb = f"a{dut + 1}", f"ab{dut + 1}"
-    phase_amps = [f"i(vm{dut}_{pin.lower()})" for pin in PHASE_PINS]
-    in_amps = {"A": f"i(via{dut + 1})", "AB": f"i(viab{dut + 1})"}
-    deck = (_header(corner, tpl, clock, t_stop) + _sources(clock, bits, t_stop, tpl)
-            + _stages(ports, cell, clock.count, n_counted + 1, tapped=(dut + 1,))
+    phase_amps = {pin: f"i(vm{dut}_{pin.lower()})" for pin, _ in p.phase_pins}
+    in_amps = {(k, pin): f"i(vi{pin.lower()}{k})" for k in (dut, dut + 1) for pin in ("A", "AB")}
+    src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_counted + 1)
+    deck = (_header(corner, tpl, clock, t_stop) + src_lines
+            + _stages(parts, ports, clock.count, n_counted + 1, tapped=(dut, dut + 1))
             + [f"CLY {y} 0 {cload_ff * FF:.6e}", f"CLYB {yb} 0 {cload_ff * FF:.6e}"]
-            + _control(_power_lets([dut], clock.count),
-                       [f"v({y})", f"v({yb})", *in_amps.values(), *phase_amps, f"pw{dut}"]
-                       + [f"v(p{j})" for j in range(clock.count)]))
+            + _control(_power_lets(parts, [dut], clock.count, sources),
+                       [f"v(a{dut})", f"v(ab{dut})", f"v({y})", f"v({yb})", *in_amps.values(), *phase_amps.values(),
+                        f"pw{dut}"] + [f"v(p{j})" for j in range(clock.count)]))
     w = _by_node(_run(workdir, deck, text))
 
     after = range(sim["warmup_cycles"], cycles)
-    cycle = {"Y": next(c for c in after if bits[c % len(bits)] == 1),
-             "YB": next(c for c in after if bits[c % len(bits)] == 0)}
+    takes, gives = expected(parts, bits, dut + 1)
+    cycle = {"Y": next(c for c in after if gives[c % len(bits)] == 1),
+             "YB": next(c for c in after if gives[c % len(bits)] == 0)}
+    cycle_in = {"A": next(c for c in after if takes[c % len(bits)] == 1),
+                "AB": next(c for c in after if takes[c % len(bits)] == 0)}
     node = {"Y": y, "YB": yb}
     out = {}
     for pin, edge in OUTPUT_EDGES:
@@ -649,19 +809,23 @@ def arcs(netlist_path, cell, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None):
         return abs(_integrate(w, amp, t0, t1))
 
     def rise_window(pin, n):
-        t0 = clock.rise_start(dut + PHASE_PINS.index(pin), n)
+        t0 = clock.rise_start(dut + clock.offsets[pin], n)
         return t0, t0 + clock.rise
 
-    caps = {}
-    for pin, out_pin in (("A", "Y"), ("AB", "YB")):
-        t0, t1 = rise_window("PHI_FL", cycle[out_pin])
-        swing = _at(w, node[out_pin], t1) - _at(w, node[out_pin], t0)
-        caps[pin] = charge(in_amps[pin], t0, t1) / swing / FF
-    for pin, amp in zip(PHASE_PINS, phase_amps):
+    def cap(k, pin, n):
+        """fF at input `pin` of stage k while stage k-1's PHI_FL charges it in cycle n."""
+        node_in = f"{pin.lower()}{k}"
+        t0 = clock.rise_start(k, n)
+        swing = _at(w, node_in, t0 + clock.rise) - _at(w, node_in, t0)
+        return charge(in_amps[(k, pin)], t0, t0 + clock.rise) / swing / FF
+
+    caps = {pin: cap(dut, pin, cycle_in[pin]) for pin in ("A", "AB")}
+    load_ff = {pin: cap(dut + 1, pin, cycle[out]) for pin, out in (("A", "Y"), ("AB", "YB"))}
+    for pin, amp in phase_amps.items():
         caps[pin] = charge(amp, *rise_window(pin, cycle["Y"])) / vphi_v / FF
     # what the phases leave in the cell per cycle, whole cycles after warm-up
     energy = _integrate(w, f"pw{dut}", *_energy_window(sim, clock, bits))
-    return {"arcs": out, "cap_ff": caps, "energy_fj": energy / len(bits) / FF}
+    return {"arcs": out, "cap_ff": caps, "load_ff": load_ff, "energy_fj": energy / len(bits) / FF}
 
 
 # --------------------------------------------------------------------------
@@ -753,28 +917,3 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
         "cycles": cycles,
         "energy_cycles": len(bits),
     }
-
-
-# --------------------------------------------------------------------------
-# sweep for the report
-
-def sweep(netlist_path, cell, workroot, tpl=None, corners=None, internal=None):
-    """chain() over template sim.sweep, at most sim.max_parallel ngspice at once."""
-    tpl = _settings(tpl)
-    sim = tpl["sim"]
-    jobs = [(c, v, t) for c in (corners or sim["corners"]) for v in sim["sweep"]["vphi_v"]
-            for t in sim["t_ns"]]
-
-    def one(job):
-        c, v, t = job
-        start = time.monotonic()
-        wd = Path(workroot) / f"{c}_v{v:g}_t{t:g}"
-        try:
-            res = chain(netlist_path, cell, c, t, v, sim["bits"], sim["n_stages"], wd,
-                        internal=internal, tpl=tpl)
-        except SimError as err:
-            res = {"error": str(err)}
-        return {"corner": c, "vphi_v": v, "t_ns": t, "run_s": time.monotonic() - start, **res}
-
-    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-        return list(pool.map(one, jobs))

@@ -5,9 +5,12 @@ extracted cell, Verilog = hand functional model + specify read from the Liberty.
 
 LEF: the template's SITE, each pin's RECTs = its pin shapes (the .pin layer
 under its label), OBS = the rest of each routing metal.
-Liberty: arcs PHI_FL rising -> Y/YB rising and PHI_BI falling -> Y/YB falling
-(see simulate.related_pin) over input transition x total output capacitance;
-pin capacitances measured in the same benches (simulate.arcs).
+Liberty: one library per claimed corner holding every cell of the template;
+arcs PHI_FL rising -> Y/YB rising and PHI_BI falling -> Y/YB falling (see
+simulate.related_pin) over input transition x total output capacitance; pin
+capacitances measured in the same benches (simulate.arcs).
+Nothing is written until every view asked for has been made: a run that fails
+leaves the committed views as they were.
 """
 import argparse
 import re
@@ -17,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import build, simulate
+from . import build, extract, kit, simulate
 from . import template as tmpl
 
 PF_PER_FF = 1e-3
@@ -249,32 +252,36 @@ def _grid(tpl):
     return list(lib["t_ns"]), [slew_per_t * t for t in lib["t_ns"]], list(lib["extra_load_ff"])
 
 
-def characterize(tpl, cell, spice, workroot, corner):
-    """Run simulate.arcs over the template grid: {(t_ns, extra_ff): result}."""
+def characterize(tpl, p, load, workroot, corner):
+    """Run simulate.arcs of Part p, loaded by Part `load`, over the template
+    grid: {(t_ns, extra_ff): result}."""
     v = tpl["views"]
     t_list, _, extra = _grid(tpl)
     jobs = [(t, x) for t in t_list for x in extra]
 
     def one(job):
         t, x = job
-        return simulate.arcs(spice, cell, corner, t, tpl["phases"]["vphi_v"], x,
-                             Path(workroot) / f"{corner}_t{t:g}_x{x:g}", tpl=tpl)
+        return simulate.arcs(p, corner, t, tpl["phases"]["vphi_v"], x,
+                             Path(workroot) / f"{corner}_t{t:g}_x{x:g}", tpl=tpl, load=load)
 
     with ThreadPoolExecutor(max_workers=v["max_parallel"]) as pool:
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
-def liberty(tpl, cell, results, op_cond):
-    """Liberty text of one operating condition from characterize() results."""
+def _loads_pf(tpl, results):
+    """index_2: the load stage's input capacitance as measured (A or AB, the
+    larger) plus the template's extra loads."""
+    v = tpl["views"]
+    extra = list(v["liberty"]["extra_load_ff"])
+    c_in = max(results[(v["nominal_t_ns"], extra[0])]["load_ff"].values())
+    return [(c_in + x) * PF_PER_FF for x in extra]
+
+
+def liberty(tpl, results, op_cond):
+    """Liberty text of one operating condition: {cell: characterize() results}."""
     v, th = tpl["views"], tpl["sim"]["liberty"]
     digits = v["liberty"]["digits"]
     t_list, slews, extra = _grid(tpl)
-    nominal = results[(v["nominal_t_ns"], extra[0])]
-    cap_ff = nominal["cap_ff"]
-    entry = tmpl.cell(tpl, cell)
-    # the output's load is one stage's input (A or AB, the larger) plus the extra
-    c_in = max(cap_ff[p] for p in entry["inputs"])
-    loads_pf = [(c_in + x) * PF_PER_FF for x in extra]
     n = lambda x: _num(x, digits)  # noqa: E731
     row = lambda vals: '"' + ", ".join(n(x) for x in vals) + '"'  # noqa: E731
     pct = lambda frac: n(100 * frac)  # noqa: E731
@@ -299,11 +306,29 @@ def liberty(tpl, cell, results, op_cond):
            f"  operating_conditions ({op_cond}) {{",
            f"    process : {n(v['process'])};", f"    voltage : {n(vphi)};",
            f"    temperature : {n(v['temperature_c'])};", "  }",
-           f"  default_operating_conditions : {op_cond};",
-           "  lu_table_template (nrerl_phase_load) {",
-           "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-           f"    index_1 ({row(slews)});", f"    index_2 ({row(loads_pf)});", "  }",
-           f"  cell ({cell}) {{",
+           f"  default_operating_conditions : {op_cond};"]
+    # a table template per cell: each cell's load index starts at its own input
+    for cell in sorted(results):
+        out += [f"  lu_table_template ({table_template(cell)}) {{",
+                "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+                f"    index_1 ({row(slews)});", f"    index_2 ({row(_loads_pf(tpl, results[cell]))});", "  }"]
+    for cell in sorted(results):
+        out += _liberty_cell(tpl, cell, results[cell], n, row)
+    out += ["}", ""]
+    return "\n".join(out)
+
+
+def table_template(cell):
+    return f"{cell}_phase_load"
+
+
+def _liberty_cell(tpl, cell, results, n, row):
+    v = tpl["views"]
+    t_list, _, extra = _grid(tpl)
+    cap_ff = results[(v["nominal_t_ns"], extra[0])]["cap_ff"]
+    entry = tmpl.cell(tpl, cell)
+    loads_pf = _loads_pf(tpl, results)
+    out = [f"  cell ({cell}) {{",
            f"    area : {n(_cell_area(tpl, cell))};",
            "    dont_use : true;",       # adiabatic: never picked by synthesis or resizing
            "    dont_touch : true;"]
@@ -322,21 +347,21 @@ def liberty(tpl, cell, results, op_cond):
             out += ["      timing () {", f'        related_pin : "{related}";',
                     f"        timing_type : {kind};"]
             for table, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "transition_ns")):
-                out += _table(table, [[results[(t, x)]["arcs"][(pin, edge)][key] for x in extra]
-                                      for t in t_list], row)
+                out += _table(cell, table, [[results[(t, x)]["arcs"][(pin, edge)][key] for x in extra]
+                                            for t in t_list], row)
             out.append("      }")
         # every cycle exactly one of Y/YB rises on PHI_FL: the cycle's energy
         # goes on that arc, so a toggle count gives the phases' energy
         out += ["      internal_power () {", f'        related_pin : "{simulate.related_pin("rise")}";']
-        out += _table("rise_power", [[results[(t, x)]["energy_fj"] * PF_PER_FF for x in extra]
-                                     for t in t_list], row)
+        out += _table(cell, "rise_power", [[results[(t, x)]["energy_fj"] * PF_PER_FF for x in extra]
+                                           for t in t_list], row)
         out += ["      }", "    }"]
-    out += ["  }", "}", ""]
-    return "\n".join(out)
+    out.append("  }")
+    return out
 
 
-def _table(name, rows, row):
-    return [f"        {name} (nrerl_phase_load) {{",
+def _table(cell, name, rows, row):
+    return [f"        {name} ({table_template(cell)}) {{",
             "          values (" + ", \\\n            ".join(row(r) for r in rows) + ");", "        }"]
 
 
@@ -354,8 +379,9 @@ def read_liberty(text, cell):
         return [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
 
     figs = {}
-    tm = re.search(r"lu_table_template \(nrerl_phase_load\) \{(.*?)\n  \}", text, re.S)
-    cm = re.search(rf"\n  cell \({re.escape(cell)}\) \{{(.*)\n  \}}\n\}}", text, re.S)
+    name = re.escape(table_template(cell))
+    tm = re.search(rf"lu_table_template \({name}\) \{{(.*?)\n  \}}", text, re.S)
+    cm = re.search(rf"\n  cell \({re.escape(cell)}\) \{{(.*?)\n  \}}\n(?=  cell \(|\}})", text, re.S)
     if not tm or not cm:
         raise ViewError(f"Liberty has no table template or no cell {cell}")
     for key in ("index_1", "index_2"):
@@ -369,7 +395,7 @@ def read_liberty(text, cell):
             figs[("cap", pin)] = float(cap.group(1))
         for tmatch in re.finditer(r"(?:timing|internal_power) \(\) \{(.*?)\n      \}", pbody, re.S):
             related = re.search(r'related_pin : "(\w+)"', tmatch.group(1)).group(1)
-            for tab in re.finditer(r"(\w+) \(nrerl_phase_load\) \{\s*values \((.*?)\);", tmatch.group(1), re.S):
+            for tab in re.finditer(rf"(\w+) \({name}\) \{{\s*values \((.*?)\);", tmatch.group(1), re.S):
                 rows = [floats(r) for r in re.findall(r'"([^"]*)"', tab.group(2))]
                 figs[(pin, related, tab.group(1))] = rows
     return figs
@@ -435,29 +461,56 @@ def read_specify(text):
 
 # ---------------------------------------------------------------- main
 
-def write_views(tpl, cell, only=None, workroot=None):
-    out = []
+def make_views(tpl, names, only=None, workroot=None):
+    """{path: text} of the asked views of the named cells; nothing is written.
+    The Liberty is the library's: it always holds every cell of the template."""
+    workroot = Path(workroot or tmpl.BUILD / "views")
+    if only in (None, "liberty"):
+        kit.root()   # the Liberty runs the kit's models: say so before any work
+    texts = {}
+    for cell in sorted(tpl["cells"]) if only in (None, "liberty") else names:
+        if not build.cell_gds(cell).is_file():
+            raise ViewError(f"no layout {build.cell_gds(cell)}: build the cell first (python -m nrerl.build {cell})")
+    if only in (None, "lef"):
+        for cell in names:
+            texts[lef_path(tpl, cell)] = lef(tpl, cell, build.cell_gds(cell))
+    if only in (None, "liberty"):
+        results = {op: {} for _, op in corners(tpl)}
+        parts = {}
+        for cell in sorted(tpl["cells"]):
+            spice, internal = build.extracted(tpl, cell, workroot / cell / "extract")
+            parts[cell] = simulate.part(tpl, cell, spice, internal)
+        load = parts[tpl["views"]["liberty"]["load_cell"]]
+        for cell in sorted(tpl["cells"]):
+            for corner, op in corners(tpl):
+                results[op][cell] = characterize(tpl, parts[cell], load, workroot / cell / "arcs", corner)
+        for _, op in corners(tpl):
+            texts[liberty_path(tpl, op)] = liberty(tpl, results[op], op)
+    if only in (None, "verilog"):
+        nominal = liberty_path(tpl)
+        if nominal not in texts and not nominal.is_file():
+            raise ViewError(f"no Liberty {nominal}: write it first (--only liberty)")
+        lib = texts.get(nominal) or nominal.read_text()
+        for cell in names:
+            texts[verilog_path(tpl, cell)] = verilog(tpl, cell, lib)
+    return texts
+
+
+def write_views(tpl, texts):
+    """Write what make_views made; a new Liberty replaces those of another
+    amplitude (their names carry it)."""
     d = views_dir(tpl)
     d.mkdir(parents=True, exist_ok=True)
-    gds = build.cell_gds(cell)
-    if not gds.is_file():
-        raise ViewError(f"no layout {gds}: build the cell first (python -m nrerl.build {cell})")
-    if only in (None, "lef"):
-        lef_path(tpl, cell).write_text(lef(tpl, cell, gds))
-        out.append(lef_path(tpl, cell))
-    if only in (None, "liberty"):
-        workroot = Path(workroot or tmpl.BUILD / "views" / cell)
-        spice, _ = build.extracted(tpl, cell, workroot / "extract")
-        for corner, op_cond in corners(tpl):
-            results = characterize(tpl, cell, spice, workroot / "arcs", corner)
-            liberty_path(tpl, op_cond).write_text(liberty(tpl, cell, results, op_cond))
-            out.append(liberty_path(tpl, op_cond))
-    if only in (None, "verilog"):
-        if not liberty_path(tpl).is_file():
-            raise ViewError(f"no Liberty {liberty_path(tpl)}: write it first (--only liberty)")
-        verilog_path(tpl, cell).write_text(verilog(tpl, cell, liberty_path(tpl).read_text()))
-        out.append(verilog_path(tpl, cell))
-    return out
+    libs = {p for p in texts if p.suffix == ".lib"}
+    if libs:
+        for old in d.glob("nrerl_*.lib"):
+            if old not in libs:
+                old.unlink()
+    for path, text in texts.items():
+        tmp = path.with_suffix(path.suffix + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+    return sorted(texts)
 
 
 def main(argv=None):
@@ -465,10 +518,12 @@ def main(argv=None):
     ap.add_argument("--only", choices=("lef", "liberty", "verilog"))
     try:
         args, tpl, names = tmpl.parse_cells(ap, argv)
-        for name in names:
-            for path in write_views(tpl, name, args.only):
-                print(path)
-    except (tmpl.TemplateError, ViewError, simulate.SimError) as err:
+        for path in write_views(tpl, make_views(tpl, names, args.only)):
+            print(path)
+    except kit.NoKit as err:
+        print(err, file=sys.stderr)
+        return 2
+    except (tmpl.TemplateError, ViewError, simulate.SimError, extract.ExtractError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     return 0

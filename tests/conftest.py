@@ -1,6 +1,17 @@
-"""Shared fixtures: one build of each cell per test session, in build/."""
+"""Shared fixtures: every cell of the template, built, extracted and simulated
+once per test run, whichever pytest-xdist worker asks first.
+
+A test that takes the `cell` fixture runs once per template cell: adding a cell
+to the template adds all of its tests. The heavy results (layout, extraction,
+chains, a fresh Liberty, the block) are made once per run under
+build/tests/<run>/shared/ behind a file lock and read by every other worker;
+each worker runs its own benches in build/tests/<run>/<worker>/.
+"""
+import fcntl
 import json
 import os
+import pickle
+import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +20,13 @@ import pytest
 from nrerl import build, kit, simulate
 from nrerl import template as tmpl
 
-CELL = "nrerl_buf_x1"
+CELLS = sorted(tmpl.load()["cells"])
+
+
+def pytest_configure(config):
+    # one id for the whole run, the same in every xdist worker
+    worker_input = getattr(config, "workerinput", None)
+    config.nrerl_run = worker_input["testrunuid"] if worker_input else uuid.uuid4().hex
 
 
 def pytest_sessionstart(session):
@@ -26,52 +43,153 @@ def pytest_runtest_setup(item):
         pytest.fail(reason, pytrace=False)
 
 
+class SharedError(RuntimeError):
+    """A shared result failed to be made (in whichever worker made it)."""
+
+
+def run_root(config):
+    return tmpl.BUILD / "tests" / f"run-{config.nrerl_run[:12]}"
+
+
+def shared(config, key, make):
+    """make() once per test run for all workers; its result is pickled. A
+    failure is kept too, so a second worker reports it instead of redoing it."""
+    folder = run_root(config) / "shared"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{key}.pkl"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.is_file():
+            try:
+                value = ("ok", make())
+            except Exception as err:  # noqa: BLE001 - kept and raised in every worker
+                value = ("error", f"{type(err).__name__}: {err}")
+            path.write_bytes(pickle.dumps(value))
+        status, value = pickle.loads(path.read_bytes())
+    if status == "error":
+        raise SharedError(f"{key}: {value}")
+    return value
+
+
+def shared_dir(config, key):
+    path = run_root(config) / "shared" / key
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# ---------------------------------------------------------------- per cell
+
+def cell_gds_of(config, tpl, name):
+    return shared(config, f"gds-{name}", lambda: build.build_cell(tpl, name))
+
+
+def extracted_of(config, tpl, name):
+    """(extracted spice, CDL internal net -> extracted node) of the built cell."""
+    cell_gds_of(config, tpl, name)
+    return shared(config, f"extract-{name}",
+                  lambda: build.extracted(tpl, name, shared_dir(config, f"extract-{name}")))
+
+
+def part_of(config, tpl, name):
+    spice, internal = extracted_of(config, tpl, name)
+    return simulate.part(tpl, name, spice, internal)
+
+
+def chains_of(config, tpl, name):
+    """The extracted cell in a chain at every claimed corner and both T:
+    {(corner, t_ns): simulate.chain result}; the figures go to build/reports/."""
+    def make():
+        p = part_of(config, tpl, name)
+        sim, vphi = tpl["sim"], tpl["phases"]["vphi_v"]
+        runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
+        work = shared_dir(config, f"chains-{name}")
+
+        def one(run):
+            corner, t_ns = run
+            return simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                                  work / f"{corner}_{t_ns}", tpl=tpl)
+
+        with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
+            out = dict(zip(runs, pool.map(one, runs)))
+        report = tmpl.BUILD / "reports" / f"{name}_chain.json"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(json.dumps({f"{c} T={t}ns": r for (c, t), r in out.items()}, indent=1, default=str))
+        return out
+    return shared(config, f"chains-{name}", make)
+
+
+def liberty_chains_of(config, tpl, name):
+    """Chains in the Liberty's context for `name`: ({(corner, t_ns): result},
+    the inner stages that are `name`). The Liberty characterizes every cell
+    driven by a stage of views.liberty.load_cell and loaded by two more (an
+    output falls through the next stage's backward switch, gated by that
+    stage's own boosted output), so a cell other than that one is read from a
+    chain of load_cell with `name` in every fourth stage."""
+    load = tpl["views"]["liberty"]["load_cell"]
+    sim = tpl["sim"]
+    inner = range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"])
+    if name == load:
+        return chains_of(config, tpl, name), list(inner)
+
+    def make():
+        load_part = part_of(config, tpl, load)
+        parts = [load_part, part_of(config, tpl, name), load_part, load_part]
+        runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
+        work = shared_dir(config, f"liberty-chains-{name}")
+
+        def one(run):
+            corner, t_ns = run
+            return simulate.chain(parts, corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
+                                  work / f"{corner}_{t_ns}", tpl=tpl)
+
+        with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
+            return dict(zip(runs, pool.map(one, runs)))
+    return shared(config, f"liberty-chains-{name}", make), [k for k in inner if k % 4 == 1]
+
+
 @pytest.fixture(scope="session")
 def tpl():
     return tmpl.load()
 
 
-@pytest.fixture(scope="session")
-def cell_gds(tpl):
-    return build.build_cell(tpl, CELL)
+@pytest.fixture(scope="session", params=CELLS)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="session")
-def cell_cdl(tpl):
-    return build.cell_cdl(tpl, CELL)
+def cell_gds(request, tpl, cell):
+    return cell_gds_of(request.config, tpl, cell)
 
 
 @pytest.fixture(scope="session")
-def extracted(tpl, cell_gds, workdir):
-    """(extracted spice, CDL internal net -> extracted node) of the built cell."""
-    return build.extracted(tpl, CELL, workdir / "extract")
+def cell_cdl(tpl, cell):
+    return build.cell_cdl(tpl, cell)
 
 
 @pytest.fixture(scope="session")
-def workdir():
+def extracted(request, tpl, cell):
+    return extracted_of(request.config, tpl, cell)
+
+
+@pytest.fixture(scope="session")
+def part(request, tpl, cell):
+    return part_of(request.config, tpl, cell)
+
+
+@pytest.fixture(scope="session")
+def chains(request, tpl, cell):
+    return chains_of(request.config, tpl, cell)
+
+
+@pytest.fixture(scope="session")
+def liberty_chains(request, tpl, cell):
+    return liberty_chains_of(request.config, tpl, cell)
+
+
+@pytest.fixture(scope="session")
+def workdir(request):
     """A run folder of this test worker (pytest-xdist names it gw0, gw1, ...)."""
-    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
-    path = tmpl.BUILD / "tests" / worker
+    path = run_root(request.config) / os.environ.get("PYTEST_XDIST_WORKER", "main")
     path.mkdir(parents=True, exist_ok=True)
     return Path(path)
-
-
-@pytest.fixture(scope="session")
-def chains(tpl, extracted, workdir):
-    """The extracted cell in a chain at every claimed corner and both T:
-    {(corner, t_ns): simulate.chain result}; the figures go to build/reports/."""
-    spice, internal = extracted
-    sim, vphi = tpl["sim"], tpl["phases"]["vphi_v"]
-    runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
-
-    def one(run):
-        corner, t_ns = run
-        return simulate.chain(spice, CELL, corner, t_ns, vphi, sim["bits"], sim["n_stages"],
-                              workdir / "chain" / f"{corner}_{t_ns}", internal=internal, tpl=tpl)
-
-    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-        out = dict(zip(runs, pool.map(one, runs)))
-    report = tmpl.BUILD / "reports" / f"{CELL}_chain.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps({f"{c} T={t}ns": r for (c, t), r in out.items()}, indent=1, default=str))
-    return out

@@ -1,4 +1,4 @@
-"""The ORFS block (block/): a chain of nrerl_buf_x1 among kit rows, placed and
+"""The ORFS block (block/): a chain of the template's block.cell among kit rows, placed and
 routed on ihp-sg13g2, then the kit's DRC and LVS and STA with our Liberty.
 
 One run of the block's one command (block/Makefile `all`) in its own run folder
@@ -8,16 +8,15 @@ that stopped early fails the tests of the steps it never reached.
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
+from nrerl import build
 from nrerl import template as tmpl
 from nrerl import views
 
-from conftest import CELL
+from conftest import cell_gds_of, shared, shared_dir
 
 BLOCK = tmpl.ROOT / "block"
 TOP = "nrerl_block"
@@ -42,19 +41,21 @@ def _make(work, *args):
                           env=env, check=False)
 
 
-@pytest.fixture(scope="module")
-def block(tpl, cell_gds):
-    """One fresh run of the block in build/block_test/<worker>: (run folder, make result)."""
-    assert tpl["block"]["cell"] == CELL, "the block's stage is not the cell this session builds"
-    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
-    work = tmpl.BUILD / "block_test" / worker
-    shutil.rmtree(work, ignore_errors=True)   # no result of an earlier run may be read
-    work.mkdir(parents=True)
-    # the cell as this session built it; NUM_CORES and every number: the template
-    # -k: a failed step leaves the other steps' verdicts to their own tests
-    run = _make(work, "-k", f"NRERL_GDS_SRC={cell_gds}", "all")
-    (work / "make.log").write_text(run.stdout)
-    return work, run
+STAGE = tmpl.load()["block"]["cell"]   # the block's stage (template block.cell)
+
+
+@pytest.fixture(scope="session")
+def block(request, tpl):
+    """One fresh run of the block per test run, whichever worker asks first:
+    (run folder, make result)."""
+    def make():
+        work = shared_dir(request.config, "block")
+        # the cell as this run built it; NUM_CORES and every number: the template
+        # -k: a failed step leaves the other steps' verdicts to their own tests
+        run = _make(work, "-k", f"NRERL_GDS_SRC={cell_gds_of(request.config, tpl, STAGE)}", "all")
+        (work / "make.log").write_text(run.stdout)
+        return work, run
+    return shared(request.config, "block", make)
 
 
 def _signoff(block, name):
@@ -98,7 +99,7 @@ def test_drc_clean(block):
 def test_lvs_match(block, tpl):
     lines = _signoff(block, "lvs_result.txt").splitlines()
     assert lines[0] == "LVS match", "\n".join(lines)
-    assert f"instances {CELL} Match {tpl['block']['stages']}" in lines
+    assert f"instances {STAGE} Match {tpl['block']['stages']}" in lines
 
 
 def test_sta_arc_is_our_liberty_table(block, tpl):
@@ -107,10 +108,10 @@ def test_sta_arc_is_our_liberty_table(block, tpl):
     log = _signoff(block, "sta.log")
     arc = sta_arc.parse_dcalc(log)
     inst, from_pin, to_pin = tpl["block"]["sta_arc"]
-    assert (arc["cell"], arc["from"], arc["to"]) == (CELL, from_pin, to_pin)
+    assert (arc["cell"], arc["from"], arc["to"]) == (STAGE, from_pin, to_pin)
     # the Liberty copy the run read (block/Makefile snapshots the views)
     lib = (work / "views" / views.liberty_path(tpl).name).read_text()
-    figs = views.read_liberty(lib, CELL)
+    figs = views.read_liberty(lib, STAGE)
     _, _, slew_ns = template_mk.phase_clocks(tpl)
     assert arc["slew_ns"] == pytest.approx(slew_ns)
     # the load is the next stage's input plus wire, inside the table
@@ -126,7 +127,7 @@ def test_block_holds_chain_and_kit_cells(block, tpl):
     """The chain and the kit shift register, and kit cells right beside ours."""
     text = _signoff(block, "place_check.txt")
     masters = {m: int(n) for m, n in re.findall(r"^NRERL_MASTER (\S+) (\d+)$", text, re.M)}
-    assert masters.get(CELL, 0) >= tpl["block"]["stages"] >= 6
+    assert masters.get(STAGE, 0) >= tpl["block"]["stages"] >= 6
     kit_logic = {m: n for m, n in masters.items()
                  if m.startswith("sg13g2_") and not m.startswith("sg13g2_fill_")}
     flops = sum(n for m, n in kit_logic.items() if m.startswith("sg13g2_dfrbp_"))
@@ -147,7 +148,7 @@ def _swap_pins_in_devices(cdl_text, a, b):
     return "\n".join(out) + "\n"
 
 
-def test_lvs_catches_swapped_pins(block, tpl, cell_cdl):
+def test_lvs_catches_swapped_pins(block, tpl):
     """Damage: PHI_FL and PHI_BL swapped in our CDL -> the block's LVS says mismatch.
     (Swapping them on the .SUBCKT line alone is no damage: write_cdl takes the
     pin order from the same CDL.) Reuses the routed block; the flow must not rerun."""
@@ -155,10 +156,10 @@ def test_lvs_catches_swapped_pins(block, tpl, cell_cdl):
     final_gds = work / "results" / "ihp-sg13g2" / TOP / "base" / "6_final.gds"
     assert final_gds.is_file(), "the block run left no routed GDS"
     stamp = final_gds.stat().st_mtime_ns
-    good = Path(cell_cdl).read_text()
+    good = build.cell_cdl(tpl, STAGE).read_text()
     bad = _swap_pins_in_devices(good, "PHI_FL", "PHI_BL")
     assert bad != good and bad.count("PHI_FL") == good.count("PHI_FL")
-    damaged = work / "damage" / f"{CELL}.cdl"
+    damaged = work / "damage" / f"{STAGE}.cdl"
     damaged.parent.mkdir(parents=True, exist_ok=True)
     damaged.write_text(bad)
     signoff = work / "damage" / "signoff"
@@ -168,4 +169,4 @@ def test_lvs_catches_swapped_pins(block, tpl, cell_cdl):
     assert result.is_file(), run.stdout[-3000:]
     lines = result.read_text().splitlines()
     assert lines[0] == "LVS mismatch", "\n".join(lines)
-    assert f"instances {CELL} Mismatch {tpl['block']['stages']}" in lines
+    assert f"instances {STAGE} Mismatch {tpl['block']['stages']}" in lines

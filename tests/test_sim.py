@@ -1,59 +1,58 @@
-"""The extracted cell in a chain on ideal six-phase power, at every claimed corner."""
+"""Extracted cells in chains on ideal six-phase power, at every claimed corner."""
+import dataclasses
 import json
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from nrerl import simulate, views
+from conftest import CELLS, chains_of, extracted_of, part_of, shared, shared_dir
+from nrerl import build, extract, simulate, supply, views
 from nrerl import template as tmpl
 
-from conftest import CELL
+TPL = tmpl.load()
+ISOLATED = [c for c in CELLS if TPL["cells"][c]["input_isolation"]]
 
 
-@pytest.fixture(scope="module")
-def verilog_seqs(tpl, workdir):
-    """The committed Verilog view in the same chain, same stimulus."""
-    sim = tpl["sim"]
-    return simulate.verilog_bits(views.verilog_path(tpl, CELL), sim["bits"], sim["n_stages"],
-                                 min(sim["t_ns"]), workdir / "verilog", tpl=tpl)
+def _models(tpl, cells):
+    return {c: views.verilog_path(tpl, c) for c in cells}
 
 
-@pytest.fixture(scope="module")
-def kit_chains(tpl, chains, workdir):
-    """The kit's flop chain at every corner and T of `chains`; both figures go
-    to build/reports/kit_reference.json."""
+@pytest.fixture(scope="session")
+def kit_chains(request, tpl):
+    """The kit's flop chain at every claimed corner and T; with every cell's
+    chain figures in build/reports/kit_reference.json."""
     sim = tpl["sim"]
     runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
 
-    def one(run):
-        corner, t_ns = run
-        return simulate.kit_chain(corner, t_ns, sim["bits"], sim["n_stages"],
-                                  workdir / "kit_chain" / f"{corner}_{t_ns}", tpl=tpl)
+    def make():
+        work = shared_dir(request.config, "kit_chain")
 
-    with ThreadPoolExecutor(max_workers=sim["kit_reference"]["max_parallel"]) as pool:
-        out = dict(zip(runs, pool.map(one, runs)))
-    report = tmpl.BUILD / "reports" / "kit_reference.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps({f"{c} T={t}ns": {
-        "ours_fj_per_stage_cycle": chains[c, t]["energy_fj"],
-        "kit_cell": sim["kit_reference"]["cell"],
-        "kit": out[c, t],
-        "kit_over_ours": out[c, t]["energy_fj"] / chains[c, t]["energy_fj"],
-    } for c, t in runs}, indent=1))
-    return out
+        def one(run):
+            corner, t_ns = run
+            return simulate.kit_chain(corner, t_ns, sim["bits"], sim["n_stages"], work / f"{corner}_{t_ns}", tpl=tpl)
+
+        with ThreadPoolExecutor(max_workers=sim["kit_reference"]["max_parallel"]) as pool:
+            return dict(zip(runs, pool.map(one, runs)))
+    return shared(request.config, "kit_chain", make)
 
 
 def test_chain_has_enough_stages(tpl):
     assert tpl["sim"]["n_stages"] >= 4
 
 
-def test_bits_equal_verilog_model(tpl, chains, verilog_seqs):
-    assert verilog_seqs[-1] == list(tpl["sim"]["bits"])
+def test_bits_equal_verilog_model(tpl, cell, cell_cdl, chains, workdir):
+    sim = tpl["sim"]
+    want = simulate.expected([simulate.part(tpl, cell, cell_cdl)], sim["bits"], sim["n_stages"])
+    seqs = simulate.verilog_bits(_models(tpl, [cell]), [cell], sim["bits"], sim["n_stages"],
+                                 min(sim["t_ns"]), workdir / f"verilog_{cell}", tpl=tpl)
+    assert seqs == want, f"Verilog {seqs} != the template's function {want}"
     for key, res in chains.items():
-        assert res["seqs"] == verilog_seqs, f"{key}: analog {res['seqs']} != Verilog {verilog_seqs}"
+        assert res["seqs"] == seqs, f"{key}: analog {res['seqs']} != Verilog {seqs}"
 
 
-def test_outputs_reach_full_swing(tpl, chains):
+def test_outputs_reach_full_swing(tpl, cell, chains):
+    """The boost the next logic switch sees, and the undriven rail over the
+    whole token (PHI_FL's rise to PHI_BI's fall), not at one instant."""
     spec, vphi = tpl["sim"]["full_swing"], tpl["phases"]["vphi_v"]
     for key, res in chains.items():
         fs = res["full_swing"]
@@ -61,22 +60,208 @@ def test_outputs_reach_full_swing(tpl, chains):
         assert fs["y_low_v"] <= spec["low_max_v"], (key, fs)
 
 
-def test_bootstrapped_nodes_under_kit_limit(tpl, chains):
+def test_bootstrapped_nodes_under_kit_limit(tpl, cell, chains):
     for key, res in chains.items():
         assert res["peak_boot_v"] < tpl["kit"]["vgs_max_v"], (key, res["peak_boot_v"], res["peak_node"])
 
 
-def test_energy_falls_as_transition_slows(tpl, chains):
+def test_energy_falls_as_transition_slows(tpl, cell, chains):
     fast, slow = sorted(tpl["sim"]["t_ns"])
     for corner in tpl["sim"]["corners"]:
         assert chains[corner, slow]["energy_fj"] < chains[corner, fast]["energy_fj"], corner
 
 
-def test_energy_below_kit_flop(chains, kit_chains):
+def test_energy_below_kit_flop(tpl, cell, chains, kit_chains):
     """Our stage per cycle against the kit flop's VDD energy per bit per stage
     (its clock input not even counted), after checking both chains shift."""
+    report = tmpl.BUILD / "reports" / f"kit_reference_{cell}.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({f"{c} T={t}ns": {
+        "ours_fj_per_stage_cycle": chains[c, t]["energy_fj"], "kit": kit_chains[c, t],
+        "kit_over_ours": kit_chains[c, t]["energy_fj"] / chains[c, t]["energy_fj"]}
+        for c, t in kit_chains}, indent=1))
     for key, kit_res in kit_chains.items():
         assert kit_res["logic_ok"], (key, kit_res["seqs"])
         ours = chains[key]
         assert ours["logic_ok"], (key, ours["seqs"])
         assert ours["energy_fj"] < kit_res["energy_fj"], (key, ours["energy_fj"], kit_res["energy_fj"])
+
+
+# ------------------------------------------------------------------ mixed chain
+
+def test_mixed_chain_equals_verilog_models(request, tpl, workdir):
+    """Every cell in turn in one extracted chain (template order of names),
+    tt at the nominal T: its bits are the Verilog models' and the functions'."""
+    sim = tpl["sim"]
+    parts = [part_of(request.config, tpl, c) for c in CELLS]
+    res = simulate.chain(parts, sim["corners"][0], tpl["views"]["nominal_t_ns"], tpl["phases"]["vphi_v"],
+                         sim["bits"], sim["n_stages"], workdir / "mixed_chain", tpl=tpl)
+    seqs = simulate.verilog_bits(_models(tpl, CELLS), CELLS, sim["bits"], sim["n_stages"],
+                                 tpl["views"]["nominal_t_ns"], workdir / "mixed_verilog", tpl=tpl)
+    assert seqs == res["expected"], (seqs, res["expected"])
+    assert res["seqs"] == seqs, (res["seqs"], seqs)
+    assert supply.problems({**res, "vphi_v": tpl["phases"]["vphi_v"]}, tpl) == []
+
+
+# ------------------------------------------------------------------ wrong phase
+
+def energy_step(correct, wrong, n_inst):
+    """(step of the whole bench's energy per cycle, threshold), fJ.
+
+    Both benches run the same bits over the same whole repetitions of the
+    pattern, so their means per cycle compare directly. Threshold: the correct
+    chain's own spread, its inner stages' largest energy difference (identical
+    cells doing identical work), taken by every instance of the bench: the
+    most a correctly wired chain could differ from itself."""
+    spread = max(correct["energy_fj_stage"]) - min(correct["energy_fj_stage"])
+    return wrong["energy_fj_bench"] - correct["energy_fj_bench"], n_inst * spread
+
+
+@pytest.mark.parametrize("pin", sorted(TPL["sim"]["wrong_phase"]["rewire"]))
+def test_wrong_isolation_phase_shows_non_adiabatic_step(tpl, cell, part, chains, workdir, pin):
+    """The mission's acceptance test: one inner stage's isolation gate on the
+    wrong phase. The logic may still be right; the whole bench's energy per
+    cycle (every source) must step up by more than the correct chain's spread."""
+    sim, wp = tpl["sim"], tpl["sim"]["wrong_phase"]
+    corner, t_ns = sim["corners"][0], tpl["views"]["nominal_t_ns"]
+    assert wp["stage"] in range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]), "not an inner stage"
+    correct = chains[corner, t_ns]
+    wrong = simulate.chain([part], corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
+                           workdir / f"wrong_{cell}_{pin}", tpl=tpl, rewire={wp["stage"]: {pin: wp["rewire"][pin]}})
+    step, threshold = energy_step(correct, wrong, sim["n_stages"] + 1)
+    report = tmpl.BUILD / "reports" / f"wrong_phase_{cell}_{pin}.json"
+    report.write_text(json.dumps({"correct_fj_cycles": correct["energy_fj_bench_cycles"],
+                                  "wrong_fj_cycles": wrong["energy_fj_bench_cycles"], "logic_ok": wrong["logic_ok"],
+                                  "step_fj": step, "threshold_fj": threshold}, indent=1))
+    assert threshold > 0, "the correct chain's stages agree exactly: no spread to set a threshold"
+    assert step >= threshold, (step, threshold)
+
+
+def _bench(stage_fj, bench_fj):
+    return {"energy_fj_stage": stage_fj, "energy_fj_bench": bench_fj}
+
+
+def test_energy_step_gate_bites():
+    """At the threshold passes; just under, or a step down, fails."""
+    correct = _bench([0.70, 0.72], 5.0)
+    threshold = 7 * 0.02
+    step, limit = energy_step(correct, _bench([0, 0], 5.0 + threshold), 7)
+    assert limit == pytest.approx(threshold) and step >= limit - 1e-12
+    step, limit = energy_step(correct, _bench([0, 0], 5.0 + 0.99 * threshold), 7)
+    assert step < limit
+    step, limit = energy_step(correct, _bench([0, 0], 4.0), 7)
+    assert step < 0 < limit
+
+
+# ------------------------------------------------------------------ M_T's phase
+
+@pytest.mark.parametrize("cell_t", ISOLATED)
+def test_isolation_gate_phase(request, tpl, workdir, cell_t):
+    """M_T's gate on each of the six phases in turn: the extracted cell with
+    M_T's gate split onto a pin of its own, in the chain at the first claimed
+    corner and both T. The phase the hand CDL gives it meets every stated
+    figure (supply.problems, and energy falls as T slows); every other phase
+    breaks one, or costs more energy per cycle (whole bench, nominal T)."""
+    sim, count = tpl["sim"], tpl["phases"]["count"]
+    corner, fast, slow = sim["corners"][0], min(sim["t_ns"]), max(sim["t_ns"])
+    devices = tpl["cells"][cell_t]["input_isolation"]
+    cdl = build.cell_cdl(tpl, cell_t)
+    gate_pins = {d.g for d in simulate.read_cdl(cdl, cell_t, tpl["kit"]["grid_um"]).devices if d.name in devices}
+    assert len(gate_pins) == 1, gate_pins
+    chosen = tpl["phases"]["pin_offsets"][gate_pins.pop()]
+    spice, internal = extracted_of(request.config, tpl, cell_t)
+    split = extract.with_gate_port(spice, cell_t, cdl, devices, "PHI_T", workdir / f"{cell_t}_split.spice", tpl)
+    base = simulate.part(tpl, cell_t, split, internal)
+    jobs = [(o, t) for o in range(count) for t in (fast, slow)]
+
+    def one(job):
+        offset, t_ns = job
+        p = dataclasses.replace(base, phase_pins=base.phase_pins + (("PHI_T", offset),))
+        res = simulate.chain([p], corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
+                             workdir / f"mt_{cell_t}_{offset}_{t_ns}", tpl=tpl)
+        return {**res, "vphi_v": tpl["phases"]["vphi_v"]}
+
+    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
+        runs = dict(zip(jobs, pool.map(one, jobs)))
+    summary = {}
+    for o in range(count):
+        found = [f"T={t}: {p}" for t in (fast, slow) for p in supply.problems(runs[o, t], tpl)]
+        if runs[o, slow]["energy_fj"] >= runs[o, fast]["energy_fj"]:
+            found.append(f"energy per stage {runs[o, fast]['energy_fj']:.3f} fJ at T={fast} "
+                         f"rises to {runs[o, slow]['energy_fj']:.3f} fJ at T={slow}")
+        summary[o] = {"problems": found, "energy_fj_bench": runs[o, slow]["energy_fj_bench"],
+                      "energy_fj_stage": {fast: runs[o, fast]["energy_fj"], slow: runs[o, slow]["energy_fj"]},
+                      "peak_boot_v": runs[o, slow]["peak_boot_v"], "logic_ok": runs[o, slow]["logic_ok"]}
+    (tmpl.BUILD / "reports" / f"isolation_phase_{cell_t}.json").write_text(json.dumps(summary, indent=1))
+    # the split netlist with M_T back on its own phase is the cell itself
+    plain = chains_of(request.config, tpl, cell_t)[corner, slow]
+    assert runs[chosen, slow]["energy_fj_bench"] == pytest.approx(plain["energy_fj_bench"], rel=1e-3)
+    assert summary[chosen]["problems"] == [], summary[chosen]
+    for offset, s in summary.items():
+        if offset != chosen:
+            assert s["problems"] or s["energy_fj_bench"] > summary[chosen]["energy_fj_bench"], (offset, s)
+
+
+# ------------------------------------------------------------------ fan-out
+
+def _counterpart(tpl, cell):
+    """The template cell with the same function and pins and no M_T."""
+    e = tpl["cells"][cell]
+    same = [c for c in CELLS if c != cell and not tpl["cells"][c]["input_isolation"]
+            and all(tpl["cells"][c][k] == e[k] for k in ("function", "inputs", "outputs", "phases"))]
+    assert len(same) == 1, (cell, same)
+    return same[0]
+
+
+@pytest.mark.parametrize("cell_t", ISOLATED)
+def test_fanout_of_four(request, tpl, workdir, cell_t):
+    """The input net of one inner stage loaded by extra_inputs more extracted
+    stage inputs of the same cell (fan-out 4), at every claimed corner and the
+    nominal T, for the M_T cell and the cell it isolates. Both still give the
+    right bits; the M_T cell's logic node stays at least as high as the other
+    cell's in the same place. Figures (against fan-out 1) in build/reports/."""
+    sim, fo = tpl["sim"], tpl["sim"]["fanout"]
+    t_ns, vphi = tpl["views"]["nominal_t_ns"], tpl["phases"]["vphi_v"]
+    k = fo["stage"]
+    assert k in range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]), "not an inner stage"
+    pair = (cell_t, _counterpart(tpl, cell_t))
+    jobs = [(c, corner) for c in pair for corner in sim["corners"]]
+
+    def one(job):
+        c, corner = job
+        return simulate.chain([part_of(request.config, tpl, c)], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                              workdir / f"fanout_{c}_{corner}", tpl=tpl, fanout={k: fo["extra_inputs"]})
+
+    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
+        loaded = dict(zip(jobs, pool.map(one, jobs)))
+    inner = list(range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]))
+    figures = {}
+    for (c, corner), res in loaded.items():
+        alone = chains_of(request.config, tpl, c)[corner, t_ns]
+        figures[f"{c} {corner}"] = {
+            "logic_ok": res["logic_ok"],
+            "n_high_over_vphi": {"fo1": alone["full_swing_stage"][k]["n_high_over_vphi"],
+                                 "fo4": res["full_swing_stage"][k]["n_high_over_vphi"]},
+            "stage_energy_fj": {"fo1": alone["energy_fj_stage"][inner.index(k)],
+                                "fo4": res["energy_fj_stage"][inner.index(k)]},
+            "driver_energy_fj": {"fo1": alone["energy_fj_stage"][inner.index(k - 1)],
+                                 "fo4": res["energy_fj_stage"][inner.index(k - 1)]},
+            "bench_energy_fj": {"fo1": alone["energy_fj_bench"], "fo4": res["energy_fj_bench"]}}
+    (tmpl.BUILD / "reports" / f"fanout_{cell_t}.json").write_text(json.dumps(figures, indent=1))
+    for corner in sim["corners"]:
+        mine, other = (figures[f"{c} {corner}"] for c in pair)
+        assert mine["logic_ok"] and other["logic_ok"], corner
+        assert mine["n_high_over_vphi"]["fo4"] >= other["n_high_over_vphi"]["fo4"], (corner, mine, other)
+
+
+def test_undriven_rail_is_read_over_the_window():
+    """A glitch between samples and away from the window's ends is what the
+    full-swing check reads, not a point; one just outside is not."""
+    import numpy as np
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.zeros_like(t)
+    v[37] = 0.2                    # inside [2, 8], between the ends
+    v[90] = 0.5                    # outside
+    w = {"time": t, "y": v}
+    assert simulate._window_max(w, "y", 2.0, 8.0) == pytest.approx(0.2)
+    assert simulate._at(w, "y", 5.0) == 0.0

@@ -30,9 +30,9 @@ module nrerl_buf_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
   end
   // delays (ns): Liberty cell_rise/cell_fall at T = 100 ns, load = one stage; written by nrerl.views
   specify
-    (posedge PHI_FL => (Y +: A)) = 0.583;
-    (negedge PHI_BI => (Y +: 1'b0)) = 0.678;
-    (posedge PHI_FL => (YB +: AB)) = 0.557;
-    (negedge PHI_BI => (YB +: 1'b0)) = 0.951;
+    (posedge PHI_FL => (Y +: A)) = 0.963;
+    (negedge PHI_BI => (Y +: 1'b0)) = 1.613;
+    (posedge PHI_FL => (YB +: AB)) = 0.941;
+    (negedge PHI_BI => (YB +: 1'b0)) = 2.943;
   endspecify
 endmodule

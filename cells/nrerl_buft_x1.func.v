@@ -1,0 +1,28 @@
+`timescale 1ns / 1ps
+// nrerl_buft_x1 -- functional model of the nRERL buffer with input isolation
+// switches M_T (Lim/Kim/Chae, JSSC 2000, Fig. 4(c) in the Fig. 6(a) buffer).
+// Dual rail with a null state: Y/YB are both 0 between tokens. M_T only keeps
+// the logic switches' gates apart from the input net; the logic is the buffer's.
+//   rising  PHI_FL : the forward path charges Y/YB from A/AB (one of them goes to 1)
+//   falling PHI_BI : Y/YB return to null (through the next stage's backward path)
+// PHI_FI and PHI_BL gate isolation/backward switches only; they do not move Y.
+module nrerl_buft_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
+  input A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI;
+  output Y, YB;
+  reg Y, YB;
+
+  initial begin
+    Y = 1'b0;
+    YB = 1'b0;
+  end
+
+  always @(posedge PHI_FL) begin
+    Y <= A;
+    YB <= AB;
+  end
+
+  always @(negedge PHI_BI) begin
+    Y <= 1'b0;
+    YB <= 1'b0;
+  end
+endmodule
