@@ -14,7 +14,8 @@ The chain input is driven like a previous stage would: an ideal source that
 follows phase 0 when the bit is 1 (the other rail when 0), through an
 sg13_lv_nmos switch gated by phase count-1 into A/AB, with cross-coupled clamps
 on A/AB. The last counted stage is followed by one more instance that recovers
-its outputs; that instance is not counted.
+its outputs; that instance is not counted, and its own outputs are recovered by
+the mirror of the driver, an ideal next stage's backward path (_ideal_rails).
 
 A netlist is a file path: the hand CDL (its M lines become X lines for the kit
 subckt) or an extracted SPICE file. Instances are wired by port name, so the
@@ -248,6 +249,11 @@ def _supplies(clock, t_stop, tpl):
     return lines, [(f"VP{j}", f"p{j}") for j in range(clock.count)] + [("VDDR", "vdd")]
 
 
+def _switch(tpl):
+    """The kit device and size of the benches' driver, recovery and clamp switches."""
+    return f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
+
+
 def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
     """Two ideal sources that follow `phase` in the cycles whose bit of `seq`
     is 1 (the second: 0), each through a switch gated by phase `gate` to y (yb).
@@ -257,7 +263,7 @@ def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
     (phase s+3, gate s+4 for stage s) as a next stage's backward path: without
     it that output stays charged and the next different token drives it
     against its clamp for a whole phase, a loss of the bench, not the chain."""
-    dev = f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
+    dev = _switch(tpl)
     ones = lambda n: n >= 0 and seq[n % len(seq)] == 1  # noqa: E731
     src = name.lower()
     lines = [f"V{name} {src} 0 {clock.pwl(phase, t_stop, gate=ones)}",
@@ -270,8 +276,7 @@ def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
 def _driver(clock, bits, t_stop, tpl):
     """The chain input, driven like a previous stage would, with its clamps."""
     lines, sources = _ideal_rails(clock, t_stop, tpl, "DA", bits, 0, -1, "a0", "ab0")
-    dev = f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
-    return lines + [f"XDCA a0 ab0 0 0 {dev}", f"XDCB ab0 a0 0 0 {dev}"], sources
+    return lines + [f"XDCA a0 ab0 0 0 {_switch(tpl)}", f"XDCB ab0 a0 0 0 {_switch(tpl)}"], sources
 
 
 def _bench_sources(clock, bits, t_stop, tpl, parts, n_inst, fanout=None):
@@ -323,13 +328,17 @@ def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None):
             lines.append(f"VM{k}_{pin.lower()} p{j} {nets[pin]} 0")
         lines.append(_instance(f"XS{k}", ports[p.cell], p.cell, nets))
         for e in range((fanout or {}).get(k, 0)):
-            for i, q in enumerate((p, _part(parts, k + 1))):
-                a, ab = (f"a{k}", f"ab{k}") if i == 0 else (f"f{k}_{e}", f"fb{k}_{e}")
-                out = (f"f{k}_{e}", f"fb{k}_{e}") if i == 0 else (f"g{k}_{e}", f"gb{k}_{e}")
-                fnets = {"A": a, "AB": ab, "Y": out[0], "YB": out[1], "VDD": "vdd", "VSS": "0",
-                         **{pin: f"p{j}" for pin, j in stage_phases(q, k + i, count).items()}}
-                lines.append(_instance(f"XF{k}_{e}_{i}", ports[q.cell], q.cell, fnets))
+            mid, end = (f"f{k}_{e}", f"fb{k}_{e}"), (f"g{k}_{e}", f"gb{k}_{e}")
+            lines += [_unmetered(p, k, (f"a{k}", f"ab{k}"), mid, ports, count, f"XF{k}_{e}_0"),
+                      _unmetered(_part(parts, k + 1), k + 1, mid, end, ports, count, f"XF{k}_{e}_1")]
     return lines
+
+
+def _unmetered(p, k, ins, outs, ports, count, name):
+    """An instance of p at stage k's phases, inputs ins, outputs outs, no ammeters."""
+    nets = {"A": ins[0], "AB": ins[1], "Y": outs[0], "YB": outs[1], "VDD": "vdd", "VSS": "0",
+            **{pin: f"p{j}" for pin, j in stage_phases(p, k, count).items()}}
+    return _instance(name, ports[p.cell], p.cell, nets)
 
 
 def _power_lets(parts, stages, count, sources, rewire=None):
@@ -440,7 +449,7 @@ def _energy_window(sim, clock, bits):
     return t0, t0 + len(bits) * clock.period
 
 
-def _inner_stages(sim, n_stages):
+def inner_stages(sim, n_stages):
     """Counted stages less edge_stages at each end: those energy is read from."""
     if n_stages < 2 * sim["edge_stages"] + 1:
         raise SimError(f"n_stages={n_stages} leaves no inner stage")
@@ -490,7 +499,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
     tpl = _settings(tpl)
     sim = tpl["sim"]
     _check_bits(bits)
-    inner = _inner_stages(sim, n_stages)
+    inner = inner_stages(sim, n_stages)
     want = expected(parts, bits, n_stages)
     text, ports = _load(parts)
     clock = Clock(tpl["phases"], t_ns, vphi_v)
@@ -868,7 +877,7 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
     sim = tpl["sim"]
     ref = sim["kit_reference"]
     _check_bits(bits)
-    inner = _inner_stages(sim, n_stages)
+    inner = inner_stages(sim, n_stages)
     path = kit.path(ref["netlist"])
     if not path.is_file():
         raise SimError(f"kit netlist {path} not found")

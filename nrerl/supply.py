@@ -44,11 +44,11 @@ def runs_of(tpl, names):
             for c in names]
 
 
-def try_candidate(tpl, parts, vphi, workroot, stop_at_first=True):
+def try_candidate(tpl, parts, vphi, workroot):
     """chain() of every claimed run at vphi, sim.max_parallel at once.
 
-    Returns the results run so far; with stop_at_first the runs not yet
-    started are dropped once one fails."""
+    Returns the results run so far: once one fails, the runs not yet started
+    are dropped."""
     sim = tpl["sim"]
     jobs = runs_of(tpl, sorted(parts))
 
@@ -60,7 +60,7 @@ def try_candidate(tpl, parts, vphi, workroot, stop_at_first=True):
         except simulate.SimError as err:
             res = {"error": str(err)}
         res = {"cell": cell, "corner": corner, "t_ns": t, "vphi_v": vphi, **res}
-        if stop_at_first and problems(res, tpl):
+        if problems(res, tpl):
             raise _Failed(res)
         return res
 

@@ -95,27 +95,33 @@ def part_of(config, tpl, name):
     return simulate.part(tpl, name, spice, internal)
 
 
-def chains_of(config, tpl, name):
-    """The extracted cell in a chain at every claimed corner and both T:
-    {(corner, t_ns): simulate.chain result}; the figures go to build/reports/."""
+def _chains(config, tpl, key, parts, report=None):
+    """chain() of parts() at every claimed corner and T, once a run:
+    {(corner, t_ns): result}, also written to `report` when given."""
     def make():
-        p = part_of(config, tpl, name)
         sim, vphi = tpl["sim"], tpl["phases"]["vphi_v"]
         runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
-        work = shared_dir(config, f"chains-{name}")
+        work = shared_dir(config, key)
 
         def one(run):
             corner, t_ns = run
-            return simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+            return simulate.chain(parts(), corner, t_ns, vphi, sim["bits"], sim["n_stages"],
                                   work / f"{corner}_{t_ns}", tpl=tpl)
 
         with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
             out = dict(zip(runs, pool.map(one, runs)))
-        report = tmpl.BUILD / "reports" / f"{name}_chain.json"
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(json.dumps({f"{c} T={t}ns": r for (c, t), r in out.items()}, indent=1, default=str))
+        if report:
+            report.parent.mkdir(parents=True, exist_ok=True)
+            report.write_text(json.dumps({f"{c} T={t}ns": r for (c, t), r in out.items()}, indent=1, default=str))
         return out
-    return shared(config, f"chains-{name}", make)
+    return shared(config, key, make)
+
+
+def chains_of(config, tpl, name):
+    """The extracted cell in a chain at every claimed corner and both T:
+    {(corner, t_ns): simulate.chain result}; the figures go to build/reports/."""
+    return _chains(config, tpl, f"chains-{name}", lambda: [part_of(config, tpl, name)],
+                   tmpl.BUILD / "reports" / f"{name}_chain.json")
 
 
 def liberty_chains_of(config, tpl, name):
@@ -126,25 +132,14 @@ def liberty_chains_of(config, tpl, name):
     stage's own boosted output), so a cell other than that one is read from a
     chain of load_cell with `name` in every fourth stage."""
     load = tpl["views"]["liberty"]["load_cell"]
-    sim = tpl["sim"]
-    inner = range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"])
+    inner = simulate.inner_stages(tpl["sim"], tpl["sim"]["n_stages"])
     if name == load:
-        return chains_of(config, tpl, name), list(inner)
+        return chains_of(config, tpl, name), inner
 
-    def make():
+    def parts():
         load_part = part_of(config, tpl, load)
-        parts = [load_part, part_of(config, tpl, name), load_part, load_part]
-        runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
-        work = shared_dir(config, f"liberty-chains-{name}")
-
-        def one(run):
-            corner, t_ns = run
-            return simulate.chain(parts, corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
-                                  work / f"{corner}_{t_ns}", tpl=tpl)
-
-        with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-            return dict(zip(runs, pool.map(one, runs)))
-    return shared(config, f"liberty-chains-{name}", make), [k for k in inner if k % 4 == 1]
+        return [load_part, part_of(config, tpl, name), load_part, load_part]
+    return _chains(config, tpl, f"liberty-chains-{name}", parts), [k for k in inner if k % 4 == 1]
 
 
 @pytest.fixture(scope="session")

@@ -2,7 +2,7 @@
 import klayout.db as kdb
 import pytest
 
-from nrerl import checks, netlist, place
+from nrerl import checks, netlist, place, route
 
 
 def _top(gds, cell):
@@ -123,3 +123,15 @@ def test_nwell_policy(tpl, cell, cell_gds):
     assert tpl["neighbour"]["nwell_policy"] == "none"
     ly, top = _top(cell_gds, cell)
     assert _shapes(ly, top, tpl, "NWell").is_empty()
+
+
+def test_single_via_bar_grows_to_m2d_and_no_further(tpl):
+    """A net in one half may have one Via1: its bar grows to the Metal2 area
+    M2.d asks, and one row shorter would not meet it."""
+    pads, pitch, rule = tpl["pads"], tpl["grid"]["row_pitch_um"], tpl["rules"]["M2.d"]
+    row = tpl["grid"]["upper_rows"][-1]
+    lo, hi = route._span(tpl, "A", [(0, row)], ())
+    area = lambda rows: pads["wire_m2_um"] * (rows * pitch + pads["via1_m2_um"][1])  # noqa: E731
+    assert area(hi - lo) >= rule
+    assert area(hi - lo - 1) < rule
+    assert lo < row == hi, "grown towards the cell's middle"

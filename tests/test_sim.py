@@ -124,7 +124,7 @@ def test_wrong_isolation_phase_shows_non_adiabatic_step(tpl, cell, part, chains,
     cycle (every source) must step up by more than the correct chain's spread."""
     sim, wp = tpl["sim"], tpl["sim"]["wrong_phase"]
     corner, t_ns = sim["corners"][0], tpl["views"]["nominal_t_ns"]
-    assert wp["stage"] in range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]), "not an inner stage"
+    assert wp["stage"] in simulate.inner_stages(sim, sim["n_stages"]), "not an inner stage"
     correct = chains[corner, t_ns]
     wrong = simulate.chain([part], corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
                            workdir / f"wrong_{cell}_{pin}", tpl=tpl, rewire={wp["stage"]: {pin: wp["rewire"][pin]}})
@@ -223,7 +223,8 @@ def test_fanout_of_four(request, tpl, workdir, cell_t):
     sim, fo = tpl["sim"], tpl["sim"]["fanout"]
     t_ns, vphi = tpl["views"]["nominal_t_ns"], tpl["phases"]["vphi_v"]
     k = fo["stage"]
-    assert k in range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]), "not an inner stage"
+    inner = simulate.inner_stages(sim, sim["n_stages"])
+    assert k in inner, "not an inner stage"
     pair = (cell_t, _counterpart(tpl, cell_t))
     jobs = [(c, corner) for c in pair for corner in sim["corners"]]
 
@@ -234,7 +235,6 @@ def test_fanout_of_four(request, tpl, workdir, cell_t):
 
     with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
         loaded = dict(zip(jobs, pool.map(one, jobs)))
-    inner = list(range(sim["edge_stages"], sim["n_stages"] - sim["edge_stages"]))
     figures = {}
     for (c, corner), res in loaded.items():
         alone = chains_of(request.config, tpl, c)[corner, t_ns]

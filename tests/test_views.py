@@ -166,7 +166,7 @@ def test_liberty_energy_matches_chain(tpl, cell, liberty_chains, committed_libs,
     corner, op = views.corners(tpl)[corner_op]
     figs = views.read_liberty(committed_libs[op], cell)
     chains, stages = liberty_chains
-    inner = list(range(tpl["sim"]["edge_stages"], tpl["sim"]["n_stages"] - tpl["sim"]["edge_stages"]))
+    inner = simulate.inner_stages(tpl["sim"], tpl["sim"]["n_stages"])
     for t_ns in tpl["sim"]["t_ns"]:
         t_pos = v["liberty"]["t_ns"].index(t_ns)
         per_stage = chains[(corner, t_ns)]["energy_fj_stage"]
