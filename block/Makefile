@@ -50,6 +50,12 @@ all: summary
 # source does not reach this run; `clean` or a new run dir takes fresh ones)
 $(NRERL_LEF): ; mkdir -p $(@D) && cp -p $(NRERL_LEF_SRC) $@
 $(NRERL_LIB): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_SRC) $@
+ifneq ($(NRERL_LIB_SLOW),)
+$(NRERL_LIB_SLOW): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_SLOW_SRC) $@
+endif
+ifneq ($(NRERL_LIB_FAST),)
+$(NRERL_LIB_FAST): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_FAST_SRC) $@
+endif
 $(NRERL_GDS): ; mkdir -p $(@D) && cp -p $(NRERL_GDS_SRC) $@
 
 $(NRERL_NETLIST): $(BLOCK_DIR)/netlist.tcl $(BLOCK_DIR)/config.mk $(WORK_HOME)/template.mk
@@ -58,7 +64,8 @@ $(NRERL_NETLIST): $(BLOCK_DIR)/netlist.tcl $(BLOCK_DIR)/config.mk $(WORK_HOME)/t
 
 # the flow writes odb, SPEF and GDS together; the GDS stands for all three
 flow: $(FINAL_GDS)
-$(FINAL_GDS): $(NRERL_NETLIST) $(NRERL_LEF) $(NRERL_LIB) $(NRERL_GDS) $(BLOCK_DIR)/config.mk \
+$(FINAL_GDS): $(NRERL_NETLIST) $(NRERL_LEF) $(NRERL_LIB) $(NRERL_LIB_SLOW) $(NRERL_LIB_FAST) $(NRERL_GDS) \
+              $(BLOCK_DIR)/config.mk \
               $(BLOCK_DIR)/place_nrerl.tcl $(BLOCK_DIR)/dont_touch.tcl $(BLOCK_DIR)/make_tracks.tcl
 	$(call timed,orfs,$(ORFS) finish > $(WORK_HOME)/orfs.log 2>&1 \
 	  || { tail -20 $(WORK_HOME)/orfs.log; exit 1; })

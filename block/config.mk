@@ -22,6 +22,8 @@ include $(WORK_HOME)/template.mk
 export NRERL_VIEWS      = $(WORK_HOME)/views
 export NRERL_LEF        = $(NRERL_VIEWS)/$(notdir $(NRERL_LEF_SRC))
 export NRERL_LIB        = $(NRERL_VIEWS)/$(notdir $(NRERL_LIB_SRC))
+export NRERL_LIB_SLOW   = $(if $(NRERL_LIB_SLOW_SRC),$(NRERL_VIEWS)/$(notdir $(NRERL_LIB_SLOW_SRC)))
+export NRERL_LIB_FAST   = $(if $(NRERL_LIB_FAST_SRC),$(NRERL_VIEWS)/$(notdir $(NRERL_LIB_FAST_SRC)))
 export NRERL_GDS        = $(NRERL_VIEWS)/$(notdir $(NRERL_GDS_SRC))
 
 # '=' not '+=': block/Makefile includes this file and exports to ORFS, which
@@ -29,10 +31,12 @@ export NRERL_GDS        = $(NRERL_VIEWS)/$(notdir $(NRERL_GDS_SRC))
 export ADDITIONAL_LEFS      = $(NRERL_LEF)
 export ADDITIONAL_GDS       = $(NRERL_GDS)
 # This ORFS reads Liberty through LIB_FILES = TYP_LIB_FILES (platform config);
-# ADDITIONAL_LIBS is not read for ihp-sg13g2, the per-corner lists are.
+# ADDITIONAL_LIBS is not read for ihp-sg13g2, the per-corner lists are. Each
+# gets our Liberty of the kit's same PVT point; a point we do not claim gets
+# none (GAPS.md), so a CORNERS run there fails to link our cells.
 export ADDITIONAL_TYP_LIBS  = $(NRERL_LIB)
-export ADDITIONAL_SLOW_LIBS = $(NRERL_LIB)
-export ADDITIONAL_FAST_LIBS = $(NRERL_LIB)
+export ADDITIONAL_SLOW_LIBS = $(NRERL_LIB_SLOW)
+export ADDITIONAL_FAST_LIBS = $(NRERL_LIB_FAST)
 
 # ---- netlist (block/netlist.tcl writes it into the run dir; no synthesis)
 export NRERL_NETLIST   ?= $(WORK_HOME)/src/$(DESIGN_NAME).v

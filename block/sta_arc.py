@@ -81,9 +81,10 @@ def check(sta_text, liberty_text, slew_ns, rel_tol):
     if key not in figs:
         raise StaArcError(f"our Liberty has no {key[2]} table for {arc['from']} -> {arc['to']}")
     rows = figs[key]
-    table, (i, j) = interpolate(figs["index_1"], figs["index_2"], rows, arc["slew_ns"], arc["load_pf"])
+    index_1, index_2 = figs[("index", arc["to"])]
+    table, (i, j) = interpolate(index_1, index_2, rows, arc["slew_ns"], arc["load_pf"])
     # the corners STA printed must be our table's, else it read another library
-    ours = [(figs["index_1"][i + k], rows[i + k][j], rows[i + k][j + 1]) for k in (0, 1)]
+    ours = [(index_1[i + k], rows[i + k][j], rows[i + k][j + 1]) for k in (0, 1)]
 
     def close(a, b):
         return abs(a - b) <= rel_tol * max(abs(a), abs(b))

@@ -54,6 +54,10 @@ def variables(tpl):
         # where the project keeps the cell's views (the Liberty: nominal corner)
         "NRERL_LEF_SRC": views.lef_path(tpl, cell),
         "NRERL_LIB_SRC": views.liberty_path(tpl),
+        # the other claimed PVT points, each beside the kit's of the same
+        # point (platform SLOW/FAST_LIB_FILES); an unclaimed one has none
+        **{f"NRERL_LIB_{pvt['name'].upper()}_SRC": views.liberty_path(tpl, pvt["name"])
+           for pvt, _, cells in template.claimed_pvts(tpl)[1:] if cell in cells},
         "NRERL_GDS_SRC": build.cell_gds(cell),
         "NRERL_CDL": build.cell_cdl(tpl, cell),
         "NRERL_SITE": tpl["site"]["name"],

@@ -15,13 +15,19 @@ module nrerl_inv_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
     YB = 1'b0;
   end
 
-  always @(posedge PHI_FL) begin
-    Y <= AB;
-    YB <= A;
+  // One block drives Y/YB. PHI_BI is low when PHI_FL rises and PHI_FL is
+  // low when PHI_BI falls, so PHI_FL's level tells the two edges apart.
+  always @(posedge PHI_FL or negedge PHI_BI) begin
+    if (PHI_FL) begin
+      Y <= AB;
+      YB <= A;
+    end else begin
+      Y <= 1'b0;
+      YB <= 1'b0;
+    end
   end
 
-  always @(negedge PHI_BI) begin
-    Y <= 1'b0;
-    YB <= 1'b0;
-  end
+  // PHI_FI and PHI_BL never move Y/YB; the name tells -Wall this read is
+  // on purpose (Verilator exempts *unused* names from UNUSEDSIGNAL).
+  wire unused_phases = &{1'b0, PHI_FI, PHI_BL};
 endmodule

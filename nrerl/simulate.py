@@ -62,9 +62,11 @@ def _settings(tpl=None):
 class Clock:
     """The six-phase trapezoid clocked power, in seconds and volts."""
 
-    def __init__(self, phases, t_ns, vphi_v):
+    def __init__(self, phases, t_ns, vphi_v, freeze_s=None):
+        """freeze_s: the clock stops there, every phase holding its value."""
         if t_ns <= 0 or vphi_v <= 0:
             raise SimError(f"T and vphi must be positive (T={t_ns} ns, vphi={vphi_v} V)")
+        self.freeze = freeze_s
         self.count = phases["count"]
         self.offsets = phases["pin_offsets"]   # pin -> phase offset from its stage's
         self.t = t_ns * NS
@@ -89,22 +91,24 @@ class Clock:
             return self.v * (c[3] - tau) / self.fall
         return 0.0
 
-    def breakpoints(self, j, t_stop):
-        pts = {0.0, t_stop}
+    def breakpoints(self, j, t_stop, shift_s=0.0):
+        last = t_stop if self.freeze is None else min(t_stop, self.freeze)
+        pts = {0.0, t_stop, last}
         for n in range(-1, int(t_stop / self.period) + 2):
             for c in self.corners():
-                t = n * self.period + j * self.t + c
-                if 0.0 < t < t_stop:
+                t = n * self.period + j * self.t + c + shift_s
+                if 0.0 < t < last:
                     pts.add(t)
         return sorted(pts)
 
-    def pwl(self, j, t_stop, gate=None):
-        """PWL of phase j; `gate(n)` False zeroes the pulse of cycle n."""
+    def pwl(self, j, t_stop, gate=None, shift_s=0.0):
+        """PWL of phase j delayed by shift_s; `gate(n)` False zeroes the pulse of cycle n."""
         pts = []
-        for t in self.breakpoints(j, t_stop):
-            v = self.value(j, t)
+        for t in self.breakpoints(j, t_stop, shift_s):
+            tc = t if self.freeze is None else min(t, self.freeze)
+            v = self.value(j, tc - shift_s) if tc >= shift_s else 0.0
             # pulses end inside their cycle and cycle edges sit at 0 V
-            if gate is not None and not gate(math.floor((t - j * self.t) / self.period)):
+            if gate is not None and not gate(math.floor((tc - shift_s - j * self.t) / self.period)):
                 v = 0.0
             pts.append(f"{t:.6e} {v:.6g}")
         return "PWL(" + " ".join(pts) + ")"
@@ -229,13 +233,14 @@ def _load(parts):
 # --------------------------------------------------------------------------
 # deck pieces
 
-def _header(corner, tpl, clock, t_stop, step_frac=None):
-    """Models, cell, tolerances and .tran with max step step_frac*T
-    (default sim.max_step_frac)."""
+def _header(corner, tpl, clock, t_stop, step_frac=None, temp_c=None):
+    """Models, cell, temperature (None: ngspice's default), tolerances and
+    .tran with max step step_frac*T (default sim.max_step_frac)."""
     sim = tpl["sim"]
     step = clock.t * (sim["max_step_frac"] if step_frac is None else step_frac)
     return [
         f".lib {tpl['kit']['model_lib']} {corner}",
+        *([] if temp_c is None else [f".temp {temp_c:g}"]),
         ".include cell.sp",
         f".options reltol={sim['reltol']:g} abstol={sim['abstol_a']:g} vntol={sim['vntol_v']:g}",
         f".tran {step:.6e} {t_stop:.6e} 0 {step:.6e}",
@@ -254,9 +259,10 @@ def _switch(tpl):
     return f"{tpl['kit']['device']} w={tpl['sim']['driver_w_um']}u l={tpl['devices']['l_um']}u"
 
 
-def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
+def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb, shift_s=0.0):
     """Two ideal sources that follow `phase` in the cycles whose bit of `seq`
-    is 1 (the second: 0), each through a switch gated by phase `gate` to y (yb).
+    is 1 (the second: 0), each through a switch gated by phase `gate` to y (yb);
+    shift_s delays sources and gate (then the gate has a source of its own).
 
     As the driver of a chain (phase 0, gate -1 into a0/ab0) they act as a
     previous stage's forward path; as the recovery of a last stage's outputs
@@ -266,24 +272,55 @@ def _ideal_rails(clock, t_stop, tpl, name, seq, phase, gate, y, yb):
     dev = _switch(tpl)
     ones = lambda n: n >= 0 and seq[n % len(seq)] == 1  # noqa: E731
     src = name.lower()
-    lines = [f"V{name} {src} 0 {clock.pwl(phase, t_stop, gate=ones)}",
-             f"V{name}B {src}b 0 {clock.pwl(phase, t_stop, gate=lambda n: n >= 0 and not ones(n))}",
-             f"X{name} {src} p{gate % clock.count} {y} 0 {dev}",
-             f"X{name}B {src}b p{gate % clock.count} {yb} 0 {dev}"]
-    return lines, [(f"V{name}", src), (f"V{name}B", f"{src}b")]
+    gate_node = f"p{gate % clock.count}"
+    lines = [f"V{name} {src} 0 {clock.pwl(phase, t_stop, gate=ones, shift_s=shift_s)}",
+             f"V{name}B {src}b 0 {clock.pwl(phase, t_stop, gate=lambda n: n >= 0 and not ones(n), shift_s=shift_s)}"]
+    sources = [(f"V{name}", src), (f"V{name}B", f"{src}b")]
+    if shift_s:
+        gate_node = f"{src}g"
+        lines.append(f"V{name}G {gate_node} 0 {clock.pwl(gate % clock.count, t_stop, shift_s=shift_s)}")
+        sources.append((f"V{name}G", gate_node))
+    lines += [f"X{name} {src} {gate_node} {y} 0 {dev}", f"X{name}B {src}b {gate_node} {yb} 0 {dev}"]
+    return lines, sources
 
 
-def _driver(clock, bits, t_stop, tpl):
-    """The chain input, driven like a previous stage would, with its clamps."""
-    lines, sources = _ideal_rails(clock, t_stop, tpl, "DA", bits, 0, -1, "a0", "ab0")
-    return lines + [f"XDCA a0 ab0 0 0 {_switch(tpl)}", f"XDCB ab0 a0 0 0 {_switch(tpl)}"], sources
+def _driver(clock, bits, t_stop, tpl, shift_t=0.0, pulldown_t=None):
+    """The chain input, driven like a previous stage would, with its clamps;
+    delayed by shift_t * T. pulldown_t: in every cycle a switch pulls a0 and
+    ab0 to ground from stage 0's PHI_FL 50 % rise + pulldown_t * T (an ideal
+    step on its gate) until the next token's driver gate starts to rise."""
+    lines, sources = _ideal_rails(clock, t_stop, tpl, "DA", bits, 0, -1, "a0", "ab0", shift_t * clock.t)
+    lines += [f"XDCA a0 ab0 0 0 {_switch(tpl)}", f"XDCB ab0 a0 0 0 {_switch(tpl)}"]
+    if pulldown_t is not None:
+        lines += [f"VPD pd 0 {_pulldown_pwl(clock, t_stop, pulldown_t)}",
+                  f"XPDA a0 pd 0 0 {_switch(tpl)}", f"XPDB ab0 pd 0 0 {_switch(tpl)}"]
+        sources.append(("VPD", "pd"))
+    return lines, sources
 
 
-def _bench_sources(clock, bits, t_stop, tpl, parts, n_inst, fanout=None):
-    """Supplies, driver and the recovery of every output no stage takes back:
-    the last instance's and each fan-out branch's (see _stages)."""
+def pulldown_start(clock, n, pulldown_t):
+    """Where the pull-down of cycle n starts: stage 0's PHI_FL 50 % rise + pulldown_t * T."""
+    return clock.rise_start(clock.offsets["PHI_FL"], n) + 0.5 * clock.rise + pulldown_t * clock.t
+
+
+def _pulldown_pwl(clock, t_stop, pulldown_t):
+    edge = 0.001 * clock.t   # an ideal step, ramped so the solver sees it
+    pts = ["0 0"]
+    for n in range(int(t_stop / clock.period) + 1):
+        on = pulldown_start(clock, n, pulldown_t)
+        off = clock.rise_start(-1, n + 1)
+        if not on < off - edge or on > t_stop:
+            continue
+        pts += [f"{on:.6e} 0", f"{on + edge:.6e} {clock.v:g}", f"{off - edge:.6e} {clock.v:g}", f"{off:.6e} 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def _bench_sources(clock, bits, t_stop, tpl, parts, n_inst, fanout=None, driver=None):
+    """Supplies, driver (driver: _driver's shift_t / pulldown_t) and the
+    recovery of every output no stage takes back: the last instance's and
+    each fan-out branch's (see _stages)."""
     lines, sources = _supplies(clock, t_stop, tpl)
-    pieces = [_driver(clock, bits, t_stop, tpl)]
+    pieces = [_driver(clock, bits, t_stop, tpl, **(driver or {}))]
     last = n_inst - 1
     pieces.append(_ideal_rails(clock, t_stop, tpl, "RA", expected(parts, bits, n_inst)[last],
                                last + 3, last + 4, f"a{last + 1}", f"ab{last + 1}"))
@@ -308,12 +345,14 @@ def stage_phases(p, k, count, rewire=None):
     return {pin: (k + off) % count for pin, off in offsets.items()}
 
 
-def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None):
+def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None, loads=None):
     """Instances XS0..XS{n_inst-1}; each phase pin behind its own ammeter, and
-    the A/AB pins of the `tapped` stages behind ammeters VIA{k}/VIAB{k}.
-    rewire {k: {pin: offset}} wires stage k's pins to other phases; fanout
-    {k: n} puts n more inputs of stage k's cell on its A/AB, each with one
-    stage of load behind it, powered straight from the phases."""
+    the A/AB/Y/YB pins of the `tapped` stages behind ammeters VIA{k}/VIAB{k}
+    (into the stage) and VOY{k}/VOYB{k} (out of it). rewire {k: {pin: offset}}
+    wires stage k's pins to other phases; fanout {k: n} puts n more inputs of
+    stage k's cell on its A/AB, each with one stage of load behind it, powered
+    straight from the phases; loads {k: {"Y": fF, "YB": fF}} puts capacitors
+    to ground on stage k's output nets."""
     lines = []
     for k in range(n_inst):
         p = _part(parts, k)
@@ -323,10 +362,16 @@ def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None):
             for pin, net in (("A", f"a{k}"), ("AB", f"ab{k}")):
                 nets[pin] = f"{net}_in"
                 lines.append(f"VI{pin}{k} {net} {net}_in 0")
+            for pin, net in (("Y", f"a{k + 1}"), ("YB", f"ab{k + 1}")):
+                nets[pin] = f"{net}_o"
+                lines.append(f"VO{pin}{k} {net}_o {net} 0")
         for pin, j in stage_phases(p, k, count, (rewire or {}).get(k)).items():
             nets[pin] = f"s{k}_{pin.lower()}"
             lines.append(f"VM{k}_{pin.lower()} p{j} {nets[pin]} 0")
         lines.append(_instance(f"XS{k}", ports[p.cell], p.cell, nets))
+        for pin, ff in (loads or {}).get(k, {}).items():
+            if ff:
+                lines.append(f"CL{k}{pin} {'a' if pin == 'Y' else 'ab'}{k + 1} 0 {ff * FF:.6e}")
         for e in range((fanout or {}).get(k, 0)):
             mid, end = (f"f{k}_{e}", f"fb{k}_{e}"), (f"g{k}_{e}", f"gb{k}_{e}")
             lines += [_unmetered(p, k, (f"a{k}", f"ab{k}"), mid, ports, count, f"XF{k}_{e}_0"),
@@ -359,21 +404,42 @@ def _control(lets, vectors):
             ".endc", ".end"]
 
 
-def _run(workdir, deck_lines, netlist_text):
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+def _scaled_step(deck, scale):
+    """The deck with its .tran step and max step times `scale`."""
+    def scaled(m):
+        step = float(m.group(1)) * scale
+        return f".tran {step:.6e} {m.group(2)} 0 {step:.6e}"
+    return TRAN.sub(scaled, deck)
+
+
+def _run(workdir, deck_lines, netlist_text, tpl=None):
+    """ngspice on the deck, one thread; its wrdata vectors. A run that stops
+    early (ngspice exits 0 with the data up to there when a breakpoint lands a
+    rounding error from a step: "Timestep too small") is run again at each
+    max step of sim.max_step_retry_scales, the last log kept; still stopped,
+    it is an error, never a short waveform."""
     workdir = Path(workdir)
     env = kit.spice_env(workdir)
     (workdir / "cell.sp").write_text(kit_netlist(netlist_text))
-    (workdir / "deck.sp").write_text("* nrerl bench\n" + "\n".join(deck_lines) + "\n")
+    deck = "* nrerl bench\n" + "\n".join(deck_lines) + "\n"
     out = workdir / "out.txt"
-    out.unlink(missing_ok=True)
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise kit.NoKit("nokit: ngspice not on PATH")
-    with open(workdir / "ngspice.log", "w") as log:
-        rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=workdir, env=env,
-                            stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (workdir / "ngspice.log").read_text(errors="replace")
-    if rc != 0 or not out.exists() or re.search(r"^\s*Error", text, re.M):
+    for scale in (1.0, *_settings(tpl)["sim"]["max_step_retry_scales"]):
+        (workdir / "deck.sp").write_text(_scaled_step(deck, scale))
+        out.unlink(missing_ok=True)
+        with open(workdir / "ngspice.log", "w") as log:
+            rc = subprocess.run([ngspice, "-b", "deck.sp"], cwd=workdir, env=env,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (workdir / "ngspice.log").read_text(errors="replace")
+        if not ABORTED.search(text):
+            break
+    if rc != 0 or not out.exists() or re.search(r"^\s*Error", text, re.M) or ABORTED.search(text):
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"ngspice failed in {workdir} (rc={rc}):\n{tail}")
     with open(out) as fh:
@@ -407,8 +473,22 @@ def _crossing(w, node, level, t_from, rising, t_to=np.inf):
     return at if at <= t_to else None
 
 
+def _last_falling(w, node, level, t_from, rising, t_to):
+    """Last time in [t_from, t_to] that `node` falls through `level` (None if never)."""
+    t, v = w["time"], w[node]
+    i0, i1 = int(np.searchsorted(t, t_from)), int(np.searchsorted(t, t_to, side="right"))
+    s = v[i0:i1] - level
+    hit = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    if hit.size == 0:
+        return None
+    i = i0 + int(hit[-1])
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
 def _peak_time(w, node, t0, t1):
     m = (w["time"] >= t0) & (w["time"] <= t1)
+    if not m.any():   # a window past the run's end (a late token): no peak to read
+        return t0
     return float(w["time"][m][np.argmax(w[node][m])])
 
 
@@ -470,9 +550,12 @@ def _decide(y, yb, vphi, sim):
 # --------------------------------------------------------------------------
 # 1. chain
 
-def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire=None, fanout=None):
+def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire=None, fanout=None,
+          temp_c=None, loads=None, tapped=(), driver=None):
     """Chain of n_stages counted stages (+1 terminator), stage k = parts[k % len],
-    fed with `bits` repeated. rewire and fanout as _stages.
+    fed with `bits` repeated, at `temp_c` (None: ngspice's default). rewire,
+    fanout, loads and tapped as _stages; driver as _driver's shift_t and
+    pulldown_t.
 
     Returns dict:
       seqs[k]      bits decided at stage k's outputs at the end of its charging
@@ -485,7 +568,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
                    highest anywhere from PHI_FL's rise to PHI_BI's fall),
                    n_high_v (the driven logic node N1/N2 while PHI_FL is
                    high), n_low_v, and n_high_over_vphi; full_swing_stage
-                   the same of each inner stage
+                   the same of each inner and tapped stage
       peak_boot_v  highest voltage of the inner stages' boot_nets after warm-up
       peak_node    where it happened
       energy_fj    phase energy per inner stage per cycle, whole cycles after
@@ -495,11 +578,21 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
                    energy_fj_bench_cycles lists each cycle
       arcs[k]      "Y rise" etc. -> delay/transition of inner stage k, as arcs()
                    measures them (None where a threshold is not crossed)
+      tap[k]       of each tapped stage k, over the window cycles (stage k's
+                   own token windows n*P + k*T .. (n+1)*P + k*T):
+                   token[n] its output bit, energy_fj[n] what its eight
+                   terminals take in (its dissipation in that token),
+                   arcs {"Y rise": [per token of that rail]}, cap_ff {pin: [..]}
+                   (A/AB: charge over swing while phase k rises into them,
+                   in their token cycles; phases: charge over vphi while each
+                   rises), a_rise_50[n], a_fall_50[n] (times, s, of the taken
+                   rail at stage k's input)
     """
     tpl = _settings(tpl)
     sim = tpl["sim"]
     _check_bits(bits)
     inner = inner_stages(sim, n_stages)
+    measured = sorted(set(inner) | set(tapped))
     want = expected(parts, bits, n_stages)
     text, ports = _load(parts)
     clock = Clock(tpl["phases"], t_ns, vphi_v)
@@ -509,17 +602,25 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
     nodes = [f"{r}{k}" for k in range(n_stages + 2) for r in ("a", "ab")]
     pin_node = lambda k, net: {"A": f"a{k}", "AB": f"ab{k}", "Y": f"a{k + 1}", "YB": f"ab{k + 1}"}.get(net)  # noqa: E731
     probes = {}   # (stage, CDL net) -> bench node
-    for k in inner:
+    for k in measured:
         for j, nets in ((k, ("N1", "N2", *_part(parts, k).boot_nets)), (k + 1, _part(parts, k + 1).logic_gates)):
             for net in nets:
                 probes[(j, net)] = pin_node(j, net) or f"xs{j}.{_part(parts, j).node(net).lower()}"
+    amps = []
+    for k in tapped:
+        amps += [f"i(vi{pin}{k})" for pin in ("a", "ab")] + [f"i(vo{pin}{k})" for pin in ("y", "yb")]
+        amps += [f"i(vm{k}_{pin.lower()})" for pin, _ in _part(parts, k).phase_pins]
     vectors = ([f"v({n})" for n in nodes] + [f"v({n})" for n in sorted(set(probes.values()) - set(nodes))]
-               + [f"pw{k}" for k in inner] + ["pall"] + [f"v(p{j})" for j in range(clock.count)])
-    src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_stages + 1, fanout)
-    deck = (_header(corner, tpl, clock, t_stop) + src_lines
-            + _stages(parts, ports, clock.count, n_stages + 1, rewire=rewire, fanout=fanout)
-            + _control(_power_lets(parts, inner, clock.count, sources, rewire), vectors))
-    w = _by_node(_run(workdir, deck, text))
+               + [f"pw{k}" for k in inner] + [f"pt{k}" for k in tapped] + ["pall"]
+               + [f"v(p{j})" for j in range(clock.count)] + amps)
+    src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_stages + 1, fanout, driver)
+    lets = _power_lets(parts, sorted(set(inner) | set(tapped)), clock.count, sources, rewire)
+    lets += [f"let pt{k} = pw{k} + v(a{k})*i(via{k}) + v(ab{k})*i(viab{k})"
+             f" - v(a{k + 1})*i(voy{k}) - v(ab{k + 1})*i(voyb{k})" for k in tapped]
+    deck = (_header(corner, tpl, clock, t_stop, temp_c=temp_c) + src_lines
+            + _stages(parts, ports, clock.count, n_stages + 1, tapped, rewire, fanout, loads)
+            + _control(lets, vectors))
+    w = _by_node(_run(workdir, deck, text, tpl))
 
     seqs = [[_decide(_at(w, f"a{k + 1}", _sample_time(clock, sim, k, n)),
                      _at(w, f"ab{k + 1}", _sample_time(clock, sim, k, n)), vphi_v, sim)
@@ -527,7 +628,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
 
     tokens = range(sim["warmup_cycles"], sim["warmup_cycles"] + len(bits))
     per_stage_levels = {}
-    for k in inner:
+    for k in measured:
         lv = per_stage_levels[k] = {"y_charged_v": [], "y_boosted_v": [], "y_low_v": [], "n_high_v": [],
                                     "n_low_v": []}
         for n in tokens:
@@ -546,6 +647,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
                                          for g in _part(parts, k + 1).logic_gates))
             lv["n_high_v"].append(_window_max(w, nh, fl0 + clock.rise, fl0 + clock.rise + clock.high))
             lv["n_low_v"].append(_window_max(w, nl, fl0 + clock.rise, fl0 + clock.rise + clock.high))
+
     def levels(lists):
         out = {key: (min(v) if key in ("y_charged_v", "y_boosted_v", "n_high_v") else max(v))
                for key, v in lists.items()}
@@ -553,13 +655,14 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
         return out
 
     full_stage = {k: levels(lv) for k, lv in per_stage_levels.items()}
-    full = levels({key: [x for lv in per_stage_levels.values() for x in lv[key]] for key in lv})
+    full = levels({key: [x for k in inner for x in per_stage_levels[k][key]]
+                   for key in per_stage_levels[inner[0]]})
 
     t0 = sim["warmup_cycles"] * clock.period
     steady = w["time"] >= t0
     peak, where = -np.inf, None
     for (k, net), node in probes.items():
-        if net in _part(parts, k).boot_nets:
+        if k in inner and net in _part(parts, k).boot_nets:
             v = float(w[node][steady].max())
             if v > peak:
                 peak, where = v, f"stage {k} {net}"
@@ -594,7 +697,119 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
         "cycles": cycles,
         "energy_cycles": n_cyc,
         "arcs": stage_arcs,
+        "tap": {k: _tap(w, clock, sim, parts, bits, want, k, tokens) for k in tapped},
     }
+
+
+def _tap(w, clock, sim, parts, bits, want, k, tokens):
+    """chain()'s tap[k]: stage k's terminals over its own token windows."""
+    lib, v = sim["liberty"], clock.v
+    given = [want[k - 1] if k else list(bits)]
+    out = {"token": [], "energy_fj": [], "arcs": {f"{p} {e}": [] for p, e in OUTPUT_EDGES},
+           "cap_ff": {pin: [] for pin in ("A", "AB", *(p for p, _ in _part(parts, k).phase_pins))},
+           "a_rise_50": [], "a_fall_50": []}
+    for n in tokens:
+        t0 = clock.rise_start(k, n)
+        bit, took = want[k][n % len(bits)], given[0][n % len(bits)]
+        out["token"].append(bit)
+        out["energy_fj"].append(_integrate(w, f"pt{k}", t0, t0 + clock.period) / FF)
+        for pin, edge in OUTPUT_EDGES:
+            if (pin == "Y") == bool(bit):
+                res = _arc_times(w, clock, lib, k, f"{'a' if pin == 'Y' else 'ab'}{k + 1}", edge, n)
+                out["arcs"][f"{pin} {edge}"].append(res)
+        rail = "A" if took else "AB"
+        node = f"{rail.lower()}{k}"
+        swing = _at(w, node, t0 + clock.rise) - _at(w, node, t0)
+        # a token that rises in this window (a delayed driver's does not)
+        if swing > sim["decide_split_frac"] * v:
+            out["cap_ff"][rail].append(abs(_integrate(w, f"i(vi{rail.lower()}{k})", t0, t0 + clock.rise))
+                                       / swing / FF)
+        for pin, off in _part(parts, k).phase_pins:
+            p0 = clock.rise_start(k + off, n)
+            out["cap_ff"][pin].append(abs(_integrate(w, f"i(vm{k}_{pin.lower()})", p0, p0 + clock.rise)) / v / FF)
+        mid = lib["delay_frac"] * v
+        # from half a step before the token's own phase rises (the token before
+        # it on this rail is recovered by then), so it is this token's rise
+        out["a_rise_50"].append(_crossing(w, node, mid, t0 - 0.5 * clock.t, True, t0 + clock.period))
+        out["a_fall_50"].append(_crossing(w, node, mid, out["a_rise_50"][-1] or t0, False, t0 + 2 * clock.period))
+    return out
+
+
+def characterization_parts(tpl, dut, load):
+    """The Liberty's chain: views.liberty.dut_stage stages of `load`, the cell
+    under test, after_stages more of `load` (the terminator is `load` too);
+    (parts, the dut's stage)."""
+    lib = tpl["views"]["liberty"]
+    k = lib["dut_stage"]
+    return [load] * k + [dut] + [load] * lib["after_stages"], k
+
+
+def stage_bench(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl, loads=None):
+    """chain() of characterization_parts on views.liberty.bits with the cell
+    under test and its load stage tapped; loads {"Y": fF, "YB": fF} on the
+    cell under test's outputs. Returns (chain result, the dut's stage)."""
+    parts, k = characterization_parts(tpl, dut, load)
+    res = chain(parts, corner, t_ns, vphi_v, tpl["views"]["liberty"]["bits"], len(parts), workdir, tpl,
+                temp_c=temp_c, loads={k: loads} if loads else None, tapped=(k, k + 1))
+    return res, k
+
+
+def reference_bench(load, corner, temp_c, t_ns, vphi_v, workdir, tpl):
+    """The Liberty's chain without the cell under test: whole-bench energy per cycle (fJ)."""
+    lib = tpl["views"]["liberty"]
+    n = lib["dut_stage"] + lib["after_stages"]
+    return chain([load] * n, corner, t_ns, vphi_v, lib["bits"], n, workdir, tpl,
+                 temp_c=temp_c)["energy_fj_bench"]
+
+
+def stage_meets(res, k, vphi_v, tpl):
+    """Stated figures stage k of a chain result misses: its bits, its
+    driven output's boost at the next logic gate, its undriven rail."""
+    spec = tpl["sim"]["full_swing"]
+    lv = res["full_swing_stage"][k]
+    out = []
+    if res["seqs"][k] != res["expected"][k]:
+        out.append(f"stage {k} bits {res['seqs'][k]} != {res['expected'][k]}")
+    if lv["y_boosted_v"] < spec["boosted_over_vphi_min"] * vphi_v:
+        out.append(f"stage {k} boosted {lv['y_boosted_v']:.4f} V < {spec['boosted_over_vphi_min']} x {vphi_v} V")
+    if lv["y_low_v"] > spec["low_max_v"]:
+        out.append(f"stage {k} undriven rail {lv['y_low_v']:.4f} V > {spec['low_max_v']} V")
+    return out
+
+
+def token_bench(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl, shift_t=0.0, pulldown_t=None):
+    """The cell under test straight behind the input driver (stage 0), two
+    stages of `load` after it: the token's timing at its A/AB is the driver's.
+    shift_t delays the driver; pulldown_t pulls A/AB down early (_driver).
+    Returns (chain result, problems of stage 0: empty when it still gives the
+    right bits with full swing)."""
+    lib = tpl["views"]["liberty"]
+    res = chain([dut, load, load], corner, t_ns, vphi_v, lib["bits"], 3, workdir, tpl, temp_c=temp_c,
+                tapped=(0,), driver={"shift_t": shift_t, "pulldown_t": pulldown_t})
+    return res, stage_meets(res, 0, vphi_v, tpl)
+
+
+def leakage(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl):
+    """Power (W) the cell under test takes from its phase pins with the clock
+    stopped: characterization_parts on views.liberty.bits, every source frozen
+    at the end of its PHI_FL rise in the first token after warm-up (it holds
+    a token: PHI_FI and PHI_FL high), held views.liberty.leakage_hold_t * T;
+    the mean over the hold's last half."""
+    tpl = _settings(tpl)
+    sim, lib = tpl["sim"], tpl["views"]["liberty"]
+    parts, k = characterization_parts(tpl, dut, load)
+    text, ports = _load(parts)
+    probe = Clock(tpl["phases"], t_ns, vphi_v)
+    t_freeze = probe.rise_start(k + probe.offsets["PHI_FL"], sim["warmup_cycles"]) + probe.rise
+    clock = Clock(tpl["phases"], t_ns, vphi_v, freeze_s=t_freeze)
+    t_stop = t_freeze + lib["leakage_hold_t"] * clock.t
+    src_lines, sources = _bench_sources(clock, lib["bits"], t_stop, tpl, parts, len(parts) + 1)
+    deck = (_header(corner, tpl, clock, t_stop, temp_c=temp_c) + src_lines
+            + _stages(parts, ports, clock.count, len(parts) + 1)
+            + _control(_power_lets(parts, [k], clock.count, sources), [f"pw{k}"]))
+    w = _by_node(_run(workdir, deck, text, tpl))
+    t0 = t_freeze + 0.5 * lib["leakage_hold_t"] * clock.t
+    return _integrate(w, f"pw{k}", t0, t_stop) / (t_stop - t0)
 
 
 # --------------------------------------------------------------------------
@@ -718,7 +933,8 @@ def _arc_times(w, clock, lib, stage, node, edge, n):
     and is boosted above vphi while PHI_BL rises; on the way down PHI_BL's fall
     takes the boost away and PHI_BI's fall discharges it. The 50 % and 20 %
     points fall on the first step of each, the 80 % point on the boost, so
-    both transitions span more than T. None when a threshold is not crossed.
+    both transitions span more than T. Falling, each level's last crossing
+    before the end of PHI_BI's fall counts. None when a threshold is not crossed.
     """
     rising = edge == "rise"
     # phase steps from the start of cycle n, not wrapped: stage k's pulses
@@ -738,7 +954,10 @@ def _arc_times(w, clock, lib, stage, node, edge, n):
     else:
         y_from, y_to = _peak_time(w, node, clock.rise_start(step["PHI_BL"], n), fall_end), fall_end
     first, second = (lo, hi) if rising else (hi, lo)
-    t_a, t_mid, t_b = (_crossing(w, node, x, y_from, rising, y_to) for x in (first, mid, second))
+    # down: the last crossing of each level, so a plateau lying on a level
+    # (the boost taken away, PHI_BI not yet falling) does not time the edge
+    cross = _crossing if rising else _last_falling  # noqa: E731
+    t_a, t_mid, t_b = (cross(w, node, x, y_from, rising, y_to) for x in (first, mid, second))
     if None in (t_ref, t_a, t_mid, t_b) or not t_a <= t_mid <= t_b:
         return None
     return {"delay_ns": (t_mid - t_ref) / NS, "transition_ns": (t_b - t_a) / NS * lib["slew_derate"]}
@@ -794,7 +1013,7 @@ def arcs(p, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None, load=None):
             + _control(_power_lets(parts, [dut], clock.count, sources),
                        [f"v(a{dut})", f"v(ab{dut})", f"v({y})", f"v({yb})", *in_amps.values(), *phase_amps.values(),
                         f"pw{dut}"] + [f"v(p{j})" for j in range(clock.count)]))
-    w = _by_node(_run(workdir, deck, text))
+    w = _by_node(_run(workdir, deck, text, tpl))
 
     after = range(sim["warmup_cycles"], cycles)
     takes, gives = expected(parts, bits, dut + 1)
@@ -853,9 +1072,10 @@ def _bits_pwl(bits, period, slew, v, cycles):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
+def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None, temp_c=None):
     """Shift register of the kit's flop (template sim.kit_reference) from the
-    kit's transistor netlist, at the same bit rate as chain(): one bit per 6T.
+    kit's transistor netlist, at the same bit rate as chain(): one bit per 6T,
+    at `temp_c` (None: ngspice's default).
 
     n_stages counted flops plus one as the last one's load; RESET_B tied to
     each flop's own VDD. D of the first flop is an ideal source that changes at
@@ -872,6 +1092,14 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
                    flop's CLK per cycle (it takes the gate charge back on the
                    fall; a CMOS clock buffer would not)
       clock_share  clock_fj / (energy_fj + clock_fj)
+      clock_charge_fc  charge the clock source pushes into an inner flop's
+                   CLK per rising edge: its ammeter over the high half
+                   (rise start to fall start), mean over counted cycles
+      clock_driver_fj  clock_charge_fc * vdd_v: what a CMOS clock driver at
+                   the kit's VDD takes from its supply per cycle to charge
+                   that pin (the discharge dissipates what is left of it)
+      per_bit_fj   energy_fj + clock_driver_fj: one flop's cost per bit of
+                   delay, its clock pin included
     """
     tpl = _settings(tpl)
     sim = tpl["sim"]
@@ -888,13 +1116,14 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
     vdd = ref["vdd_v"]
     clock = Clock(tpl["phases"], t_ns, vdd)  # its period is our bit period
     period, slew = clock.period, ref["clock_slew_frac"] * clock.t
+    rise0 = period / 4  # clock rise start in each period; the fall starts half a period later
     fill = n_stages + 1  # every flop up to the load holds a bit of the pattern
     cycles = fill + len(bits)
     t_stop = cycles * period
 
-    deck = _header(corner, tpl, clock, t_stop, ref["max_step_frac"]) + [
+    deck = _header(corner, tpl, clock, t_stop, ref["max_step_frac"], temp_c=temp_c) + [
         f"VDDR vdd 0 {vdd:g}",
-        f"VCLK clk 0 PULSE(0 {vdd:g} {period / 4:.6e} {slew:.6e} {slew:.6e} "
+        f"VCLK clk 0 PULSE(0 {vdd:g} {rise0:.6e} {slew:.6e} {slew:.6e} "
         f"{period / 2 - slew:.6e} {period:.6e})",
         f"VD d 0 {_bits_pwl(bits, period, slew, vdd, cycles)}"]
     for k in range(n_stages + 1):
@@ -904,9 +1133,10 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
                  _instance(f"XF{k}", ports, ref["cell"], nets)]
     lets = [f"let {e}{k} = v({src})*i(vm{m}{k})" for k in inner
             for e, src, m in (("pd", "vdd", "d"), ("pc", "clk", "c"))]
+    lets += [f"let ic{k} = i(vmc{k})" for k in inner]
     vectors = ([f"v({q}{k})" for k in range(n_stages) for q in ("q", "qn")]
-               + [f"{e}{k}" for k in inner for e in ("pd", "pc")])
-    w = _by_node(_run(workdir, deck + _control(lets, vectors), text))
+               + [f"{e}{k}" for k in inner for e in ("pd", "pc", "ic")])
+    w = _by_node(_run(workdir, deck + _control(lets, vectors), text, tpl))
 
     # bit n reaches flop k at edge n+k; read it midway to edge n+k+1
     seqs = [[_decide(_at(w, f"q{k}", (n + k + 1) * period), _at(w, f"qn{k}", (n + k + 1) * period),
@@ -915,6 +1145,11 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
     per_cycle = lambda node: _integrate(w, node, t0, t_stop) / len(bits) / FF
     per_stage = [per_cycle(f"pd{k}") for k in inner]
     energy, clk = float(np.mean(per_stage)), float(np.mean([per_cycle(f"pc{k}") for k in inner]))
+    # the high half of each counted cycle: what the pin took on the rise
+    # (and holds until the fall); the net over a whole cycle is ~0
+    highs = [(t0 + n * period + rise0, t0 + n * period + rise0 + period / 2) for n in range(len(bits))]
+    charge_fc = float(np.mean([_integrate(w, f"ic{k}", a, b) for k in inner for a, b in highs])) / FF
+    driver = charge_fc * vdd
     return {
         "seqs": seqs,
         "logic_ok": all(s == list(bits) for s in seqs),
@@ -922,6 +1157,9 @@ def kit_chain(corner, t_ns, bits, n_stages, workdir, tpl=None):
         "energy_fj_stage": per_stage,
         "clock_fj": clk,
         "clock_share": clk / (energy + clk),
+        "clock_charge_fc": charge_fc,
+        "clock_driver_fj": driver,
+        "per_bit_fj": energy + driver,
         "vdd_v": vdd,
         "cycles": cycles,
         "energy_cycles": len(bits),

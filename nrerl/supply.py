@@ -1,18 +1,21 @@
-"""Choose the phase amplitude on the extracted cells and write it into the template.
+"""Choose the phase amplitude per temperature on the extracted cells and write
+the claims into the template.
 
-One amplitude drives the whole library (the six phases are shared), so a
-candidate is legal only when every cell's chain meets every stated figure at
-every claimed corner and transition time (`legal`): logic, the bootstrapped
-nodes under the kit's model limit (kit.vgs_max_v, VGS_MAX = VGB_MAX), the
-boost the next logic switch sees, the undriven rail. The highest legal
-candidate of sim.sweep.vphi_v wins: a higher vphi is the better swing.
-Candidates are tried from the top; one failing run rules a candidate out, so
-the search stops at the first candidate whose runs all pass.
+One amplitude drives the whole library at a temperature (the six phases are
+shared). A cell is legal at a candidate when its chain meets every stated
+figure (`problems`: logic, the bootstrapped nodes under the kit's model limit
+kit.vgs_max_v, the boost the next logic switch sees, the undriven rail) at
+every process corner of sim.process_corners and every T of sim.t_ns. Per
+temperature the candidate with the most legal cells wins, the highest of those
+(the better swing); the legal cells there are the claim. A temperature where
+no cell is legal anywhere is not claimed. Candidates are tried from the top
+and a cell stops at its first failing run; the scan stops at a candidate where
+every cell is legal, as no lower one can beat it.
 """
 import argparse
 import json
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 
 from . import build, extract, kit, simulate
 from . import template as tmpl
@@ -36,65 +39,67 @@ def problems(run, tpl):
     return out
 
 
-def runs_of(tpl, names):
-    """Every (cell, corner, T) the library claims; VGS_MAX fails first at tt's
-    slowest T, so those come first and rule a candidate out soonest."""
+def runs_of(tpl):
+    """(process corner, T) of one cell's legality, the likeliest failure first:
+    overstress at the fast corners' slow T, weak boosts at the slow corners' fast T."""
     sim = tpl["sim"]
-    return [(c, corner, t) for corner in sim["corners"] for t in sorted(sim["t_ns"], reverse=True)
-            for c in names]
+    fast, slow = max(sim["t_ns"]), min(sim["t_ns"])
+    rank = lambda run: (run[0] not in ("mos_ff", "mos_ss"), run[1] not in (fast, slow))  # noqa: E731
+    return sorted(((c, t) for c in sim["process_corners"] for t in sim["t_ns"]), key=rank)
 
 
-def try_candidate(tpl, parts, vphi, workroot):
-    """chain() of every claimed run at vphi, sim.max_parallel at once.
-
-    Returns the results run so far: once one fails, the runs not yet started
-    are dropped."""
+def run_one(tpl, p, corner, temp_c, t_ns, vphi, workroot):
+    """One chain of Part p; its result with cell, corner, temperature, T and vphi."""
     sim = tpl["sim"]
-    jobs = runs_of(tpl, sorted(parts))
-
-    def one(job):
-        cell, corner, t = job
-        try:
-            res = simulate.chain([parts[cell]], corner, t, vphi, sim["bits"], sim["n_stages"],
-                                 workroot / f"{cell}_{corner}_v{vphi:g}_t{t:g}", tpl=tpl)
-        except simulate.SimError as err:
-            res = {"error": str(err)}
-        res = {"cell": cell, "corner": corner, "t_ns": t, "vphi_v": vphi, **res}
-        if problems(res, tpl):
-            raise _Failed(res)
-        return res
-
-    done = []
-    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-        futures = [pool.submit(one, j) for j in jobs]
-        finished, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for f in pending:
-            f.cancel()
-        for f in futures:
-            if f.cancelled():
-                continue
-            err = f.exception()
-            done.append(err.run if isinstance(err, _Failed) else f.result())
-    return done
+    try:
+        res = simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                             workroot / f"{p.cell}_{corner}_{temp_c:g}C_v{vphi:g}_t{t_ns:g}", tpl=tpl,
+                             temp_c=temp_c)
+    except simulate.SimError as err:
+        res = {"error": str(err)}
+    return {"cell": p.cell, "corner": corner, "temp_c": temp_c, "t_ns": t_ns, "vphi_v": vphi, **res}
 
 
-class _Failed(Exception):
-    def __init__(self, run):
-        super().__init__(run["cell"])
-        self.run = run
+def legal_cells(tpl, parts, temp_c, vphi, workroot):
+    """({cell: legal}, every run made) at one temperature and candidate. A
+    cell's runs go in runs_of order, one after the other, and stop at its first
+    failure; the cells run side by side."""
+    def cell_runs(name):
+        made = []
+        for corner, t_ns in runs_of(tpl):
+            made.append(run_one(tpl, parts[name], corner, temp_c, t_ns, vphi, workroot))
+            if problems(made[-1], tpl):
+                break
+        return made
+
+    names = sorted(parts)
+    with ThreadPoolExecutor(max_workers=tpl["sim"]["max_parallel"]) as pool:
+        made = dict(zip(names, pool.map(cell_runs, names)))
+    legal = {n: not any(problems(r, tpl) for r in made[n]) for n in names}
+    return legal, [r for n in names for r in made[n]]
+
+
+def choose_at(tpl, parts, temp_c, workroot):
+    """(claim {temp_c, vphi_v, cells} or None, every run made) at one temperature."""
+    made, best = [], None
+    for vphi in sorted(tpl["sim"]["sweep"]["vphi_v"], reverse=True):
+        legal, runs = legal_cells(tpl, parts, temp_c, vphi, workroot)
+        made += runs
+        cells = sorted(n for n, ok in legal.items() if ok)
+        if cells and (best is None or len(cells) > len(best["cells"])):
+            best = {"temp_c": temp_c, "vphi_v": vphi, "cells": cells}
+        if len(cells) == len(parts):
+            break
+    return best, made
 
 
 def choose(tpl, parts, workroot):
-    """(highest legal vphi, every run made); SimError when none is legal."""
-    made = []
-    for vphi in sorted(tpl["sim"]["sweep"]["vphi_v"], reverse=True):
-        runs = try_candidate(tpl, parts, vphi, workroot)
-        made += runs
-        if not any(problems(r, tpl) for r in runs):
-            return vphi, made
-    raise simulate.SimError("no candidate vphi meets every stated figure: "
-                            + "; ".join(f"{r['cell']} {r['corner']} T={r['t_ns']} vphi={r['vphi_v']}: "
-                                        f"{problems(r, tpl)[0]}" for r in made if problems(r, tpl)))
+    """(claims of every temperature that has one, every run made); the
+    temperatures run side by side."""
+    temps = tpl["sim"]["temperatures_c"]
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        results = list(pool.map(lambda temp_c: choose_at(tpl, parts, temp_c, workroot), temps))
+    return [c for c, _ in results if c], [r for _, runs in results for r in runs]
 
 
 def main(argv=None):
@@ -109,7 +114,7 @@ def main(argv=None):
         for name in sorted(tpl["cells"]):
             spice, internal = build.extracted(tpl, name, work / "extract" / name)
             parts[name] = simulate.part(tpl, name, spice, internal)
-        vphi, runs = choose(tpl, parts, work)
+        found, runs = choose(tpl, parts, work)
     except kit.NoKit as err:
         print(err, file=sys.stderr)
         return 2
@@ -118,10 +123,11 @@ def main(argv=None):
         return 2
     (work / "runs.json").write_text(json.dumps(runs, indent=1, default=str))
     for r in runs:
-        print(r["cell"], r["corner"], r["vphi_v"], r["t_ns"], r.get("peak_boot_v"), r.get("energy_fj"),
+        print(r["cell"], r["corner"], f"{r['temp_c']:g}C", r["vphi_v"], r["t_ns"], r.get("peak_boot_v"),
               "; ".join(problems(r, tpl)) or "ok")
-    tmpl.set_supply(args.template, vphi)
-    print(f"vphi_v = {vphi}")
+    tmpl.set_supply(args.template, found)
+    for c in found:
+        print(f"{c['temp_c']:g} C: vphi_v = {c['vphi_v']:g}, cells {', '.join(c['cells'])}")
     return 0
 
 

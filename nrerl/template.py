@@ -65,6 +65,12 @@ def nonneg(where, v, tpl):
         _bad(where, v, "must be >= 0")
 
 
+def frac0(where, v, tpl):
+    _number(where, v)
+    if not 0 <= v <= 1:
+        _bad(where, v, "must be in [0, 1]")
+
+
 def frac(where, v, tpl):
     _number(where, v)
     if not 0 < v <= 1:
@@ -251,7 +257,6 @@ SCHEMA = {
         "high_t": pos,
         "fall_t": pos,
         "low_t": pos,
-        "vphi_v": pos,
         "pin_offsets": mapping_of(nonneg_int),
     },
     "cells": mapping_of(CELL_ENTRY),
@@ -276,6 +281,7 @@ SCHEMA = {
         "driver_w_um": um,
         "vdd_rail_v": pos,
         "max_step_frac": frac,
+        "max_step_retry_scales": listof(frac),
         "reltol": pos,
         "abstol_a": pos,
         "vntol_v": pos,
@@ -286,7 +292,9 @@ SCHEMA = {
             "slew_upper_frac": frac,
             "slew_derate": frac,
         },
-        "corners": names,
+        "process_corners": names,
+        "temperatures_c": listof(num),
+        "energy_falls_corners": names,
         "full_swing": {
             "boosted_over_vphi_min": pos,
             "low_max_v": pos,
@@ -299,6 +307,9 @@ SCHEMA = {
             "clock_slew_frac": frac,
             "max_step_frac": frac,
             "max_parallel": pos_int,
+            "liberty": text,
+            "clock_pin_ratio": listof(pos, n=2),
+            "readme_rel_tol": frac,
         },
         "sweep": {
             "vphi_v": listof(pos),
@@ -351,9 +362,8 @@ SCHEMA = {
     "views": {
         "dir": text,
         "max_parallel": pos_int,
-        "corners": listof(listof(text, n=2)),
+        "pvt": listof({"name": text, "corner": text, "temp_c": num}),
         "process": pos,
-        "temperature_c": num,
         "lef": {
             "version": text,
             "layers": listof(key_of("layers")),
@@ -363,7 +373,16 @@ SCHEMA = {
         "liberty": {
             "t_ns": listof(pos),
             "load_cell": key_of("cells"),
-            "extra_load_ff": listof(nonneg),
+            "bits": listof(one_of(0, 1)),
+            "dut_stage": pos_int,
+            "after_stages": pos_int,
+            "load_fracs": listof(frac0),
+            "max_cap_hi_ff": pos,
+            "search_coarse": pos_int,
+            "search_steps": pos_int,
+            "setup_max_t": pos,
+            "hold_range_t": listof(num, n=2),
+            "leakage_hold_t": pos,
             "digits": pos_int,
         },
         "nominal_t_ns": pos,
@@ -372,7 +391,25 @@ SCHEMA = {
             "abs_tol_ns": pos,
             "chain_rel_tol": pos,
             "chain_abs_tol_ns": pos,
+            "sta_power_rel_tol": pos,
+            "sta_limit_step": pos,
         },
+        "datasheet": {
+            "digits": pos_int,
+            "plot_px": listof(pos_int, n=2),
+        },
+        "bench2": {
+            "rel_tol": mapping_of(pos),
+            "search_steps_tol": nonneg_int,
+            "index_rel_tol": pos,
+            "step_edge_frac": frac,
+            "max_cap_corner": text,
+            "max_parallel": pos_int,
+            "max_step_retry_scales": listof(frac),
+        },
+    },
+    "supply": {
+        "claims": listof({"temp_c": num, "vphi_v": pos, "cells": listof(key_of("cells"))}, empty=True),
     },
 }
 
@@ -415,17 +452,36 @@ def parse_cells(ap, argv):
     return args, tpl, args.cells or sorted(tpl["cells"])
 
 
-def set_supply(path, vphi_v):
-    """Write the chosen phase amplitude back into the template, keeping its text."""
+def claims(tpl):
+    """{temp_c: (vphi_v, [cells])} of every claimed temperature."""
+    return {c["temp_c"]: (c["vphi_v"], list(c["cells"])) for c in tpl["supply"]["claims"]}
+
+
+def claimed_pvts(tpl):
+    """The views.pvt points whose temperature is claimed, in template order:
+    [(pvt entry, vphi_v, cells)]. The first is the nominal one."""
+    got = claims(tpl)
+    return [(p, *got[p["temp_c"]]) for p in tpl["views"]["pvt"] if p["temp_c"] in got]
+
+
+def nominal(tpl):
+    """(pvt entry, vphi_v, cells) of the nominal Liberty: the first claimed PVT point."""
+    pvts = claimed_pvts(tpl)
+    if not pvts:
+        raise TemplateError("supply.claims holds no temperature of views.pvt: no Liberty to write")
+    return pvts[0]
+
+
+def set_supply(path, found):
+    """Write supply.claims (found: [{temp_c, vphi_v, cells}]) back into the
+    template, keeping every other line."""
     path = Path(path)
-    lines = path.read_text().splitlines(keepends=True)
-    for i, line in enumerate(lines):
-        if line.lstrip().startswith("vphi_v:"):
-            indent = line[: len(line) - len(line.lstrip())]
-            comment = line.split("#", 1)[1] if "#" in line else None
-            new = f"{indent}vphi_v: {vphi_v:g}"
-            lines[i] = (f"{new:<28}#{comment}" if comment else new + "\n")
-            break
-    else:
-        raise TemplateError(f"template {path} has no phases.vphi_v line")
-    path.write_text("".join(lines))
+    text = path.read_text()
+    head, sep, _ = text.partition("\nsupply:\n")
+    if not sep:
+        raise TemplateError(f"template {path} has no top-level supply: section")
+    lines = ["  claims:" + ("" if found else " []")]
+    for c in found:
+        lines += [f"    - temp_c: {c['temp_c']:g}", f"      vphi_v: {c['vphi_v']:g}",
+                  f"      cells: [{', '.join(c['cells'])}]"]
+    path.write_text(head + sep + "\n".join(lines) + "\n")

@@ -95,51 +95,53 @@ def part_of(config, tpl, name):
     return simulate.part(tpl, name, spice, internal)
 
 
-def _chains(config, tpl, key, parts, report=None):
-    """chain() of parts() at every claimed corner and T, once a run:
-    {(corner, t_ns): result}, also written to `report` when given."""
+def claim_of(tpl, cells):
+    """(pvt entry, vphi_v) of the first claimed PVT point holding every one of
+    `cells`: where a test of them at one point runs (its process corner and
+    temperature)."""
+    for pvt, vphi, claimed in tmpl.claimed_pvts(tpl):
+        if set(cells) <= set(claimed):
+            return pvt, vphi
+    raise AssertionError(f"no claimed PVT point holds all of {sorted(cells)} (supply.claims)")
+
+
+def claimed_runs(tpl, cell):
+    """(process corner, temperature, T, vphi) of every run the supply claim
+    of `cell` stands on: every process corner and T at each temperature."""
+    sim = tpl["sim"]
+    return [(c, temp, t, vphi) for temp, (vphi, cells) in sorted(tmpl.claims(tpl).items()) if cell in cells
+            for c in sim["process_corners"] for t in sim["t_ns"]]
+
+
+def _chains(config, tpl, key, parts, runs, report=None):
+    """chain() of parts() at each run (corner, temperature, T, vphi), once a
+    run: {(corner, temp_c, t_ns): result with its vphi_v}, also written to
+    `report` when given."""
     def make():
-        sim, vphi = tpl["sim"], tpl["phases"]["vphi_v"]
-        runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
+        sim = tpl["sim"]
         work = shared_dir(config, key)
 
         def one(run):
-            corner, t_ns = run
-            return simulate.chain(parts(), corner, t_ns, vphi, sim["bits"], sim["n_stages"],
-                                  work / f"{corner}_{t_ns}", tpl=tpl)
+            corner, temp, t_ns, vphi = run
+            res = simulate.chain(parts(), corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                                 work / f"{corner}_{temp:g}C_{t_ns}", tpl=tpl, temp_c=temp)
+            return {**res, "vphi_v": vphi}
 
         with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-            out = dict(zip(runs, pool.map(one, runs)))
+            out = dict(zip([r[:3] for r in runs], pool.map(one, runs)))
         if report:
             report.parent.mkdir(parents=True, exist_ok=True)
-            report.write_text(json.dumps({f"{c} T={t}ns": r for (c, t), r in out.items()}, indent=1, default=str))
+            report.write_text(json.dumps({f"{c} {temp:g}C T={t}ns": r for (c, temp, t), r in out.items()},
+                                         indent=1, default=str))
         return out
     return shared(config, key, make)
 
 
 def chains_of(config, tpl, name):
-    """The extracted cell in a chain at every claimed corner and both T:
-    {(corner, t_ns): simulate.chain result}; the figures go to build/reports/."""
+    """The extracted cell in a chain at every run of its supply claim:
+    {(corner, temp_c, t_ns): simulate.chain result}; the figures go to build/reports/."""
     return _chains(config, tpl, f"chains-{name}", lambda: [part_of(config, tpl, name)],
-                   tmpl.BUILD / "reports" / f"{name}_chain.json")
-
-
-def liberty_chains_of(config, tpl, name):
-    """Chains in the Liberty's context for `name`: ({(corner, t_ns): result},
-    the inner stages that are `name`). The Liberty characterizes every cell
-    driven by a stage of views.liberty.load_cell and loaded by two more (an
-    output falls through the next stage's backward switch, gated by that
-    stage's own boosted output), so a cell other than that one is read from a
-    chain of load_cell with `name` in every fourth stage."""
-    load = tpl["views"]["liberty"]["load_cell"]
-    inner = simulate.inner_stages(tpl["sim"], tpl["sim"]["n_stages"])
-    if name == load:
-        return chains_of(config, tpl, name), inner
-
-    def parts():
-        load_part = part_of(config, tpl, load)
-        return [load_part, part_of(config, tpl, name), load_part, load_part]
-    return _chains(config, tpl, f"liberty-chains-{name}", parts), [k for k in inner if k % 4 == 1]
+                   claimed_runs(tpl, name), tmpl.BUILD / "reports" / f"{name}_chain.json")
 
 
 @pytest.fixture(scope="session")
@@ -175,11 +177,6 @@ def part(request, tpl, cell):
 @pytest.fixture(scope="session")
 def chains(request, tpl, cell):
     return chains_of(request.config, tpl, cell)
-
-
-@pytest.fixture(scope="session")
-def liberty_chains(request, tpl, cell):
-    return liberty_chains_of(request.config, tpl, cell)
 
 
 @pytest.fixture(scope="session")

@@ -114,10 +114,12 @@ def test_sta_arc_is_our_liberty_table(block, tpl):
     figs = views.read_liberty(lib, STAGE)
     _, _, slew_ns = template_mk.phase_clocks(tpl)
     assert arc["slew_ns"] == pytest.approx(slew_ns)
-    # the load is the next stage's input plus wire, inside the table
-    assert figs[("cap", "A")] < arc["load_pf"] <= figs["index_2"][-1]
+    # the load is the next stage's input plus wire, inside the table (its
+    # last load point is the pin's max_capacitance)
+    index_1, index_2 = figs[("index", to_pin)]
+    assert figs[("cap", "A")] < arc["load_pf"] <= index_2[-1] == figs[(to_pin, "max_capacitance")]
     table = figs[(to_pin, from_pin, sta_arc.TABLE_OF_EDGE[arc["to_edge"]])]
-    want, _ = sta_arc.interpolate(figs["index_1"], figs["index_2"], table, arc["slew_ns"], arc["load_pf"])
+    want, _ = sta_arc.interpolate(index_1, index_2, table, arc["slew_ns"], arc["load_pf"])
     assert arc["delay_ns"] > 0
     assert arc["delay_ns"] == pytest.approx(want, rel=tpl["block"]["sta_rel_tol"])
     assert _signoff(block, "sta_arc.txt").splitlines()[-1] == "STA arc match"

@@ -8,6 +8,7 @@ nets and the hand CDL, not from coordinates.
 import klayout.db as kdb
 import pytest
 
+from conftest import claim_of
 from nrerl import checks, extract, netlist, simulate
 
 import damage
@@ -145,10 +146,12 @@ def _probes_exist(spice, internal):
 
 
 def _chain(tpl, cell, spice, internal, run):
-    """The damaged netlist in the chain the intact cell's `chains` ran first."""
+    """The damaged netlist in a chain the intact cell's `chains` ran too
+    (its claim's PVT corner and temperature, the fastest claimed T)."""
     sim = tpl["sim"]
-    return simulate.chain([simulate.part(tpl, cell, spice, internal)], sim["corners"][0], min(sim["t_ns"]),
-                          tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"], run, tpl=tpl)
+    pvt, vphi = claim_of(tpl, [cell])
+    return simulate.chain([simulate.part(tpl, cell, spice, internal)], pvt["corner"], min(sim["t_ns"]),
+                          vphi, sim["bits"], sim["n_stages"], run, tpl=tpl, temp_c=pvt["temp_c"])
 
 
 def test_swapped_inputs_invert_the_chain(tpl, cell, layout, cdl, cell_cdl, extracted, workdir):
@@ -170,7 +173,8 @@ def test_cut_backward_gate_loses_recovery(tpl, cell, layout, cdl, cell_cdl, extr
     spice = _extract_damaged(_gate_cut(layout, cell, tpl, cdl), cell, run, cdl, cell_cdl, tpl,
                              refused_by="no extracted device fits M3")
     _probes_exist(spice, extracted[1])
-    intact = chains[tpl["sim"]["corners"][0], min(tpl["sim"]["t_ns"])]
+    pvt, _ = claim_of(tpl, [cell])
+    intact = chains[pvt["corner"], pvt["temp_c"], min(tpl["sim"]["t_ns"])]
     cut = _chain(tpl, cell, spice, extracted[1], run / "chain_cut")
     assert intact["logic_ok"], intact["seqs"]
     assert min(cut["energy_fj_stage"]) > max(intact["energy_fj_stage"]), \

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import CELLS, chains_of, extracted_of, part_of, shared, shared_dir
+from conftest import CELLS, chains_of, claim_of, extracted_of, part_of, shared, shared_dir
 from nrerl import build, extract, simulate, supply, views
 from nrerl import template as tmpl
 
@@ -19,17 +19,19 @@ def _models(tpl, cells):
 
 @pytest.fixture(scope="session")
 def kit_chains(request, tpl):
-    """The kit's flop chain at every claimed corner and T; with every cell's
-    chain figures in build/reports/kit_reference.json."""
+    """The kit's flop chain at the nominal PVT point's corner, every T:
+    {(corner, temp_c, t_ns): result}."""
     sim = tpl["sim"]
-    runs = [(c, t) for c in sim["corners"] for t in sim["t_ns"]]
+    pvt = tmpl.nominal(tpl)[0]
+    runs = [(pvt["corner"], pvt["temp_c"], t) for t in sim["t_ns"]]
 
     def make():
         work = shared_dir(request.config, "kit_chain")
 
         def one(run):
-            corner, t_ns = run
-            return simulate.kit_chain(corner, t_ns, sim["bits"], sim["n_stages"], work / f"{corner}_{t_ns}", tpl=tpl)
+            corner, temp, t_ns = run
+            return simulate.kit_chain(corner, t_ns, sim["bits"], sim["n_stages"], work / f"{corner}_{t_ns}", tpl=tpl,
+                                      temp_c=temp)
 
         with ThreadPoolExecutor(max_workers=sim["kit_reference"]["max_parallel"]) as pool:
             return dict(zip(runs, pool.map(one, runs)))
@@ -53,10 +55,10 @@ def test_bits_equal_verilog_model(tpl, cell, cell_cdl, chains, workdir):
 def test_outputs_reach_full_swing(tpl, cell, chains):
     """The boost the next logic switch sees, and the undriven rail over the
     whole token (PHI_FL's rise to PHI_BI's fall), not at one instant."""
-    spec, vphi = tpl["sim"]["full_swing"], tpl["phases"]["vphi_v"]
+    spec = tpl["sim"]["full_swing"]
     for key, res in chains.items():
         fs = res["full_swing"]
-        assert fs["y_boosted_v"] >= spec["boosted_over_vphi_min"] * vphi, (key, fs)
+        assert fs["y_boosted_v"] >= spec["boosted_over_vphi_min"] * res["vphi_v"], (key, fs)
         assert fs["y_low_v"] <= spec["low_max_v"], (key, fs)
 
 
@@ -66,9 +68,23 @@ def test_bootstrapped_nodes_under_kit_limit(tpl, cell, chains):
 
 
 def test_energy_falls_as_transition_slows(tpl, cell, chains):
+    """At the first PVT point claiming the cell: at the nominal one, every
+    corner of sim.energy_falls_corners; at another, its own corner if listed
+    there. Every run's figures go to build/reports/energy_vs_t_<cell>.json
+    (where leakage wins instead: GAPS.md)."""
     fast, slow = sorted(tpl["sim"]["t_ns"])
-    for corner in tpl["sim"]["corners"]:
-        assert chains[corner, slow]["energy_fj"] < chains[corner, fast]["energy_fj"], corner
+    report = {f"{c} {temp:g}C": {"fast_fj": chains[c, temp, fast]["energy_fj"],
+                                 "slow_fj": chains[c, temp, slow]["energy_fj"]}
+              for c, temp, t in chains if t == slow}
+    (tmpl.BUILD / "reports").mkdir(parents=True, exist_ok=True)
+    (tmpl.BUILD / "reports" / f"energy_vs_t_{cell}.json").write_text(json.dumps(report, indent=1))
+    pvt, _ = claim_of(tpl, [cell])
+    temp = pvt["temp_c"]
+    checked = [c for c in tpl["sim"]["energy_falls_corners"]
+               if (c, temp, slow) in chains and (temp == tmpl.nominal(tpl)[0]["temp_c"] or c == pvt["corner"])]
+    assert checked, f"{cell}: no corner to state the figure at"
+    for corner in checked:
+        assert chains[corner, temp, slow]["energy_fj"] < chains[corner, temp, fast]["energy_fj"], (corner, temp)
 
 
 def test_energy_below_kit_flop(tpl, cell, chains, kit_chains):
@@ -76,12 +92,14 @@ def test_energy_below_kit_flop(tpl, cell, chains, kit_chains):
     (its clock input not even counted), after checking both chains shift."""
     report = tmpl.BUILD / "reports" / f"kit_reference_{cell}.json"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps({f"{c} T={t}ns": {
-        "ours_fj_per_stage_cycle": chains[c, t]["energy_fj"], "kit": kit_chains[c, t],
-        "kit_over_ours": kit_chains[c, t]["energy_fj"] / chains[c, t]["energy_fj"]}
-        for c, t in kit_chains}, indent=1))
+    mine = {key: res for key, res in kit_chains.items() if key in chains}
+    report.write_text(json.dumps({f"{c} {temp:g}C T={t}ns": {
+        "ours_fj_per_stage_cycle": chains[c, temp, t]["energy_fj"], "kit": res,
+        "kit_over_ours": res["energy_fj"] / chains[c, temp, t]["energy_fj"]}
+        for (c, temp, t), res in mine.items()}, indent=1))
     for key, kit_res in kit_chains.items():
         assert kit_res["logic_ok"], (key, kit_res["seqs"])
+    for key, kit_res in mine.items():
         ours = chains[key]
         assert ours["logic_ok"], (key, ours["seqs"])
         assert ours["energy_fj"] < kit_res["energy_fj"], (key, ours["energy_fj"], kit_res["energy_fj"])
@@ -90,17 +108,19 @@ def test_energy_below_kit_flop(tpl, cell, chains, kit_chains):
 # ------------------------------------------------------------------ mixed chain
 
 def test_mixed_chain_equals_verilog_models(request, tpl, workdir):
-    """Every cell in turn in one extracted chain (template order of names),
-    tt at the nominal T: its bits are the Verilog models' and the functions'."""
+    """Every cell in turn in one extracted chain (template order of names), at
+    the first claimed point holding them all, nominal T: its bits are the
+    Verilog models' and the functions', and it meets every stated figure."""
     sim = tpl["sim"]
+    pvt, vphi = claim_of(tpl, CELLS)
     parts = [part_of(request.config, tpl, c) for c in CELLS]
-    res = simulate.chain(parts, sim["corners"][0], tpl["views"]["nominal_t_ns"], tpl["phases"]["vphi_v"],
-                         sim["bits"], sim["n_stages"], workdir / "mixed_chain", tpl=tpl)
+    res = simulate.chain(parts, pvt["corner"], tpl["views"]["nominal_t_ns"], vphi,
+                         sim["bits"], sim["n_stages"], workdir / "mixed_chain", tpl=tpl, temp_c=pvt["temp_c"])
     seqs = simulate.verilog_bits(_models(tpl, CELLS), CELLS, sim["bits"], sim["n_stages"],
                                  tpl["views"]["nominal_t_ns"], workdir / "mixed_verilog", tpl=tpl)
     assert seqs == res["expected"], (seqs, res["expected"])
     assert res["seqs"] == seqs, (res["seqs"], seqs)
-    assert supply.problems({**res, "vphi_v": tpl["phases"]["vphi_v"]}, tpl) == []
+    assert supply.problems({**res, "vphi_v": vphi}, tpl) == []
 
 
 # ------------------------------------------------------------------ wrong phase
@@ -123,11 +143,13 @@ def test_wrong_isolation_phase_shows_non_adiabatic_step(tpl, cell, part, chains,
     wrong phase. The logic may still be right; the whole bench's energy per
     cycle (every source) must step up by more than the correct chain's spread."""
     sim, wp = tpl["sim"], tpl["sim"]["wrong_phase"]
-    corner, t_ns = sim["corners"][0], tpl["views"]["nominal_t_ns"]
+    pvt, vphi = claim_of(tpl, [cell])
+    corner, temp, t_ns = pvt["corner"], pvt["temp_c"], tpl["views"]["nominal_t_ns"]
     assert wp["stage"] in simulate.inner_stages(sim, sim["n_stages"]), "not an inner stage"
-    correct = chains[corner, t_ns]
-    wrong = simulate.chain([part], corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
-                           workdir / f"wrong_{cell}_{pin}", tpl=tpl, rewire={wp["stage"]: {pin: wp["rewire"][pin]}})
+    correct = chains[corner, temp, t_ns]
+    wrong = simulate.chain([part], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                           workdir / f"wrong_{cell}_{pin}", tpl=tpl, rewire={wp["stage"]: {pin: wp["rewire"][pin]}},
+                           temp_c=temp)
     step, threshold = energy_step(correct, wrong, sim["n_stages"] + 1)
     report = tmpl.BUILD / "reports" / f"wrong_phase_{cell}_{pin}.json"
     report.write_text(json.dumps({"correct_fj_cycles": correct["energy_fj_bench_cycles"],
@@ -163,7 +185,8 @@ def test_isolation_gate_phase(request, tpl, workdir, cell_t):
     figure (supply.problems, and energy falls as T slows); every other phase
     breaks one, or costs more energy per cycle (whole bench, nominal T)."""
     sim, count = tpl["sim"], tpl["phases"]["count"]
-    corner, fast, slow = sim["corners"][0], min(sim["t_ns"]), max(sim["t_ns"])
+    pvt, vphi = claim_of(tpl, [cell_t])
+    corner, temp, fast, slow = pvt["corner"], pvt["temp_c"], min(sim["t_ns"]), max(sim["t_ns"])
     devices = tpl["cells"][cell_t]["input_isolation"]
     cdl = build.cell_cdl(tpl, cell_t)
     gate_pins = {d.g for d in simulate.read_cdl(cdl, cell_t, tpl["kit"]["grid_um"]).devices if d.name in devices}
@@ -177,9 +200,9 @@ def test_isolation_gate_phase(request, tpl, workdir, cell_t):
     def one(job):
         offset, t_ns = job
         p = dataclasses.replace(base, phase_pins=base.phase_pins + (("PHI_T", offset),))
-        res = simulate.chain([p], corner, t_ns, tpl["phases"]["vphi_v"], sim["bits"], sim["n_stages"],
-                             workdir / f"mt_{cell_t}_{offset}_{t_ns}", tpl=tpl)
-        return {**res, "vphi_v": tpl["phases"]["vphi_v"]}
+        res = simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                             workdir / f"mt_{cell_t}_{offset}_{t_ns}", tpl=tpl, temp_c=temp)
+        return {**res, "vphi_v": vphi}
 
     with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
         runs = dict(zip(jobs, pool.map(one, jobs)))
@@ -194,7 +217,7 @@ def test_isolation_gate_phase(request, tpl, workdir, cell_t):
                       "peak_boot_v": runs[o, slow]["peak_boot_v"], "logic_ok": runs[o, slow]["logic_ok"]}
     (tmpl.BUILD / "reports" / f"isolation_phase_{cell_t}.json").write_text(json.dumps(summary, indent=1))
     # the split netlist with M_T back on its own phase is the cell itself
-    plain = chains_of(request.config, tpl, cell_t)[corner, slow]
+    plain = chains_of(request.config, tpl, cell_t)[corner, temp, slow]
     assert runs[chosen, slow]["energy_fj_bench"] == pytest.approx(plain["energy_fj_bench"], rel=1e-3)
     assert summary[chosen]["problems"] == [], summary[chosen]
     for offset, s in summary.items():
@@ -221,23 +244,26 @@ def test_fanout_of_four(request, tpl, workdir, cell_t):
     right bits; the M_T cell's logic node stays at least as high as the other
     cell's in the same place. Figures (against fan-out 1) in build/reports/."""
     sim, fo = tpl["sim"], tpl["sim"]["fanout"]
-    t_ns, vphi = tpl["views"]["nominal_t_ns"], tpl["phases"]["vphi_v"]
+    t_ns = tpl["views"]["nominal_t_ns"]
     k = fo["stage"]
     inner = simulate.inner_stages(sim, sim["n_stages"])
     assert k in inner, "not an inner stage"
     pair = (cell_t, _counterpart(tpl, cell_t))
-    jobs = [(c, corner) for c in pair for corner in sim["corners"]]
+    pvt, vphi = claim_of(tpl, pair)
+    temp = pvt["temp_c"]
+    jobs = [(c, corner) for c in pair for corner in sim["process_corners"]]
 
     def one(job):
         c, corner = job
         return simulate.chain([part_of(request.config, tpl, c)], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
-                              workdir / f"fanout_{c}_{corner}", tpl=tpl, fanout={k: fo["extra_inputs"]})
+                              workdir / f"fanout_{c}_{corner}", tpl=tpl, fanout={k: fo["extra_inputs"]},
+                              temp_c=temp)
 
     with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
         loaded = dict(zip(jobs, pool.map(one, jobs)))
     figures = {}
     for (c, corner), res in loaded.items():
-        alone = chains_of(request.config, tpl, c)[corner, t_ns]
+        alone = chains_of(request.config, tpl, c)[corner, temp, t_ns]
         figures[f"{c} {corner}"] = {
             "logic_ok": res["logic_ok"],
             "n_high_over_vphi": {"fo1": alone["full_swing_stage"][k]["n_high_over_vphi"],
@@ -248,7 +274,7 @@ def test_fanout_of_four(request, tpl, workdir, cell_t):
                                  "fo4": res["energy_fj_stage"][inner.index(k - 1)]},
             "bench_energy_fj": {"fo1": alone["energy_fj_bench"], "fo4": res["energy_fj_bench"]}}
     (tmpl.BUILD / "reports" / f"fanout_{cell_t}.json").write_text(json.dumps(figures, indent=1))
-    for corner in sim["corners"]:
+    for corner in sim["process_corners"]:
         mine, other = (figures[f"{c} {corner}"] for c in pair)
         assert mine["logic_ok"] and other["logic_ok"], corner
         assert mine["n_high_over_vphi"]["fo4"] >= other["n_high_over_vphi"]["fo4"], (corner, mine, other)

@@ -1,8 +1,11 @@
-"""The committed phase amplitude is the one a fresh search on the extracted cells picks."""
+"""The committed claims (amplitude and cells per temperature) are the ones a fresh search on the extracted cells picks."""
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from conftest import CELLS, chains_of, part_of
 from nrerl import supply
+from nrerl import template as tmpl
 
 
 def _run(tpl, **over):
@@ -40,16 +43,65 @@ def test_problems_just_past_each_limit(tpl, over, says):
     assert len(found) == 1 and says in found[0], found
 
 
-def test_committed_supply_is_the_fresh_choice(request, tpl, workdir):
-    """Every cell meets every figure at the committed amplitude (the chains
-    every other test reads), and every higher candidate fails somewhere."""
-    vphi = tpl["phases"]["vphi_v"]
-    candidates = tpl["sim"]["sweep"]["vphi_v"]
-    assert vphi in candidates
-    for name in CELLS:
-        for key, res in chains_of(request.config, tpl, name).items():
-            assert supply.problems({**res, "vphi_v": vphi}, tpl) == [], (name, key)
+def _first_failure(tpl, parts, temp, vphi, cells, workdir):
+    """The first stated figure any of `cells` misses at (temp, vphi), or []
+    when all meet every one: round by round, each cell's next run in
+    supply.runs_of order (the likeliest failures first), the cells of a
+    round side by side; it stops at the round that finds one."""
+    with ThreadPoolExecutor(max_workers=len(cells)) as pool:
+        for corner, t_ns in supply.runs_of(tpl):
+            runs = pool.map(lambda c: supply.run_one(tpl, parts[c], corner, temp, t_ns, vphi, workdir), cells)
+            found = [p for r in runs for p in supply.problems(r, tpl)]
+            if found:
+                return found
+    return []
+
+
+def _failures(tpl, parts, jobs, workdir):
+    """{(temp, vphi, cells): _first_failure} of every job, side by side."""
+    with ThreadPoolExecutor(max_workers=tpl["sim"]["max_parallel"]) as pool:
+        return dict(zip(jobs, pool.map(lambda j: _first_failure(tpl, parts, *j, workdir), jobs)))
+
+
+def test_claims_cover_a_nominal_point(tpl):
+    """The nominal Liberty (views.pvt's first claimed point) exists and every
+    claim is a candidate at a temperature of sim.temperatures_c."""
+    claims = tmpl.claims(tpl)
+    assert tmpl.nominal(tpl)[0]["name"] == tpl["views"]["pvt"][0]["name"]
+    for temp, (vphi, cells) in claims.items():
+        assert temp in tpl["sim"]["temperatures_c"] and vphi in tpl["sim"]["sweep"]["vphi_v"], temp
+        assert cells and set(cells) <= set(CELLS), cells
+
+
+def test_claimed_cells_meet_every_figure_at_every_process_corner(request, tpl, cell):
+    """At each claimed temperature holding the cell: every process corner and
+    T (the chains every other test reads) meets every stated figure."""
+    runs = chains_of(request.config, tpl, cell)
+    assert {k[0] for k in runs} == set(tpl["sim"]["process_corners"])
+    for key, res in runs.items():
+        assert supply.problems(res, tpl) == [], (cell, key)
+
+
+def test_claims_are_the_fresh_choice(request, tpl, workdir):
+    """At each claimed temperature every higher candidate loses a claimed
+    cell and every unclaimed cell fails at the claimed amplitude; at an
+    unclaimed temperature every cell fails at every candidate."""
     parts = {name: part_of(request.config, tpl, name) for name in CELLS}
-    for higher in sorted(v for v in candidates if v > vphi):
-        runs = supply.try_candidate(tpl, parts, higher, workdir / "supply")
-        assert any(supply.problems(r, tpl) for r in runs), f"{higher} V meets every figure too"
+    claims = tmpl.claims(tpl)
+    candidates = tpl["sim"]["sweep"]["vphi_v"]
+    jobs = []
+    for temp in tpl["sim"]["temperatures_c"]:
+        if temp in claims:
+            vphi, cells = claims[temp]
+            jobs += [(temp, vphi, (c,)) for c in CELLS if c not in cells]
+            jobs += [(temp, v, tuple(cells)) for v in candidates if v > vphi]
+        else:
+            jobs += [(temp, v, (c,)) for v in candidates for c in CELLS]
+    found = _failures(tpl, parts, jobs, workdir / "supply")
+    for (temp, vphi, cells), problems in found.items():
+        if temp in claims and vphi == claims[temp][0]:
+            assert problems, f"{cells[0]} is legal at {temp} C, {vphi} V but not claimed"
+        elif temp in claims:
+            assert problems, f"{temp} C: {vphi} V keeps every claimed cell {cells}"
+        else:
+            assert problems, f"{temp} C is not claimed but {cells[0]} meets every figure at {vphi} V"

@@ -34,11 +34,16 @@ def test_broken_template(tmp_path):
 def test_set_supply_keeps_the_rest(tmp_path):
     copy = tmp_path / "t.yaml"
     copy.write_text(tmpl.DEFAULT.read_text())
-    tmpl.set_supply(copy, 1.15)
-    assert tmpl.load(copy)["phases"]["vphi_v"] == 1.15
-    before = [l for l in tmpl.DEFAULT.read_text().splitlines() if "vphi_v:" not in l]
-    after = [l for l in copy.read_text().splitlines() if "vphi_v:" not in l]
-    assert before == after
+    found = [{"temp_c": -40, "vphi_v": 1.2, "cells": [CELL]}, {"temp_c": 25, "vphi_v": 1.1, "cells": [CELL]}]
+    tmpl.set_supply(copy, found)
+    assert tmpl.load(copy)["supply"]["claims"] == found
+    assert tmpl.claims(tmpl.load(copy)) == {-40: (1.2, [CELL]), 25: (1.1, [CELL])}
+    head = lambda text: text.partition("\nsupply:\n")[0]  # noqa: E731
+    assert head(copy.read_text()) == head(tmpl.DEFAULT.read_text())
+    tmpl.set_supply(copy, [])
+    assert tmpl.load(copy)["supply"]["claims"] == []
+    with pytest.raises(tmpl.TemplateError, match="no Liberty to write"):
+        tmpl.nominal(tmpl.load(copy))
 
 
 def test_missing_kit_is_nokit(monkeypatch, tmp_path):
@@ -156,12 +161,15 @@ REFUSED = [
     ([(("sim", "n_stages"), 6.0)], "sim.n_stages = 6.0 must be an integer"),
     ([(("site", "name"), 5)], "site.name = 5 must be a non-empty string"),
     ([(("views", "lef", "version"), 5.8)], "views.lef.version = 5.8 must be a non-empty string"),
-    ([(("phases", "vphi_v"), "1.2")], "phases.vphi_v = '1.2' must be a number"),
+    ([(("supply", "claims", 0, "vphi_v"), "1.2")], "supply.claims[0].vphi_v = '1.2' must be a number"),
     ([(("pads", "cont_m1_um"), 0.26)], "pads.cont_m1_um = 0.26 must be a list"),
     ([(("pads", "cont_m1_um"), [0.26])], "pads.cont_m1_um = [0.26] must have 2 items"),
     ([(("sim", "liberty"), [0.5])], "sim.liberty = [0.5] must be a mapping"),
     ([(("layers", "Activ"), [1, 0.5])], "layers.Activ[1] = 0.5 must be an integer"),
-    ([(("sim", "corners"), [])], "sim.corners = [] must not be empty"),
+    ([(("sim", "process_corners"), [])], "sim.process_corners = [] must not be empty"),
+    ([(("supply", "claims", 0, "cells"), ["nrerl_nand9"])],
+     "supply.claims[0].cells[0] = 'nrerl_nand9' is not a key of cells"),
+    ([(("views", "liberty", "load_fracs"), [0, 1.5])], "views.liberty.load_fracs[1] = 1.5 must be in [0, 1]"),
     ([(("cells",), {})], "cells = {} must be a non-empty mapping"),
     ([(("checks", "lvs_run_mode"), "flatt")],
      "checks.lvs_run_mode = 'flatt' must be one of 'flat', 'deep'"),
@@ -178,8 +186,8 @@ REFUSED = [
     ([(("pads", "wire_m1_um"), -0.16)], "pads.wire_m1_um = -0.16 must be > 0"),
     ([(("rules", "Act.a"), 0.0)], "rules.Act.a = 0.0 must be > 0"),
     ([(("rules", "M1.d"), -0.09)], "rules.M1.d = -0.09 must be > 0"),
-    ([(("phases", "vphi_v"), 0)], "phases.vphi_v = 0 must be > 0"),
-    ([(("phases", "vphi_v"), -1.2)], "phases.vphi_v = -1.2 must be > 0"),
+    ([(("supply", "claims", 0, "vphi_v"), 0)], "supply.claims[0].vphi_v = 0 must be > 0"),
+    ([(("supply", "claims", 0, "vphi_v"), -1.2)], "supply.claims[0].vphi_v = -1.2 must be > 0"),
     ([(("phases", "rise_t"), 0)], "phases.rise_t = 0 must be > 0"),
     ([(("sim", "n_stages"), 0)], "sim.n_stages = 0 must be > 0"),
     ([(("sim", "n_stages"), -6)], "sim.n_stages = -6 must be > 0"),
@@ -234,13 +242,13 @@ ACCEPTED = [
     (("extract", "cthresh_ff"), 0),
     (("layers", "Activ"), [0, 0]),
     (("sim", "n_stages"), 1),               # the smallest positive count
-    (("phases", "vphi_v"), 1),              # an int where a number is wanted
+    (("sim", "full_swing", "low_max_v"), 1),  # an int where a number is wanted
     (("sim", "decide_split_frac"), 1.0),    # a fraction's upper end
     (("sim", "decide_split_frac"), 0.001),
     (("kit", "dbu_um"), 0.001),             # dbu and grid are not themselves on the grid
     (("kit", "grid_um"), 0.001),            # a finer grid holds every 0.005 um value
     (("rules", "M1.d"), 0.0901),            # an area (um2), not a length on the grid
-    (("views", "temperature_c"), -40),
+    (("supply", "claims", 0, "temp_c"), -40),
     (("cells", CELL, "input_isolation"), []),
 ]
 

@@ -1,10 +1,12 @@
 """Views against the layout and fresh ngspice runs: LEF, Liberty, Verilog, for every cell."""
+import json
 import re
 
 import pytest
 
-from conftest import CELLS, cell_gds_of, shared, shared_dir
-from nrerl import netlist, simulate, views
+from conftest import CELLS, cell_gds_of, chains_of, shared, shared_dir
+from nrerl import netlist, views
+from nrerl import template as tmpl
 
 
 @pytest.fixture(scope="session")
@@ -14,25 +16,38 @@ def committed_lef(tpl, cell):
 
 @pytest.fixture(scope="session")
 def committed_libs(tpl):
-    """op_cond -> committed Liberty text, one per claimed corner."""
-    return {op: views.liberty_path(tpl, op).read_text() for _, op in views.corners(tpl)}
+    """pvt name -> committed Liberty text, one per claimed PVT point."""
+    return {pvt["name"]: views.liberty_path(tpl, pvt["name"]).read_text() for pvt, _, _ in tmpl.claimed_pvts(tpl)}
 
 
 @pytest.fixture(scope="session")
-def committed_lib(tpl, committed_libs):
-    """The nominal Liberty (Verilog delays, block)."""
-    return committed_libs[views.corners(tpl)[0][1]]
+def committed_figures(tpl):
+    """pvt name -> the committed JSON figures beside its Liberty."""
+    return {pvt["name"]: json.loads(views.report_path(tpl, pvt["name"]).read_text())
+            for pvt, _, _ in tmpl.claimed_pvts(tpl)}
+
+
+NOMINAL, _, NOMINAL_CELLS = tmpl.nominal(tmpl.load())
 
 
 @pytest.fixture(scope="session")
-def fresh_libs(request, tpl):
-    """The Liberty of every corner, every cell characterized anew in this run."""
+def fresh_nominal(request, tpl):
+    """The nominal PVT point's Liberty, every cell characterized anew in this
+    run (the other points are measured anew entry by entry by bench2 and at
+    their limits by test_limits: a whole second characterization of each
+    would double the run)."""
     def make():
         for name in CELLS:
             cell_gds_of(request.config, tpl, name)
-        texts = views.make_views(tpl, CELLS, only="liberty", workroot=shared_dir(request.config, "liberty"))
-        return {op: texts[views.liberty_path(tpl, op)] for _, op in views.corners(tpl)}
+        texts = views.make_views(tpl, CELLS, only="liberty", workroot=shared_dir(request.config, "liberty"),
+                                 pvt_names=[NOMINAL["name"]])
+        return texts[views.liberty_path(tpl, NOMINAL["name"])]
     return shared(request.config, "fresh_liberty", make)
+
+
+def _holding(tpl, cell, libs):
+    """The PVT points whose Liberty holds `cell`: {name: text}."""
+    return {pvt["name"]: libs[pvt["name"]] for pvt, _, cells in tmpl.claimed_pvts(tpl) if cell in cells}
 
 
 def test_lef_equals_regenerated(tpl, cell, cell_gds, committed_lef):
@@ -69,79 +84,6 @@ def test_damage_lef_pin_moved_is_caught(tpl, cell, cell_gds, committed_lef):
     assert any(p.startswith("Y:") and "leave the pin shape" in p for p in problems), problems
 
 
-def test_liberty_for_every_claimed_corner(tpl, committed_libs):
-    assert {c for c, _ in views.corners(tpl)} == set(tpl["sim"]["corners"])
-    for op, text in committed_libs.items():
-        assert f"operating_conditions ({op})" in text
-
-
-def test_liberty_within_tolerance_of_fresh_run(tpl, cell, committed_libs, fresh_libs):
-    for op, text in committed_libs.items():
-        assert views.compare_liberty(tpl, text, fresh_libs[op], cell) == [], op
-
-
-def test_damage_liberty_delay_halved_is_caught(tpl, cell, committed_lib, fresh_libs):
-    fresh_lib = fresh_libs[views.corners(tpl)[0][1]]
-    block = re.search(rf"\n  cell \({cell}\) \{{", committed_lib).end()
-    m = re.compile(r"(cell_rise \(\w+\) \{\s*values \(\")([0-9.eE+-]+)").search(committed_lib, block)
-    halved = committed_lib[:m.start(2)] + f"{float(m.group(2)) / 2:g}" + committed_lib[m.end(2):]
-    problems = views.compare_liberty(tpl, halved, fresh_lib, cell)
-    assert len(problems) == 1 and "cell_rise" in problems[0] and "[0]" in problems[0], problems
-
-
-def test_liberty_rise_arcs_grow_with_load(committed_libs, cell):
-    """More load, later and slower rise, more energy: a sanity check on every
-    table of the PHI_FL arcs. (The PHI_BI fall starts from the boosted level,
-    which more load lowers, so its 50 % point may come earlier: no such check.)"""
-    for op, text in committed_libs.items():
-        figs = views.read_liberty(text, cell)
-        tables = [k for k in figs if isinstance(k, tuple) and len(k) == 3]
-        assert sorted(k[2] for k in tables) == sorted(["cell_rise", "cell_fall", "rise_transition",
-                                                        "fall_transition", "rise_power"] * 2)
-        for key in tables:
-            if key[2] in ("cell_rise", "rise_transition", "rise_power"):
-                for row in figs[key]:
-                    assert row == sorted(row), (op, key, row)
-
-
-def test_verilog_equals_regenerated(tpl, cell, committed_lib):
-    assert views.verilog(tpl, cell, committed_lib) == views.verilog_path(tpl, cell).read_text()
-
-
-def test_verilog_specify_reads_the_liberty(tpl, cell, committed_lib):
-    figs = views.read_liberty(committed_lib, cell)
-    t_pos = tpl["views"]["liberty"]["t_ns"].index(tpl["views"]["nominal_t_ns"])
-    paths = views.read_specify(views.verilog_path(tpl, cell).read_text())
-    assert len(paths) == 4
-    for edge, related, out, delay in paths:
-        table = "cell_rise" if edge == "posedge" else "cell_fall"
-        assert delay == pytest.approx(views.table_value(figs, out, related, table, t_pos, 0), abs=0.0005)
-
-
-@pytest.mark.parametrize("corner_op", [0, 1], ids=["nominal", "second"])
-def test_chain_arc_matches_table(tpl, cell, liberty_chains, committed_libs, corner_op):
-    """Arcs of the cell's inner stages in a real extracted chain (nominal T,
-    between stages of the Liberty's load cell) against the corner's table at
-    that T and one stage of load."""
-    v = tpl["views"]
-    chk = v["check"]
-    corner, op = views.corners(tpl)[corner_op]
-    figs = views.read_liberty(committed_libs[op], cell)
-    t_pos = v["liberty"]["t_ns"].index(v["nominal_t_ns"])
-    chains, stages = liberty_chains
-    run = chains[(corner, v["nominal_t_ns"])]
-    assert stages
-    for k in stages:
-        arcs = run["arcs"][k]
-        assert len(arcs) == 4, (k, arcs)
-        for name, measured in arcs.items():
-            pin, edge = name.split()
-            table = views.table_value(figs, pin, simulate.related_pin(edge), f"cell_{edge}", t_pos, 0)
-            tol = max(chk["chain_rel_tol"] * table, chk["chain_abs_tol_ns"])
-            assert measured is not None, (k, name)
-            assert abs(measured["delay_ns"] - table) <= tol, (corner, k, name, measured["delay_ns"], table)
-
-
 def test_lef_antenna_areas_agree_with_the_schematic(tpl, cell, cell_cdl, committed_lef):
     """Gate area drawn on each pin's net equals the hand CDL's W x L sum; a pin
     with diffusion in the CDL has diffusion area in the LEF, and no other."""
@@ -157,21 +99,108 @@ def test_lef_antenna_areas_agree_with_the_schematic(tpl, cell, cell_cdl, committ
         assert (diff is not None and float(diff.group(1)) > 0) == touches, pin
 
 
-@pytest.mark.parametrize("corner_op", [0, 1], ids=["nominal", "second"])
-def test_liberty_energy_matches_chain(tpl, cell, liberty_chains, committed_libs, corner_op):
-    """The rise_power table at one stage of load is the energy per cycle the
-    cell's inner stages take in a real extracted chain (between stages of the
-    Liberty's load cell), at each T the chain runs."""
-    v = tpl["views"]
-    corner, op = views.corners(tpl)[corner_op]
-    figs = views.read_liberty(committed_libs[op], cell)
-    chains, stages = liberty_chains
-    inner = simulate.inner_stages(tpl["sim"], tpl["sim"]["n_stages"])
-    for t_ns in tpl["sim"]["t_ns"]:
-        t_pos = v["liberty"]["t_ns"].index(t_ns)
-        per_stage = chains[(corner, t_ns)]["energy_fj_stage"]
-        chain_fj = sum(per_stage[inner.index(k)] for k in stages) / len(stages)
+def test_cdl_view_is_the_hand_schematic(tpl, cell):
+    text = views.cdl_path(tpl, cell).read_text()
+    assert text == views.make_views(tpl, [cell], only="cdl")[views.cdl_path(tpl, cell)]
+    assert text.split("\n", 1)[1] == (tmpl.ROOT / tpl["cells"][cell]["cdl"]).read_text()
+
+
+def test_liberty_for_every_claimed_pvt_point(tpl, committed_libs):
+    """One file per claimed PVT point, named as the kit names its own, with
+    the claim's amplitude and temperature and exactly the claim's cells; no
+    file for an unclaimed point."""
+    want = {views.liberty_path(tpl, pvt["name"]) for pvt, _, _ in tmpl.claimed_pvts(tpl)}
+    assert set(views.views_dir(tpl).glob("nrerl_*.lib")) == want
+    for pvt, vphi, cells in tmpl.claimed_pvts(tpl):
+        text = committed_libs[pvt["name"]]
+        assert re.search(rf"operating_conditions \({pvt['name']}\) \{{\s*process : [^;]+;\s*"
+                         rf"voltage : {vphi:g};\s*temperature : {pvt['temp_c']:g};", text), pvt
+        assert f"nom_voltage : {vphi:g};" in text and f"nom_temperature : {pvt['temp_c']:g};" in text
+        assert sorted(re.findall(r"\n  cell \((\w+)\)", text)) == sorted(cells), pvt
+    assert views.liberty_name({"name": "fast", "temp_c": -40}, 1.15) == "nrerl_fast_1p15V_m40C"
+
+
+@pytest.mark.parametrize("name", NOMINAL_CELLS)
+def test_nominal_liberty_within_tolerance_of_fresh_run(tpl, committed_libs, fresh_nominal, name):
+    assert views.compare_liberty(tpl, committed_libs[NOMINAL["name"]], fresh_nominal, name) == []
+
+
+@pytest.mark.parametrize("name", NOMINAL_CELLS)
+def test_damage_liberty_delay_halved_is_caught(tpl, committed_libs, fresh_nominal, name):
+    lib = committed_libs[NOMINAL["name"]]
+    block = re.search(rf"\n  cell \({name}\) \{{", lib).end()
+    m = re.compile(r"(cell_rise \(\w+\) \{\s*values \(\")([0-9.eE+-]+)").search(lib, block)
+    halved = lib[:m.start(2)] + f"{float(m.group(2)) / 2:g}" + lib[m.end(2):]
+    problems = views.compare_liberty(tpl, halved, fresh_nominal, name)
+    assert len(problems) == 1 and "cell_rise" in problems[0] and "[0]" in problems[0], problems
+
+
+def test_liberty_tables_grow_with_load(tpl, committed_libs, cell):
+    """More load, later and slower rise, more dissipation (rise_power + C V^2):
+    a sanity check on every PHI_FL table. (The PHI_BI fall starts from the
+    boosted level, which more load lowers, so its 50 % point may come
+    earlier: no such check.)"""
+    for name, text in _holding(tpl, cell, committed_libs).items():
+        figs = views.read_liberty(text, cell)
+        vphi = float(re.search(r"nom_voltage : ([^;]+);", text).group(1))
+        tables = [k for k in figs if isinstance(k, tuple) and len(k) == 3]
+        assert sorted(k[2] for k in tables) == sorted(
+            ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power"] * 2
+            + ["setup_rising", "hold_rising"] * 2)
         for pin in tpl["cells"][cell]["outputs"]:
-            table_fj = views.table_value(figs, pin, simulate.related_pin("rise"), "rise_power", t_pos, 0) \
-                / views.PF_PER_FF
-            assert table_fj == pytest.approx(chain_fj, rel=v["check"]["chain_rel_tol"]), (corner, t_ns, pin)
+            loads = figs[("index", pin)][1]
+            for table in ("cell_rise", "rise_transition"):
+                for row in figs[(pin, "PHI_FL", table)]:
+                    assert row == sorted(row), (name, pin, table, row)
+            for row in figs[(pin, "PHI_FL", "rise_power")]:
+                dissipation = [e + c * vphi ** 2 for e, c in zip(row, loads)]
+                assert dissipation == sorted(dissipation) and dissipation[0] > 0, (name, pin, dissipation)
+
+
+def test_verilog_equals_regenerated(tpl, cell):
+    assert views.verilog(tpl, cell, views.liberty_of(tpl, cell)) == views.verilog_path(tpl, cell).read_text()
+
+
+def test_verilog_specify_reads_the_liberty(tpl, cell):
+    figs = views.read_liberty(views.liberty_of(tpl, cell), cell)
+    t_pos = tpl["views"]["liberty"]["t_ns"].index(tpl["views"]["nominal_t_ns"])
+    paths = views.read_specify(views.verilog_path(tpl, cell).read_text())
+    assert len(paths) == 4
+    for edge, related, out, delay in paths:
+        table = "cell_rise" if edge == "posedge" else "cell_fall"
+        assert delay == pytest.approx(views.table_value(figs, out, related, table, t_pos, 0), abs=0.0005)
+
+
+def test_pattern_energies_give_a_real_chains_energy(request, tpl, committed_figures):
+    """The load cell in its own chain (sim.bits, not every neighbourhood) at
+    the nominal PVT point: its inner stages' energy per cycle equals the
+    committed per-neighbourhood dissipation weighted by the neighbourhoods
+    sim.bits holds, at each claimed T."""
+    pvt, vphi, cells = tmpl.nominal(tpl)
+    load = tpl["views"]["liberty"]["load_cell"]
+    fig = committed_figures[pvt["name"]][load]
+    chains = chains_of(request.config, tpl, load)
+    counts = {k: len(v) for k, v in views.neighbourhoods(tpl["sim"]["bits"]).items()}
+    for t_ns in tpl["sim"]["t_ns"]:
+        patterns = fig["pattern_fj"][str(t_ns)]
+        assert sorted(patterns) == [f"{i:03b}" for i in range(8)]
+        weighted = sum(patterns[k] * c for k, c in counts.items()) / sum(counts.values())
+        chain_fj = chains[pvt["corner"], pvt["temp_c"], t_ns]["energy_fj"]
+        assert weighted == pytest.approx(chain_fj, rel=tpl["views"]["check"]["chain_rel_tol"]), t_ns
+
+
+def test_pattern_average_is_the_whole_chain_difference(tpl, committed_figures):
+    """Two ways to one stage energy, for the load cell in its own chain: the
+    mean of the per-token dissipation at its terminals over every
+    neighbourhood, and the whole chain less the chain without the stage.
+    (Another cell changes its neighbours' dissipation too, which only the
+    chain difference, the Liberty's figure, holds: buft_x1's lighter input.)"""
+    load = tpl["views"]["liberty"]["load_cell"]
+    for name, figs in committed_figures.items():
+        for cell, fig in figs.items():
+            if cell != load:
+                continue
+            for t, patterns in fig["pattern_fj"].items():
+                mean = sum(patterns.values()) / len(patterns)
+                assert mean == pytest.approx(fig["stage_fj"][t], rel=tpl["views"]["check"]["chain_rel_tol"]), \
+                    (name, cell, t)

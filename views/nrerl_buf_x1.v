@@ -19,20 +19,29 @@ module nrerl_buf_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
     YB = 1'b0;
   end
 
-  always @(posedge PHI_FL) begin
-    Y <= A;
-    YB <= AB;
+  // One block drives Y/YB. PHI_BI is low when PHI_FL rises and PHI_FL is
+  // low when PHI_BI falls, so PHI_FL's level tells the two edges apart.
+  always @(posedge PHI_FL or negedge PHI_BI) begin
+    if (PHI_FL) begin
+      Y <= A;
+      YB <= AB;
+    end else begin
+      Y <= 1'b0;
+      YB <= 1'b0;
+    end
   end
 
-  always @(negedge PHI_BI) begin
-    Y <= 1'b0;
-    YB <= 1'b0;
-  end
+  // PHI_FI and PHI_BL never move Y/YB; the name tells -Wall this read is
+  // on purpose (Verilator exempts *unused* names from UNUSEDSIGNAL).
+  wire unused_phases = &{1'b0, PHI_FI, PHI_BL};
   // delays (ns): Liberty cell_rise/cell_fall at T = 100 ns, load = one stage; written by nrerl.views
+  // path delays for event simulators; Verilator keeps none and says only that (SPECIFYIGN)
+  // verilator lint_off SPECIFYIGN
   specify
-    (posedge PHI_FL => (Y +: A)) = 0.963;
-    (negedge PHI_BI => (Y +: 1'b0)) = 1.613;
-    (posedge PHI_FL => (YB +: AB)) = 0.941;
-    (negedge PHI_BI => (YB +: 1'b0)) = 2.943;
+    (posedge PHI_FL => (Y +: A)) = 0.798;
+    (negedge PHI_BI => (Y +: 1'b0)) = 1.187;
+    (posedge PHI_FL => (YB +: AB)) = 0.768;
+    (negedge PHI_BI => (YB +: 1'b0)) = 2.032;
   endspecify
+  // verilator lint_on SPECIFYIGN
 endmodule

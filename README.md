@@ -17,14 +17,18 @@ template entry and `views/<cell>.*`; the Liberty holds them all):
 
 ## Set-up on a fresh machine
 
-    make library     # venv, build every cell, choose the phase amplitude, write views/
+    make library     # venv, build every cell, choose the amplitudes, write views/ and docs/datasheets/
     make test        # venv, then the whole sign-off as pytest (what .ci/run calls)
+
+`make library` takes about an hour on 8 cores: the supply search (five
+process corners at three temperatures, about 25 minutes) and the
+characterization of two PVT points (about 35 minutes).
 
 Both create `.venv` (Python 3.11) from `requirements.txt`. The machine
 provides the rest: `$PDK_ROOT/ihp-sg13g2` (the kit), `$FLOW_HOME`
 (OpenROAD-flow-scripts with platform `ihp-sg13g2`), `$PYTHON_EXE` (a Python
 with `klayout` and `docopt` for the kit's `run_drc.py`/`run_lvs.py`), and on
-`PATH`: `ngspice`, `magic`, `openroad`, `sta`, `klayout`, `yosys`, `iverilog`/`vvp`.
+`PATH`: `ngspice`, `magic`, `openroad`, `sta`, `klayout`, `yosys`, `iverilog`/`vvp`, `verilator`.
 Without the kit every test fails with `nokit`.
 
 `make references` copies the source papers from `../shared/references/` into
@@ -49,8 +53,10 @@ One module a stage, data one way; every number is in
 | draw | `nrerl/draw.py` | placement + routing | `build/cells/<cell>.gds` |
 | extract | `nrerl/extract.py`, `nrerl/tcl/extract.tcl` | GDS | Magic RC netlist |
 | simulate | `nrerl/simulate.py` | extracted netlists (parts) | chains of one or several cells, rewired or fanned out; Liberty arcs; Verilog twin |
-| supply | `nrerl/supply.py` | every cell at the candidates of `sim.sweep.vphi_v` | `phases.vphi_v` in the template |
-| views | `nrerl/views.py` | GDS, extracted netlist, `cells/<cell>.func.v` | `views/<cell>.lef`, `views/<cell>.v`, one `views/nrerl_<corner>_<vphi>V_27C.lib` per corner with every cell |
+| supply | `nrerl/supply.py` | every cell at the candidates of `sim.sweep.vphi_v`, five process corners, each temperature of `sim.temperatures_c` | `supply.claims` in the template (amplitude and cells per temperature) |
+| views | `nrerl/views.py` | GDS, extracted netlist, hand CDL, `cells/<cell>.func.v`, claims | `views/<cell>.lef`, `.v`, `.cdl`; one `views/nrerl_<pvt>_<vphi>V_<T>C.lib` per claimed kit PVT point with its claimed cells, and its figures `.json` |
+| datasheet | `nrerl/datasheet.py` | the Liberty files and their figures | `docs/datasheets/<cell>.md` and its energy plot `<cell>_energy.svg` |
+| second bench | `bench2/` | extracted netlists, a Liberty | every entry type measured anew with `.meas` decks, gated |
 | checks | `nrerl/checks.py` | GDS, CDL | kit DRC item counts (from `.lyrdb`), kit LVS verdict (from its log), abutment, kit-row and mixed-row layouts, kit XOR |
 | block | `block/` (Makefile, config.mk, small Tcl steps) | views | ORFS run, placement and net checks, kit DRC and LVS of the routed block, STA arc |
 
@@ -86,25 +92,118 @@ One module a stage, data one way; every number is in
 
 ## Supply
 
-One amplitude drives every cell (the six phases are shared), so
-`nrerl.supply` chooses it on all extracted cells together: the highest
-candidate of `sim.sweep.vphi_v` at which every cell's chain meets every stated
-figure at every claimed corner (mos_tt, mos_ss) and transition time
-(`sim.t_ns`): right bits, bootstrapped nodes (A/AB/Y/YB, and buft_x1's G1/G2)
-under `VGS_MAX = 1.6` V (`sg13g2_moslv_parm.lib`), the boost the next logic
-switch sees at least vphi, the undriven rail under `full_swing.low_max_v` over
-the whole token (`supply.problems`). Candidates are tried from the top; a
-candidate falls at its first failing run. It writes `phases.vphi_v` into the
-template; the test suite checks that every cell meets every figure there and
-that every higher candidate fails somewhere.
+The six phases are shared, so one amplitude drives every cell at a
+temperature. `nrerl.supply` chooses it per temperature of
+`sim.temperatures_c` (the kit's PVT temperatures: -40, 25, 125 C) on the
+extracted cells. A cell is legal at a candidate of `sim.sweep.vphi_v` when its
+chain meets every stated figure (`supply.problems`: right bits; every
+bootstrapped node (A/AB/Y/YB, buft_x1's G1/G2) under `VGS_MAX = 1.6` V of
+`sg13g2_moslv_parm.lib`; the boost the next logic switch sees at least vphi;
+the undriven rail under `sim.full_swing.low_max_v` over the whole token) at
+**all five process corners** (`mos_tt`, `mos_ss`, `mos_ff`, `mos_sf`,
+`mos_fs`) and both T of `sim.t_ns` (50, 100 ns). Per temperature the
+candidate with the most legal cells wins, the highest of those (the better
+swing); its legal cells are the claim, written to `supply.claims`.
+Overstress is worst at the fast corners and slow T, function at the slow
+corners and fast T, so each cell's runs start there and stop at the first
+failure.
 
-The window is narrow: buft_x1's G1/G2, boosted with only MT's diffusion
-beside them, cap it from above (1.15 V puts G2 at 1.652 V, tt, T = 100 ns);
-ss boosts cap it from below (at 1.10 V inv_x1's output boosts to 1.098 V
-< vphi, ss, T = 50 ns). Chosen: **1.12 V**.
+Legal candidates found (V; "-" none):
 
-Claimed: mos_tt and mos_ss, 27 C, T from 50 to 100 ns (the Liberty's index).
-Not claimed: hot corners (see `GAPS.md`).
+| temperature | buf_x1 | inv_x1 | buft_x1 | claimed |
+|---|---|---|---|---|
+| -40 C | - (mos_ss boost 1.169 V at 1.2 V) | - (1.172 V at 1.2 V) | - (undriven rail 0.187 V at 1.2 V) | nothing: no fast Liberty (`GAPS.md`) |
+| 25 C | 1.12-1.15 (1.18: A 1.602 V at mos_ff) | 1.12-1.18 | - (1.08: undriven 0.190 V at mos_ss; 1.10: G2 1.619 V at mos_ff) | **1.15 V**: buf_x1, inv_x1 |
+| 125 C | 1.0-1.12 | 1.0-1.15 | 1.0 (1.05: G2 1.621 V at mos_ff) | **1.0 V**: all three |
+
+So the typical Liberty (25 C, 1.15 V) holds buf_x1 and inv_x1, the slow one
+(125 C, 1.0 V) all three, and there is no fast one. buft_x1's window at 25 C
+is empty even alone (`GAPS.md`). The amplitude is the phase generator's:
+it has to follow the temperature between 25 C (1.15 V) and 125 C (1.0 V);
+buf_x1 and inv_x1 alone would share 1.12 V at both.
+
+## Views a flow reads
+
+`views/` holds, per cell, `<cell>.lef`, `<cell>.v` (the hand model plus a
+specify block from the Liberty; clean under `verilator --lint-only -Wall`
+and Icarus) and `<cell>.cdl` (the hand schematic), and one Liberty per
+claimed kit PVT point, named as the kit names its own:
+`nrerl_typ_1p15V_25C.lib` beside `sg13g2_stdcell_typ_1p20V_25C.lib` (mos_tt,
+25 C) and `nrerl_slow_1p00V_125C.lib` beside `sg13g2_stdcell_slow_1p08V_125C.lib`
+(mos_ss, 125 C), each stating its amplitude as `nom_voltage` and in its
+operating conditions. The block hands them to ORFS as
+`ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS`; `ADDITIONAL_FAST_LIBS` stays
+empty (no fast point). Beside each Liberty a JSON holds the figures it cannot
+(per-neighbourhood energy, where the bisections stopped); the datasheets in
+`docs/datasheets/` are made from both.
+
+What the Liberty says (each file's header states it too):
+
+- **Bench.** Each cell is a steady inner stage: two stages of `buf_x1` drive
+  it, two more load it, then a terminator; the bits are every 3-bit
+  neighbourhood once (`views.liberty.bits`, de Bruijn). Tables are means over
+  the window's tokens (a fall at each level's last crossing before
+  PHI_BI's fall ends: at mos_ss 125 C, T = 25 ns buft_x1's YB rests on a
+  plateau at 54 % of vphi between PHI_BL's and PHI_BI's falls, and a first
+  crossing there swung its delay by 18 ns from token to token). index_1 is
+  the related phase's 20-80 % transition,
+  0.6 T for T = 25, 50, 100, 125 ns; index_2 the rail's own load: Y drives
+  the load cell's A, YB its AB (each its own template), from that input's
+  measured capacitance to `max_capacitance`.
+- **Energy is dissipation.** A stage's energy is what the whole chain
+  dissipates because it is there: the chain with it less the chain without
+  it. A load on one rail adds what the chain then dissipates more, per token
+  on that rail (most of a load's charge comes back through the next stage's
+  backward path). `rise_power` (a `power_lut_template` table, related to
+  PHI_FL, one token per rise) holds that dissipation **less C V^2** (C the
+  total output capacitance of the index, V `nom_voltage`): a power tool adds
+  1/2 C V^2 per output transition, two per token, as switching power, so
+  internal plus switching is the dissipation. The values are negative.
+  OpenSTA's `report_power` on a chain of our cells with a VCD from the
+  Verilog models gives the dissipation (`tests/test_sta.py`).
+- **Leakage** (`cell_leakage_power`): the clock stopped while the stage holds
+  a token (PHI_FI and PHI_FL high), the power its phase pins take over the
+  second half of a 20 T hold.
+- **Limits.** `max_capacitance` is the largest load at which the output still
+  meets the stated full swing at `mos_ss` and the PVT's temperature, both
+  claimed T (bisected). `max_transition` on Y/YB is the largest output
+  transition in the tables; on A/AB the same, so our outputs drive our
+  inputs and nothing else: a kit input takes at most its library's
+  `default_max_transition` (2.5 ns in the typical file) and our outputs ramp
+  over tens of ns, so STA flags a kit input on one of our outputs. The phase
+  pins carry `max_transition` (0.6 x 100 ns) and `min_period` (6 x 50 ns), the
+  claimed T range.
+- **Setup and hold** of the token on A/AB against PHI_FL's rise
+  (`setup_rising` / `hold_rising`, indexed by PHI_FL's transition at the
+  claimed T): the cell straight behind the bench's driver; setup is the
+  latest token arrival (its 50 % point, the driver delayed) at which every
+  token still gives the right bit with full swing, hold the earliest removal
+  (a pull-down on A/AB) after PHI_FL's 50 % rise. Both bisected; each limit
+  holds at the value and fails one step past it (`tests/test_limits.py`).
+- **Function.** `function` is rail level (buf_x1 Y = "A", YB = "AB"; inv_x1
+  Y = "AB", YB = "A"): Yosys `read_liberty` without `-lib` makes a module
+  per cell from it; the timing lives in the arcs.
+- **Second bench.** `bench2/` measures every entry type again with plain
+  SPICE decks and ngspice `meas` lines, its own Liberty reader and no code
+  shared with `nrerl.simulate`/`nrerl.views` (only the template,
+  `build.extracted` and the kit's paths). It builds the bench above anew and
+  measures the corners of every table (delays and transitions of Y/YB, the
+  energy compared as the dissipation it implies, pin capacitances and the
+  index_2 base), leakage, setup/hold and max_capacitance. Each entry type has
+  a relative tolerance (`views.bench2.rel_tol`: 3 % on delays, 2 % on
+  transitions, 5 % on energy, 3 % on capacitance, 10 % on leakage, 2 % on
+  setup, hold and max_capacitance, the searched ones plus one search step),
+  tight enough to catch a factor of 2, an arc timed from PHI_FL's rise
+  instead of PHI_BI's fall, rise for fall, and setup for hold; each gate is
+  tested just past its limit on each side. `python -m bench2.compare
+  views/<lib> <cell>` prints one line an entry.
+- **Searches.** max_capacitance, setup and hold walk from the passing end in
+  `views.liberty.search_coarse` strides to the first failure, then halve
+  `search_steps` times: the limit is the first failure met from the passing
+  side. (A bench that ngspice stops early, "Timestep too small" when a
+  shifted source's corner lands a rounding error from a step, is run again
+  at a slightly smaller max step, `sim.max_step_retry_scales`; one that
+  still stops is an error: a short waveform once read as a failing token.)
 
 ## Block
 
@@ -122,34 +221,64 @@ our CDL and the kit's, and has OpenSTA report the PHI_FL -> Y arc of a stage
 with the six phases as clocks. Every number comes from the template through
 `block/template_mk.py`. The flow's own `make lvs` is not used.
 
-## Figures (this commit, 1.12 V, extracted cells)
+## Figures (this commit, extracted cells)
+
+From the committed Liberty files and their figures (`views/*.json`); each
+cell's one-page datasheet is `docs/datasheets/<cell>.md`. Energy is the
+stage's dissipation per cycle (one token a cycle) at one stage of load,
+averaged over every 3-bit data neighbourhood (the whole chain's difference);
+the range is the spread over the eight neighbourhoods of the stage's own
+dissipation at its terminals. For buf_x1 (the load cell) the two agree; a
+cell that loads its neighbours differently moves their dissipation too, which
+only the chain difference holds (buft_x1, slow, T = 100 ns: 1.97 fJ against
+1.59 fJ at its own terminals).
 
 | figure | nrerl_buf_x1 | nrerl_inv_x1 | nrerl_buft_x1 |
 |---|---|---|---|
 | size | 13 sites x 1 double row = 6.24 x 7.56 um = 47.17 um2 | same | same |
-| peak bootstrapped node, tt (T = 50 / 100 ns) | 1.412 / 1.442 V (A) | 1.369 / 1.406 V (Y) | 1.565 / 1.595 V (G2) |
-| peak bootstrapped node, ss | 1.269 / 1.311 V | 1.213 / 1.260 V | 1.432 / 1.473 V |
-| energy per stage per cycle, tt (T = 50 / 100 ns) | 0.835 / 0.712 fJ | 0.855 / 0.727 fJ | 2.595 / 2.535 fJ |
-| energy per stage per cycle, ss | 1.470 / 1.106 fJ | 1.557 / 1.160 fJ | 2.836 / 2.661 fJ |
-| boost the next logic switch sees (min) | tt 1.310 V, ss 1.142 V | tt 1.297 V, ss 1.138 V | tt 1.433 V, ss 1.262 V |
-| undriven rail, whole token (max) | 0.100 V | 0.107 V | 0.139 V |
-| logic node n1 (min, of vphi) | tt 0.87, ss 0.69 | tt 0.87, ss 0.69 | tt 0.95, ss 0.78 |
-| kit flop chain (`sg13g2_dfrbp_1`, 1.2 V, same bit rate) per bit per stage | 40-42 fJ, 28-59 x ours | 26-58 x | 14-17 x |
+| claimed | 25 C at 1.15 V, 125 C at 1.0 V | 25 C at 1.15 V, 125 C at 1.0 V | 125 C at 1.0 V |
+| energy, typ (tt 25 C), T = 50 / 100 ns | 0.789 / 0.683 fJ (0.554-0.804 at 100 ns) | 0.858 / 0.742 fJ (0.643-0.903) | not claimed |
+| energy, slow (ss 125 C), T = 50 / 100 ns | 0.986 / 0.869 fJ (0.760-0.971) | 1.064 / 0.930 fJ (0.894-1.003) | 2.066 / 1.973 fJ (0.977-2.192) |
+| leakage, clock stopped holding a token: typ / slow | 398 / 779 pW | 403 / 784 pW | - / 729 pW |
+| Y delay PHI_FL rise -> Y rise, typ / slow, T = 100 ns | 0.798 / 2.894 ns | 0.817 / 3.098 ns | - / 2.857 ns |
+| setup / hold of A/AB against PHI_FL, typ, T = 50 / 100 ns | 13.2, 13.7 / 10.6, 14.2 ns | 8.2, 7.3 / 10.2, 15.0 ns | - |
+| setup / hold, slow, T = 50 / 100 ns | 19.7, 22.2 / 28.2, 31.4 ns | 15.2, 15.0 / 27.5, 31.4 ns | 18.7, 20.8 / 38.3, 56.3 ns |
+| max_capacitance over the load input, typ / slow | +0.72 / +1.81 fF | +0.66 / +1.75 fF | - / +0.81 fF |
 | kit DRC | 0 items alone, in a 5 x 5 mirrored abutment array, between kit cells | same | same |
 | kit LVS against the hand CDL | match | match | match |
 
-All three cells, in all four orientations, among `sg13g2_inv_1`,
-`sg13g2_nand2_1`, `sg13g2_dfrbp_1` and fills in three seeded mixed double
-rows: 0 kit DRC items. A mixed chain (buf, buft, inv in turn) gives the
-Verilog models' bits. The routed block (six buf_x1 stages, kit shift
-register): die 90.24 x 94.5 um, 0 DRC items, LVS match, the STA arc equal to
-the Liberty table.
+`max_capacitance` is small: at mos_ss the boost the next logic switch sees is
+only a few % over vphi, so an output drives one stage and well under 1 fF of
+wire at 25 C.
+
+## Energy per bit of delay
+
+A token moves one stage per phase step T and a bit period is 6 T, so one bit
+of delay costs six stages; the kit's shift register delays a bit by one
+`sg13g2_dfrbp_1` per bit period. Both at the same bit rate, mos_tt, 25 C;
+ours the whole-chain dissipation per stage (typical Liberty figures) times
+six, the kit's its VDD energy per flop plus what a CMOS driver at the kit's
+VDD spends on its CLK pin (`python -m nrerl.per_bit`):
+
+| T (ns) | nRERL cell | nRERL fJ/bit | kit flop fJ/bit | ratio |
+|---|---|---|---|---|
+| 50 | nrerl_buf_x1 | 4.74 | 47.2 | 9.97 |
+| 50 | nrerl_inv_x1 | 5.15 | 47.2 | 9.17 |
+| 100 | nrerl_buf_x1 | 4.1 | 47.2 | 11.5 |
+| 100 | nrerl_inv_x1 | 4.45 | 47.2 | 10.6 |
+
+Not counted on our side: the six-phase generator's own losses (ideal phase
+sources recover all charge). On the kit's side only the flop's CLK pin, no
+clock wiring or tree: a lower bound.
 
 ### M_T's phase (nrerl_buft_x1)
 
 Why MT1/MT2 take phase i (PHI_FI) is in `cells/nrerl_buft_x1.cdl`. The
 extracted chain with M_T's gate split onto its own pin, on each phase (whole
 bench's energy per cycle, every source; tt, 1.12 V):
+
+Measured when the library claimed tt at 27 C, 1.12 V (issue 5); the test now
+runs at buft_x1's claim (mos_ss, 125 C, 1.0 V), its figures in `build/reports/`.
 
 | M_T's gate | T = 100 ns | per stage T = 50 / 100 ns | verdict |
 |---|---|---|---|
@@ -163,7 +292,8 @@ bench's energy per cycle, every source; tt, 1.12 V):
 ### Fan-out of 4 (buft_x1 against buf_x1)
 
 The input net of one inner stage loaded by three more extracted inputs of the
-same cell, each with its own load (T = 100 ns, 1.12 V; fan-out 1 -> 4):
+same cell, each with its own load (T = 100 ns, 1.12 V, 27 C, as measured for issue 5;
+the test now runs at the pair's claim, 125 C, 1.0 V, every process corner; fan-out 1 -> 4):
 
 | | n1 high, tt | n1 high, ss | stage energy, tt | stage energy, ss | bench energy, tt |
 |---|---|---|---|---|---|
@@ -178,7 +308,8 @@ buf_x1's b rises with fan-out. What buft_x1 is for is a long net (`GAPS.md`).
 
 One inner stage of each chain with PHI_FI on phase k+1 (instead of k), or
 PHI_BI on k+4 (instead of k+3); the whole bench's energy per cycle (every
-source) against the correct chain (tt, T = 100 ns, 1.12 V). Threshold: the
+source) against the correct chain (tt, T = 100 ns, 1.12 V, 27 C, as measured for
+issue 5; the test now runs at each cell's claim point). Threshold: the
 correct chain's own spread (its inner stages' largest energy difference) times
 the bench's seven instances.
 
@@ -204,14 +335,24 @@ one ngspice thread a run.
 
 Every sign-off step is a test, per cell: kit DRC (main and extra rules,
 `--no_density`) alone, in an abutment array and between kit cells; kit LVS
-against the hand CDL; kit XOR; the extracted chain against the Verilog model
-at tt and ss, full swing over the whole token, peak bootstrapped node, energy
-against T and against the kit flop; the views regenerated equal (LEF,
-Liberty, Verilog) and one arc and the energy re-simulated in a real chain; the
-wrong-phase energy step; and the five damages (Metal1 space under M1.b, M3's
-gate contact removed, A and AB swapped or M3's gate cut, a LEF pin moved, a
-Liberty delay halved), each caught by its owner check. Across cells: mixed
-rows, a mixed chain, M_T's phase, fan-out 4, the supply choice, the routed
-block. A broken or mistyped template, a bad CDL size and a missing kit get a
-one-line error and leave the built GDS and the views as they were.
+against the hand CDL; kit XOR; the extracted chain at every run of its supply
+claim (five process corners, both T, each claimed temperature) against the
+Verilog model, full swing over the whole token, peak bootstrapped node,
+energy against T and against the kit flop; the views regenerated equal (LEF,
+CDL, the nominal Liberty in full, Verilog); every Liberty entry type of every
+claimed PVT point against the second bench (`tests/test_bench2.py`); the
+limits at their value and one step past it (`tests/test_limits.py`); OpenSTA
+reading our Liberty beside the kit's with no warning, `report_power` on a
+chain of our cells against the stage's dissipation, max_transition and
+min_period biting (`tests/test_sta.py`); Yosys reading the Liberty without
+`-lib`, Verilator `-Wall` and Icarus on the models (`tests/test_tools.py`);
+the datasheets against the Liberty (`tests/test_datasheet.py`); energy per bit
+of delay against the kit flop (`tests/test_per_bit.py`); the wrong-phase
+energy step; and the five damages (Metal1 space under M1.b, M3's gate contact
+removed, A and AB swapped or M3's gate cut, a LEF pin moved, a Liberty delay
+halved), each caught by its owner check. Across cells: mixed rows, a mixed
+chain, M_T's phase, fan-out 4, the supply claims (every higher candidate
+loses a claimed cell, an unclaimed cell or temperature fails everywhere), the
+routed block. A broken or mistyped template, a bad CDL size and a missing kit
+get a one-line error and leave the built GDS and the views as they were.
 `GAPS.md` lists every figure not yet met; `.ci/run` prints it last.
