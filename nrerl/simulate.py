@@ -576,8 +576,9 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
       energy_fj_bench  what every source of the bench delivers per cycle
                    (phases, driver, VDD rail), whole cycles after warm-up;
                    energy_fj_bench_cycles lists each cycle
-      arcs[k]      "Y rise" etc. -> delay/transition of inner stage k, as arcs()
-                   measures them (None where a threshold is not crossed)
+      arcs[k]      "Y rise" etc. -> delay/transition of inner stage k in its
+                   first 1 / 0 token after warm-up (_arc_times; None where a
+                   threshold is not crossed)
       tap[k]       of each tapped stage k, over the window cycles (stage k's
                    own token windows n*P + k*T .. (n+1)*P + k*T):
                    token[n] its output bit, energy_fj[n] what its eight
@@ -667,7 +668,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
             if v > peak:
                 peak, where = v, f"stage {k} {net}"
 
-    # each inner stage's arcs, read as arcs() reads them (first 1 / 0 after warm-up)
+    # each inner stage's arcs in its first 1 / 0 token after warm-up
     after = range(sim["warmup_cycles"], cycles)
     stage_arcs = {}
     for k in inner:
@@ -961,99 +962,6 @@ def _arc_times(w, clock, lib, stage, node, edge, n):
     if None in (t_ref, t_a, t_mid, t_b) or not t_a <= t_mid <= t_b:
         return None
     return {"delay_ns": (t_mid - t_ref) / NS, "transition_ns": (t_b - t_a) / NS * lib["slew_derate"]}
-
-
-def arcs(p, corner, t_ns, vphi_v, cload_ff, workdir, tpl=None, load=None):
-    """Liberty arcs and pin capacitances of Part p placed at phase 1.
-
-    Bench: input driver (as in chain()), one stage of Part `load` (default p)
-    that drives the cell under test as a real previous stage does (the
-    inputs' boosted level, and so the delay, depend on it), the cell under
-    test (stage 1), one stage of `load` as Y/YB's real load plus cload_ff on
-    Y and on YB, and a terminator of `load`. The
-    template bits are fed; Y's arcs are read in the first cycle after warm-up
-    in which the cell under test gives 1, YB's in the first in which it gives 0.
-
-    Returns {"arcs": {(out, edge): {delay_ns, transition_ns, related_pin}},
-             "cap_ff": {pin: fF}, "energy_fj": phase energy the cell keeps per cycle}.
-    Thresholds are the Liberty header's (template sim.liberty), all of vphi.
-    Input transition: the related pin is a phase, a linear ramp 0 -> vphi in
-    rise_t*T, so its 20-80 % transition is (upper - lower) * rise_t * T.
-    Capacitances are charge over swing, both measured: cap_ff A/AB of the
-    cell under test while the driving stage's PHI_FL charges them; load_ff
-    A/AB of the load stage while this stage's PHI_FL charges them (what Y/YB
-    see); cap_ff of a phase pin of this stage while that phase rises (for
-    PHI_FL/PHI_BL this includes the output they drive, with the load stage on
-    it). A load that keeps the output's boost below the upper threshold is an
-    error: no slew exists there.
-    """
-    tpl = _settings(tpl)
-    sim = tpl["sim"]
-    lib = sim["liberty"]
-    if cload_ff < 0:
-        raise SimError(f"cload_ff must be >= 0, got {cload_ff}")
-    bits = list(sim["bits"])
-    _check_bits(bits)
-    if 1 not in bits or 0 not in bits:
-        raise SimError("sim.bits needs a 1 and a 0: no edge of Y or YB to measure")
-    parts = [load or p, p, load or p, load or p]
-    text, ports = _load(parts)
-    clock = Clock(tpl["phases"], t_ns, vphi_v)
-    dut = 1
-    n_counted = dut + 2  # driving stage, cell under test, its real load; +1 terminator
-    cycles = _cycles(sim, clock, bits, n_counted)
-    t_stop = cycles * clock.period
-    y, yb = f"a{dut + 1}", f"ab{dut + 1}"
-    phase_amps = {pin: f"i(vm{dut}_{pin.lower()})" for pin, _ in p.phase_pins}
-    in_amps = {(k, pin): f"i(vi{pin.lower()}{k})" for k in (dut, dut + 1) for pin in ("A", "AB")}
-    src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_counted + 1)
-    deck = (_header(corner, tpl, clock, t_stop) + src_lines
-            + _stages(parts, ports, clock.count, n_counted + 1, tapped=(dut, dut + 1))
-            + [f"CLY {y} 0 {cload_ff * FF:.6e}", f"CLYB {yb} 0 {cload_ff * FF:.6e}"]
-            + _control(_power_lets(parts, [dut], clock.count, sources),
-                       [f"v(a{dut})", f"v(ab{dut})", f"v({y})", f"v({yb})", *in_amps.values(), *phase_amps.values(),
-                        f"pw{dut}"] + [f"v(p{j})" for j in range(clock.count)]))
-    w = _by_node(_run(workdir, deck, text, tpl))
-
-    after = range(sim["warmup_cycles"], cycles)
-    takes, gives = expected(parts, bits, dut + 1)
-    cycle = {"Y": next(c for c in after if gives[c % len(bits)] == 1),
-             "YB": next(c for c in after if gives[c % len(bits)] == 0)}
-    cycle_in = {"A": next(c for c in after if takes[c % len(bits)] == 1),
-                "AB": next(c for c in after if takes[c % len(bits)] == 0)}
-    node = {"Y": y, "YB": yb}
-    out = {}
-    for pin, edge in OUTPUT_EDGES:
-        res = _arc_times(w, clock, lib, dut, node[pin], edge, cycle[pin])
-        if res is None:
-            n = cycle[pin]
-            peak = _window_max(w, node[pin], clock.rise_start(dut, n), clock.rise_start(dut, n + 1))
-            raise SimError(f"{pin} does not cross the {edge} thresholds in cycle {n}: peaks at "
-                           f"{peak:.3f} V, upper threshold {lib['slew_upper_frac'] * vphi_v:.3f} V "
-                           f"(T={t_ns} ns, vphi={vphi_v} V, cload={cload_ff} fF, {corner}); see {workdir}")
-        out[(pin, edge)] = {**res, "related_pin": related_pin(edge)}
-
-    def charge(amp, t0, t1):
-        return abs(_integrate(w, amp, t0, t1))
-
-    def rise_window(pin, n):
-        t0 = clock.rise_start(dut + clock.offsets[pin], n)
-        return t0, t0 + clock.rise
-
-    def cap(k, pin, n):
-        """fF at input `pin` of stage k while stage k-1's PHI_FL charges it in cycle n."""
-        node_in = f"{pin.lower()}{k}"
-        t0 = clock.rise_start(k, n)
-        swing = _at(w, node_in, t0 + clock.rise) - _at(w, node_in, t0)
-        return charge(in_amps[(k, pin)], t0, t0 + clock.rise) / swing / FF
-
-    caps = {pin: cap(dut, pin, cycle_in[pin]) for pin in ("A", "AB")}
-    load_ff = {pin: cap(dut + 1, pin, cycle[out]) for pin, out in (("A", "Y"), ("AB", "YB"))}
-    for pin, amp in phase_amps.items():
-        caps[pin] = charge(amp, *rise_window(pin, cycle["Y"])) / vphi_v / FF
-    # what the phases leave in the cell per cycle, whole cycles after warm-up
-    energy = _integrate(w, f"pw{dut}", *_energy_window(sim, clock, bits))
-    return {"arcs": out, "cap_ff": caps, "load_ff": load_ff, "energy_fj": energy / len(bits) / FF}
 
 
 # --------------------------------------------------------------------------
