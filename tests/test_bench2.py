@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from bench2 import compare, decks, liberty, measure
-from conftest import shared, shared_dir
+from conftest import cell_gds_of, shared, shared_dir
 from nrerl import build
 from nrerl import template as tmpl
 
@@ -370,7 +370,14 @@ def test_judge_catches_damage(case_tpl, tmp_path, damage):
 
 # ---------------------------------------------------------------- the bench on the extracted cells
 
+def built(request, tpl):
+    """Every template cell's layout, made once a run (bench2 extracts it)."""
+    for c in tpl["cells"]:
+        cell_gds_of(request.config, tpl, c)
+
+
 def nominal_point(request, tpl, name):
+    built(request, tpl)
     pvt, vphi, _ = tmpl.nominal(tpl)
     return measure.Point(tpl, tpl["views"]["bench2"], pvt["corner"], pvt["temp_c"], vphi,
                          shared_dir(request.config, f"bench2-{name}"), [tpl["views"]["liberty"]["load_cell"]])
@@ -460,6 +467,7 @@ CLAIMED = [(pvt["name"], cell) for pvt, _, cells in tmpl.claimed_pvts(tmpl.load(
 def test_liberty_agrees_with_bench2(request, tpl, pvt_name, cell):
     pvt, vphi, _ = next(p for p in tmpl.claimed_pvts(tpl) if p[0]["name"] == pvt_name)
     path = liberty_path(tpl, pvt, vphi)
+    built(request, tpl)
     verdicts = compare.check(tpl, path, cell, shared_dir(request.config, f"bench2-{path.stem}-{cell}"))
     bad = [v.line() for v in verdicts if not v.ok]
     assert not bad, "\n".join(bad)
