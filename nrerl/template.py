@@ -65,12 +65,6 @@ def nonneg(where, v, tpl):
         _bad(where, v, "must be >= 0")
 
 
-def frac0(where, v, tpl):
-    _number(where, v)
-    if not 0 <= v <= 1:
-        _bad(where, v, "must be in [0, 1]")
-
-
 def frac(where, v, tpl):
     _number(where, v)
     if not 0 < v <= 1:
@@ -376,7 +370,7 @@ SCHEMA = {
             "bits": listof(one_of(0, 1)),
             "dut_stage": pos_int,
             "after_stages": pos_int,
-            "load_fracs": listof(frac0),
+            "load_fracs": listof(nonneg),
             "max_cap_hi_ff": pos,
             "search_coarse": pos_int,
             "search_steps": pos_int,

@@ -599,7 +599,7 @@ def _liberty_cell(tpl, cell, fig, vphi_v, n, row):
         loads = _loads_pf(fig, rail)
         out += [f"    pin ({rail}) {{", "      direction : output;",
                 f'      function : "{"IQ" if function_of(tpl, cell, rail) == "A" else "IQN"}";',
-                f"      max_capacitance : {n(loads[-1])};",
+                f"      max_capacitance : {n((fig['load_ff'][rail] + fig['max_extra_ff']) * PF_PER_FF)};",
                 f"      max_transition : {n(_max_output_transition(fig, rail))};"]
         for edge in ("rise", "fall"):
             related = simulate.related_pin(edge)
@@ -778,7 +778,7 @@ def make_views(tpl, names, only=None, workroot=None, pvt_names=None):
     if only in (None, "liberty"):
         kit.root()   # the Liberty runs the kit's models: say so before any work
     texts = {}
-    for cell in sorted(tpl["cells"]) if only in (None, "liberty") else names:
+    for cell in sorted(tpl["cells"]) if only in (None, "liberty") else names if only == "lef" else []:
         if not build.cell_gds(cell).is_file():
             raise ViewError(f"no layout {build.cell_gds(cell)}: build the cell first (python -m nrerl.build {cell})")
     if only in (None, "lef"):

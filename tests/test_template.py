@@ -169,7 +169,7 @@ REFUSED = [
     ([(("sim", "process_corners"), [])], "sim.process_corners = [] must not be empty"),
     ([(("supply", "claims", 0, "cells"), ["nrerl_nand9"])],
      "supply.claims[0].cells[0] = 'nrerl_nand9' is not a key of cells"),
-    ([(("views", "liberty", "load_fracs"), [0, 1.5])], "views.liberty.load_fracs[1] = 1.5 must be in [0, 1]"),
+    ([(("views", "liberty", "load_fracs"), [0, -1])], "views.liberty.load_fracs[1] = -1 must be >= 0"),
     ([(("cells",), {})], "cells = {} must be a non-empty mapping"),
     ([(("checks", "lvs_run_mode"), "flatt")],
      "checks.lvs_run_mode = 'flatt' must be one of 'flat', 'deep'"),

@@ -15,3 +15,4 @@ One row per figure. A row leaves only when a test proves the figure; no release 
 | 10 | nrerl_buft_x1 at 25 C (the typical PVT point) | an amplitude where buft_x1 meets every figure at all five process corners, shared with buf_x1/inv_x1 (1.12-1.15 V at 25 C) | no window even alone: at 1.08 V its undriven rail reaches 0.190 V (mos_ss, T = 50 ns, limit 0.18 V), at 1.10 V G2 peaks at 1.619 V (mos_ff, T = 50 ns). It is claimed only at 125 C (1.0 V); the typical Liberty holds buf_x1 and inv_x1 | cell design (G1/G2's boost: M_T's diffusion or the logic switch's W; a test with MT at W = 0.8 um took G2 at mos_ff 1.12 V from 1.68 to 1.61 V but raised the ss undriven rail to 0.24 V) |
 | 11 | Liberty slew index from the ideal edge | index_1 from a phase transition near 0 to past the largest claimed T | index_1 is 0.6 T for T = 25 ... 125 ns (15-75 ns): below T = 30 ns the stated full swing fails at mos_ss 25 C, 1.15 V (boost 1.110 V at T = 20 ns, 0.961 V at 10 ns; logic still right at 10 ns), and at T = 2 ns the chain gives wrong bits at mos_tt. The phase pins carry min_period = 6 x the smallest claimed T and max_transition = 0.6 x the largest, so STA flags a faster or slower phase | sizing loop (isolation switch W) |
 | 12 | energy per cycle falls as T slows, at every claimed process corner and temperature | E(T = 100 ns) < E(T = 50 ns) | holds at 25 C for mos_tt, mos_ss, mos_sf, mos_fs (buf_x1 tt 0.823 -> 0.710 fJ); fails at mos_ff 25 C (buf_x1 0.754 -> 0.784 fJ) and at 125 C at every corner but mos_ss (buf_x1 tt 1.254 -> 1.722 fJ, ff 3.01 -> 5.34 fJ; buft_x1 tt 2.60 -> 3.07 fJ): the held stage's leakage (Liberty cell_leakage_power) times the 6T period outgrows the adiabatic saving. Tested where it holds (`sim.energy_falls_corners` at the nominal point, buft_x1 at mos_ss 125 C) | sizing loop (leakage: clamp and isolation switch W, L) |
+| 13 | a routed stage-to-stage net within max_capacitance (full swing at mos_ss) | the block's Y -> next A net <= the Liberty's max_capacitance | typ: 5.29 fF with the stages abutted (block.gap_sites 0; 5.47 fF with 2 free sites) against 5.25 fF (the next stage's A, 4.53 fF, plus 0.72 fF): the wire alone (~0.76 fF) is over what the mos_ss boost margin at 25 C leaves. STA reads the table (it runs to twice the extra load); the limit is not met | sizing loop (boost margin at ss) and block placement (pin columns facing each other) |

@@ -149,7 +149,8 @@ What the Liberty says (each file's header states it too):
   the related phase's 20-80 % transition,
   0.6 T for T = 25, 50, 100, 125 ns; index_2 the rail's own load: Y drives
   the load cell's A, YB its AB (each its own template), from that input's
-  measured capacitance to `max_capacitance`.
+  measured capacitance to twice the extra load `max_capacitance` allows, so
+  a net over the limit is interpolated and STA reports the limit itself.
 - **Energy is dissipation.** A stage's energy is what the whole chain
   dissipates because it is there: the chain with it less the chain without
   it. A load on one rail adds what the chain then dissipates more, per token
