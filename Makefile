@@ -5,8 +5,8 @@ SHELL     := /bin/bash
 PYTHON3   ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
-# pytest-xdist workers, one a core; tests go out one by one and the heavy
-# results are made once a run for all workers (tests/conftest.py)
+# pytest-xdist workers, one a core; tests go out one by one, the longest
+# first, and the heavy results are made once a run for all workers (tests/conftest.py)
 TEST_JOBS ?= $(shell nproc)
 SHARED_REFS ?= ../shared/references
 
@@ -30,7 +30,7 @@ library: setup
 	$(PY) -m nrerl.datasheet
 
 test: setup
-	$(PY) -m pytest -n $(TEST_JOBS) --dist load --durations=25 tests
+	$(PY) -m pytest -n $(TEST_JOBS) --dist load --maxschedchunk 1 --durations=25 tests
 
 clean:
 	rm -rf build

@@ -73,7 +73,8 @@ def stage_of(tpl, cell):
 @dataclass
 class Bench:
     """One deck: stages 0..n-1 (the last is the terminator), the metered stage
-    `dut` (None: no ammeters), and what is added to the plain chain."""
+    `dut` (None: none), the stages metered besides (metered_stages), and what
+    is added to the plain chain."""
     stages: list
     dut: object
     phases: Phases
@@ -94,6 +95,8 @@ class Bench:
     hold_at_ns: object = None    # pull the DUT's A/AB down from c*P + this in every cycle
     edge_ns: float = 0.0         # edge of that ideal step
     stop_ns: object = None       # every source held at its value from here
+    net_ff: dict = field(default_factory=dict)     # chain net (a<k> / ab<k>) -> fF to ground
+    metered_stages: tuple = ()   # stages whose phase pins have ammeters too (a chain's stage energies)
 
 
 def bit(bench, cycle):
@@ -208,13 +211,15 @@ def ammeter(stage, pin):
 
 
 def metered_pins(b):
-    """{stage: pins} with an ammeter in series: the DUT's inputs and phases,
-    the load stage after it (its A/AB: the output index_2 base)."""
+    """{stage: pins} with an ammeter in series: the phases of metered_stages,
+    the DUT's inputs and phases, the load stage after it (its A/AB: the
+    output index_2 base)."""
+    metered = {k: list(b.phases.offsets) for k in b.metered_stages}
     if b.dut is None:
-        return {}
-    metered = {b.dut: ["A", "AB", *b.phases.offsets]}
+        return metered
+    metered[b.dut] = ["A", "AB", *b.phases.offsets]
     if b.dut + 1 < len(b.stages):
-        metered[b.dut + 1] = ["A", "AB"]
+        metered[b.dut + 1] = ["A", "AB", *metered.get(b.dut + 1, [])]
     return metered
 
 
@@ -245,6 +250,10 @@ def deck(b, includes, ports, probes):
     if b.dut is not None and not 0 <= b.dut < len(b.stages) - 1:
         raise DeckError(f"DUT stage {b.dut} is not a counted stage of a {len(b.stages)}-instance chain")
     m = len(b.stages) - 1
+    chain_nets = {rail(k, level) for k in range(m + 2) for level in (0, 1)}
+    if set(b.net_ff) - chain_nets:
+        raise DeckError(f"capacitance on {sorted(set(b.net_ff) - chain_nets)}: not a net of the chain "
+                        f"(a0..a{m + 1}, ab0..ab{m + 1})")
     srcs = sources(b)
     lines = [f"* bench2: {' '.join(s.cell for s in b.stages)}; DUT stage {b.dut}; "
              f"T = {b.phases.t_ns:g} ns, vphi = {b.phases.vphi_v:g} V, {b.corner}, {b.temp_c:g} C",
@@ -261,6 +270,9 @@ def deck(b, includes, ports, probes):
     for pin, x_ff in sorted(b.extra_ff.items()):
         if x_ff > 0:
             lines.append(f"cx_{pin.lower()} {out_net(b, pin)} 0 {x_ff * 1e-15:.9g}")
+    for net, x_ff in sorted(b.net_ff.items()):
+        if x_ff > 0:
+            lines.append(f"cn_{net} {net} 0 {x_ff * 1e-15:.9g}")
     if b.hold_at_ns is not None:
         lines += [switch(b, "xhold_a", f"a{b.dut}", "hold_g", "0"),
                   switch(b, "xhold_ab", f"ab{b.dut}", "hold_g", "0")]
@@ -396,28 +408,56 @@ def probe_energy(probes, from_ns, to_ns):
     probes.integ("e_bench", "p_bench", from_ns, to_ns)
 
 
+def phase_power(b, k):
+    """(expression, vectors) of the power stage k takes from its phase pins."""
+    if any(p not in metered_pins(b).get(k, []) for p in b.phases.offsets):
+        raise DeckError(f"stage {k}'s phase pins have no ammeters (Bench.metered_stages)")
+    ph = b.phases
+    terms = [(f"phi{ph.pin_phase(k, p) % ph.count}", ammeter(k, p)) for p in ph.offsets]
+    return (" + ".join(f"v({n})*i({a})" for n, a in terms),
+            [f"v({n})" for n, _ in terms] + [f"i({a})" for _, a in terms])
+
+
 def probe_leakage(b, probes, from_ns, to_ns):
     """Mean power into the DUT's phase pins over [from, to]."""
-    ph, s = b.phases, b.dut
-    terms = [(f"phi{ph.pin_phase(s, p) % ph.count}", ammeter(s, p)) for p in ph.offsets]
-    probes.let("p_dut", " + ".join(f"v({n})*i({a})" for n, a in terms),
-               [f"v({n})" for n, _ in terms] + [f"i({a})" for _, a in terms])
+    probes.let("p_dut", *phase_power(b, b.dut))
     probes.avg("p_leak", "p_dut", from_ns, to_ns)
+
+
+def probe_stage_energy(b, probes, k, from_ns, to_ns):
+    """e_s<k>: the energy stage k takes from its phase pins over [from, to]."""
+    probes.let(f"p_s{k}", *phase_power(b, k))
+    probes.integ(f"e_s{k}", f"p_s{k}", from_ns, to_ns)
+
+
+def _probe_bit(b, probes, s, c, sample_frac, tag=""):
+    """Both output rails of stage s where cycle c's bit is read, sample_frac
+    into its PHI_FL's rise: on_c<c> the rail the bit drives, off_c<c> the other."""
+    ph = b.phases
+    fl = ph.pin_phase(s, "PHI_FL")
+    level = out_level(b.stages, s, bit(b, c))
+    at = ph.start_ns(fl, c) + sample_frac * (ph.rise_end_ns(fl, c) - ph.start_ns(fl, c))
+    probes.find(f"{tag}on_c{c}", rail(s + 1, level), at)
+    probes.find(f"{tag}off_c{c}", rail(s + 1, not level), at)
+
+
+def probe_bits(b, probes, cycles, sample_frac, stage):
+    """_probe_bit of `stage` in every cycle, its names prefixed s<stage>_."""
+    for c in cycles:
+        _probe_bit(b, probes, stage, c, sample_frac, f"s{stage}_")
 
 
 def probe_swing(b, probes, cycles, sample_frac):
     """Full swing of the DUT's outputs per cycle: the driven rail's peak at
     the next stage's logic gate (its input net) while that stage's PHI_FL is
     high, the other rail's peak over the DUT's token (PHI_FL rise to PHI_BI
-    fall); and both rails where the bit is read, sample_frac into PHI_FL's rise."""
+    fall); and both rails where the bit is read (_probe_bit)."""
     ph, s = b.phases, b.dut
     fl_next = ph.pin_phase(s + 1, "PHI_FL")
     fl, bi = ph.pin_phase(s, "PHI_FL"), ph.pin_phase(s, "PHI_BI")
     for c in cycles:
         level = out_level(b.stages, s, bit(b, c))
-        at = ph.start_ns(fl, c) + sample_frac * (ph.rise_end_ns(fl, c) - ph.start_ns(fl, c))
-        probes.find(f"on_c{c}", rail(s + 1, level), at)
-        probes.find(f"off_c{c}", rail(s + 1, not level), at)
+        _probe_bit(b, probes, s, c, sample_frac)
         probes.stat(f"hi_c{c}", "max", rail(s + 1, level), ph.rise_end_ns(fl_next, c),
                     ph.high_end_ns(fl_next, c))
         probes.stat(f"lo_c{c}", "max", rail(s + 1, not level), ph.start_ns(fl, c), ph.fall_end_ns(bi, c))

@@ -178,14 +178,19 @@ def cap_values(res, b, cycles):
     return out
 
 
-def swing_ok(res, cycles, vphi_v, sim):
+def bits_ok(res, cycles, vphi_v, sim):
     """Every cycle: the right bit where it is read (the driven rail ahead of
-    the other by sim.decide_split_frac of vphi), the driven rail boosted to
-    the stated figure, the other low (sim.full_swing)."""
+    the other by sim.decide_split_frac of vphi)."""
+    return all(res[f"on_c{c}"] - res[f"off_c{c}"] >= sim["decide_split_frac"] * vphi_v for c in cycles)
+
+
+def swing_ok(res, cycles, vphi_v, sim):
+    """Every cycle: the right bit (bits_ok), the driven rail boosted to the
+    stated figure, the other low (sim.full_swing)."""
     full_swing = sim["full_swing"]
-    return all(res[f"on_c{c}"] - res[f"off_c{c}"] >= sim["decide_split_frac"] * vphi_v
-               and res[f"hi_c{c}"] >= full_swing["boosted_over_vphi_min"] * vphi_v
-               and res[f"lo_c{c}"] <= full_swing["low_max_v"] for c in cycles)
+    return bits_ok(res, cycles, vphi_v, sim) and all(
+        res[f"hi_c{c}"] >= full_swing["boosted_over_vphi_min"] * vphi_v
+        and res[f"lo_c{c}"] <= full_swing["low_max_v"] for c in cycles)
 
 
 # ---------------------------------------------------------------- a PVT point

@@ -1,137 +1,164 @@
-# nRERL block: netlist -> ORFS (ihp-sg13g2) -> checks -> kit DRC and LVS -> STA.
-#   make -f block/Makefile NRERL_WORK=<run dir> [NRERL_CDL=..] [NRERL_SIGNOFF=..] all
-# Every step appends "<step> <seconds>" to <signoff dir>/times.txt; ORFS's own
-# per-stage times land in $(NRERL_WORK)/orfs_times.txt. `all` fails when a
-# check, the DRC count, LVS or the STA arc says no; the result files stay.
+# The test block (tests/cases/block/, a user's design with views/nrerl.mk):
+# netlist -> ORFS (ihp-sg13g2, placed by the flow) -> checks -> kit DRC and
+# LVS -> sign-off STA (timing and power) at every claimed PVT point.
+#   make -f block/Makefile NRERL_WORK=<run dir> NRERL_RUN=<run> [NRERL_SIGNOFF=..] [NRERL_CDL_FILES=..] all
+# <run> names a block run of the template (block.runs, block.stripe_run).
+# Other VAR=value words reach ORFS (a test's PRE_DETAIL_PLACE_TCL).
+# Every step appends "<step> <seconds>" to <signoff dir>/times.txt. `all`
+# fails when a check, the DRC count, LVS or STA says no; the result files stay.
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 BLOCK_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+REPO        := $(abspath $(BLOCK_DIR)/..)
+CASE_DIR    := $(REPO)/tests/cases/block
 ifeq ($(NRERL_WORK),)
   $(error set NRERL_WORK=<run dir>)
 endif
+ifeq ($(NRERL_RUN),)
+  $(error set NRERL_RUN=<run> (a name of block.runs or block.stripe_run))
+endif
 export WORK_HOME := $(abspath $(NRERL_WORK))
-TEMPLATE    := $(abspath $(BLOCK_DIR)/../template/sg13g2_nrerl.yaml)
+DESIGN_CONFIG := $(CASE_DIR)/config.mk
+TEMPLATE    := $(REPO)/template/sg13g2_nrerl.yaml
 # the project's venv: template_mk.py, signoff.py and sta_arc.py import nrerl
-NRERL_PYTHON ?= $(abspath $(BLOCK_DIR)/../.venv/bin/python)
-# config.mk includes it; make builds it first and restarts
-$(WORK_HOME)/template.mk: $(TEMPLATE) $(BLOCK_DIR)/template_mk.py
-	$(NRERL_PYTHON) $(BLOCK_DIR)/template_mk.py $@
-include $(BLOCK_DIR)/config.mk
+NRERL_PYTHON ?= $(REPO)/.venv/bin/python
 FLOW_HOME   ?= /opt/orfs/flow
-PDK_ROOT    ?= /opt/pdk
 OPENROAD    ?= openroad
 KLAYOUT     ?= klayout
-export KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-# the kit's typical Liberty, as the flow read it (platform TYP_LIB_FILES)
-KIT_LIB     := $(FLOW_HOME)/platforms/$(PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-# template.mk: NRERL_CELL, the views' sources, FLOW_PIN_DATATYPE, KIT_PIN_DATATYPE,
-# LVS_RUN_MODE, NUM_CORES, NRERL_PHASE_*, NRERL_STA_ARC (instance, from pin,
-# to pin), NRERL_STA_REL_TOL
+ORFS        := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(DESIGN_CONFIG) WORK_HOME=$(WORK_HOME)
 
-RESULTS   := $(WORK_HOME)/results/$(PLATFORM)/$(DESIGN_NICKNAME)/base
+# the run's numbers (make restarts once it is made)
+$(WORK_HOME)/template.mk: $(TEMPLATE) $(BLOCK_DIR)/template_mk.py
+	$(NRERL_PYTHON) $(BLOCK_DIR)/template_mk.py $@ $(NRERL_RUN)
+include $(WORK_HOME)/template.mk
+# what the flow itself reads (the design config with views/nrerl.mk), as ORFS
+# evaluates it: the sign-off steps use the same files
+FLOW_VARS := DESIGN_NAME PLATFORM CDL_FILE TYP_LIB_FILES SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES \
+             NRERL_PHASE_NETS NRERL_CELLS NRERL_SITE
+$(WORK_HOME)/flow_vars.mk: $(WORK_HOME)/template.mk $(DESIGN_CONFIG) $(REPO)/views/nrerl.mk \
+                           $(REPO)/views/nrerl_config.mk
+	$(ORFS) $(addprefix print-,$(FLOW_VARS)) | sed -n 's/^\([A-Z_]*\): \(.*\)$$/FLOW_\1 := \2/p' > $@
+	test "$$(wc -l < $@)" = "$(words $(FLOW_VARS))"
+include $(WORK_HOME)/flow_vars.mk
+
+TOP       := $(FLOW_DESIGN_NAME)
+RESULTS   := $(WORK_HOME)/results/$(FLOW_PLATFORM)/$(TOP)/base
 NRERL_SIGNOFF ?= $(WORK_HOME)/signoff
 SIGNOFF   := $(abspath $(NRERL_SIGNOFF))
-FINAL_ODB := $(RESULTS)/6_final.odb
-FINAL_GDS := $(RESULTS)/6_final.gds
-FINAL_SPEF := $(RESULTS)/6_final.spef
+# the CDL masters of LVS: the flow's CDL_FILE (the kit's and ours); a test
+# hands a damaged copy of ours here
+NRERL_CDL_FILES ?= $(FLOW_CDL_FILE)
+FINAL     := $(RESULTS)/6_final
 TIMES     := $(SIGNOFF)/times.txt
-# ORFS runs in FLOW_HOME: hand it absolute paths
-ORFS      := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(BLOCK_DIR)/config.mk \
-             WORK_HOME=$(WORK_HOME)
-# run a step and log its wall time
 timed = mkdir -p $(SIGNOFF); t0=$$(date +%s.%N); $(2); t1=$$(date +%s.%N); \
         awk -v a=$$t0 -v b=$$t1 'BEGIN { printf "$(1) %.1f\n", b - a }' >> $(TIMES)
+# environment of the OpenROAD checks and STA
+CHECK_ENV := ODB=$(FINAL).odb NRERL_CELLS="$(FLOW_NRERL_CELLS)" NRERL_PHASE_NETS="$(FLOW_NRERL_PHASE_NETS)" \
+             NRERL_SITE=$(FLOW_NRERL_SITE)
 
 .PHONY: all flow checks drc lvs sta summary clean
 all: summary
 
-# the views, copied once per run dir (no prerequisite: a later rebuild of a
-# source does not reach this run; `clean` or a new run dir takes fresh ones)
-$(NRERL_LEF): ; mkdir -p $(@D) && cp -p $(NRERL_LEF_SRC) $@
-$(NRERL_LIB): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_SRC) $@
-ifneq ($(NRERL_LIB_SLOW),)
-$(NRERL_LIB_SLOW): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_SLOW_SRC) $@
-endif
-ifneq ($(NRERL_LIB_FAST),)
-$(NRERL_LIB_FAST): ; mkdir -p $(@D) && cp -p $(NRERL_LIB_FAST_SRC) $@
-endif
-$(NRERL_GDS): ; mkdir -p $(@D) && cp -p $(NRERL_GDS_SRC) $@
+$(WORK_HOME)/src/$(TOP).v: $(BLOCK_DIR)/netlist.tcl $(WORK_HOME)/template.mk
+	$(call timed,netlist,tclsh $(BLOCK_DIR)/netlist.tcl $@ $(TOP))
 
-$(NRERL_NETLIST): $(BLOCK_DIR)/netlist.tcl $(BLOCK_DIR)/config.mk $(WORK_HOME)/template.mk
-	mkdir -p $(WORK_HOME)
-	$(call timed,netlist,tclsh $(BLOCK_DIR)/netlist.tcl $@)
-
-# the flow writes odb, SPEF and GDS together; the GDS stands for all three
-flow: $(FINAL_GDS)
-$(FINAL_GDS): $(NRERL_NETLIST) $(NRERL_LEF) $(NRERL_LIB) $(NRERL_LIB_SLOW) $(NRERL_LIB_FAST) $(NRERL_GDS) \
-              $(BLOCK_DIR)/config.mk \
-              $(BLOCK_DIR)/place_nrerl.tcl $(BLOCK_DIR)/dont_touch.tcl $(BLOCK_DIR)/make_tracks.tcl
+# the flow writes odb, SPEF, SDC, Verilog and GDS together; the GDS stands for all
+flow: $(FINAL).gds
+$(FINAL).gds: $(WORK_HOME)/src/$(TOP).v $(WORK_HOME)/flow_vars.mk $(CASE_DIR)/counter.v \
+              $(CASE_DIR)/constraint.sdc $(wildcard $(REPO)/views/flow/*.tcl)
 	$(call timed,orfs,$(ORFS) finish > $(WORK_HOME)/orfs.log 2>&1 \
 	  || { tail -20 $(WORK_HOME)/orfs.log; exit 1; })
-	$(ORFS) elapsed 2>/dev/null | grep -v "^make" > $(WORK_HOME)/orfs_times.txt
 
 # checks: the Tcl exits non-zero on a violation; its summary line is the result
-$(SIGNOFF)/place_check.txt: $(FINAL_GDS) $(BLOCK_DIR)/check_place.tcl
-	mkdir -p $(SIGNOFF)
-	$(call timed,check_place,ODB=$(FINAL_ODB) \
+$(SIGNOFF)/place_check.txt: $(FINAL).gds $(BLOCK_DIR)/check_place.tcl
+	$(call timed,check_place,$(CHECK_ENV) \
 	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/check_place.tcl > $@.log 2>&1 || true)
-	grep "^NRERL_\|^u_\|^VIOLATION" $@.log > $@ || true
+	grep "^NRERL_\|^VIOLATION\|^u_" $@.log > $@ || true
 
-$(SIGNOFF)/net_check.txt: $(FINAL_GDS) $(BLOCK_DIR)/check_nets.tcl
-	mkdir -p $(SIGNOFF)
-	$(call timed,check_nets,ODB=$(FINAL_ODB) \
-	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/check_nets.tcl > $@.log 2>&1 || true)
-	grep "^NRERL_NET_CHECK\|^VIOLATION" $@.log > $@ || true
+$(SIGNOFF)/net_check.txt: $(FINAL).gds $(BLOCK_DIR)/check_nets.tcl
+	$(call timed,check_nets,$(CHECK_ENV) $(OPENROAD) -no_init -exit $(BLOCK_DIR)/check_nets.tcl > $@.log 2>&1 || true)
+	grep "^NRERL_\|^VIOLATION" $@.log > $@ || true
 
-checks: $(SIGNOFF)/place_check.txt $(SIGNOFF)/net_check.txt
+# the same check on the flow's own placement (ORFS 3_place, before the
+# phase-line hook locks our cells): what global and detailed placement did
+$(SIGNOFF)/place_check_dp.txt: $(FINAL).gds $(BLOCK_DIR)/check_place.tcl
+	$(call timed,check_place_dp,$(CHECK_ENV) ODB=$(RESULTS)/3_place.odb \
+	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/check_place.tcl > $@.log 2>&1 || true)
+	grep "^NRERL_\|^VIOLATION\|^u_" $@.log > $@ || true
+
+checks: $(SIGNOFF)/place_check.txt $(SIGNOFF)/place_check_dp.txt $(SIGNOFF)/net_check.txt
 
 # the flow's GDS has its pins on FLOW_PIN_DATATYPE; the kit reads KIT_PIN_DATATYPE
-$(SIGNOFF)/$(DESIGN_NAME).gds: $(FINAL_GDS) $(BLOCK_DIR)/gds_pins.py
-	mkdir -p $(SIGNOFF)
+$(SIGNOFF)/$(TOP).gds: $(FINAL).gds $(BLOCK_DIR)/gds_pins.py
 	$(call timed,gds_pins,$(KLAYOUT) -zz -r $(BLOCK_DIR)/gds_pins.py -rd in_gds=$< -rd out_gds=$@ \
 	  -rd flow_dt=$(FLOW_PIN_DATATYPE) -rd kit_dt=$(KIT_PIN_DATATYPE) > $@.log 2>&1)
 
-# kit DRC, main and extra rules, no density (nrerl.checks.run_drc: items
-# counted from the .lyrdb; a crashed or partial run is an error, not a count)
-$(SIGNOFF)/drc_count.txt: $(SIGNOFF)/$(DESIGN_NAME).gds $(BLOCK_DIR)/signoff.py
-	$(call timed,drc,$(NRERL_PYTHON) $(BLOCK_DIR)/signoff.py drc $< $(DESIGN_NAME) \
-	  $(SIGNOFF)/drc $(NUM_CORES) $@)
+# kit DRC, main and extra rules, no density (items counted from the .lyrdb)
+$(SIGNOFF)/drc_count.txt: $(SIGNOFF)/$(TOP).gds $(BLOCK_DIR)/signoff.py
+	$(call timed,drc,$(NRERL_PYTHON) $(BLOCK_DIR)/signoff.py drc $< $(TOP) $(SIGNOFF)/drc $(NUM_CORES) $@)
 drc: $(SIGNOFF)/drc_count.txt
 
-# the routed netlist, fill cells included, with the kit's and our CDL as masters
-$(SIGNOFF)/$(DESIGN_NAME).cdl: $(FINAL_GDS) $(NRERL_CDL) $(BLOCK_DIR)/write_cdl.tcl
-	mkdir -p $(SIGNOFF)
-	$(call timed,cdl,ODB=$(FINAL_ODB) CDL_OUT=$@ $(OPENROAD) -no_init -exit \
-	  $(BLOCK_DIR)/write_cdl.tcl > $@.log 2>&1)
+# the routed netlist, fill cells included, with the CDL masters appended
+$(SIGNOFF)/$(TOP).cdl: $(FINAL).gds $(BLOCK_DIR)/write_cdl.tcl
+	$(call timed,cdl,ODB=$(FINAL).odb CDL_OUT=$@ CDL_FILES="$(NRERL_CDL_FILES)" \
+	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/write_cdl.tcl > $@.log 2>&1)
 
-# kit LVS (nrerl.checks.run_lvs: the log's verdict, the .lvsdb must agree)
-$(SIGNOFF)/lvs_result.txt: $(SIGNOFF)/$(DESIGN_NAME).gds $(SIGNOFF)/$(DESIGN_NAME).cdl $(BLOCK_DIR)/signoff.py
-	$(call timed,lvs,$(NRERL_PYTHON) $(BLOCK_DIR)/signoff.py lvs $< $(SIGNOFF)/$(DESIGN_NAME).cdl \
-	  $(DESIGN_NAME) $(SIGNOFF)/lvs $(LVS_RUN_MODE) $@)
+# kit LVS (the log's verdict; the .lvsdb must agree)
+$(SIGNOFF)/lvs_result.txt: $(SIGNOFF)/$(TOP).gds $(SIGNOFF)/$(TOP).cdl $(BLOCK_DIR)/signoff.py
+	$(call timed,lvs,$(NRERL_PYTHON) $(BLOCK_DIR)/signoff.py lvs $< $(SIGNOFF)/$(TOP).cdl \
+	  $(TOP) $(SIGNOFF)/lvs $(LVS_RUN_MODE) $@)
 lvs: $(SIGNOFF)/lvs_result.txt
 
-# STA with our Liberty: one arc of one stage against our table
-$(SIGNOFF)/sta_arc.txt: $(FINAL_GDS) $(NRERL_LIB) $(BLOCK_DIR)/sta_arc.tcl $(BLOCK_DIR)/sta_arc.py
-	mkdir -p $(SIGNOFF)
-	$(call timed,sta,ODB=$(FINAL_ODB) SPEF=$(FINAL_SPEF) LIBS="$(KIT_LIB) $(NRERL_LIB)" \
-	  STA_ARC="$(NRERL_STA_ARC)" $(OPENROAD) -no_init -exit $(BLOCK_DIR)/sta_arc.tcl > $(SIGNOFF)/sta.log 2>&1)
-	$(NRERL_PYTHON) $(BLOCK_DIR)/sta_arc.py $(SIGNOFF)/sta.log $(NRERL_LIB) $(NRERL_PHASE_SLEW_NS) \
-	  $(NRERL_STA_REL_TOL) $@ > /dev/null
-sta: $(SIGNOFF)/sta_arc.txt
+# the chain's activity for report_power: Icarus on the routed netlist with
+# the kit's models and ours (tests/cases/block/block_tb.v)
+KIT_VERILOG := $(FLOW_HOME)/platforms/$(FLOW_PLATFORM)/verilog/sg13g2_stdcell.v
+TB_PARAMS := PHASES=$(NRERL_PHASES) PERIOD_NS=$(NRERL_PHASE_PERIOD_NS) STEP_NS=$(NRERL_T_NS) \
+             RISE50_NS=$(word 1,$(NRERL_PHASE_EDGES_NS)) FALL50_NS=$(word 2,$(NRERL_PHASE_EDGES_NS)) \
+             CLK_NS=$(NRERL_CLOCK_PERIOD_NS) MODULUS=$(NRERL_COUNTER_MODULUS) NBITS=$(NRERL_NBITS) \
+             BITS=$(NRERL_BITS) WARMUP=$(NRERL_WARMUP) CYCLES=$(NRERL_NBITS)
+$(SIGNOFF)/block.vcd: $(FINAL).gds $(CASE_DIR)/block_tb.v
+	$(call timed,vcd,cd $(SIGNOFF) && iverilog -g2012 -o block.vvp $(addprefix -Pblock_tb.,$(TB_PARAMS)) \
+	  $(CASE_DIR)/block_tb.v $(FINAL).v $(KIT_VERILOG) $(foreach c,$(FLOW_NRERL_CELLS),$(REPO)/views/$(c).v) \
+	  > block_vcd.log 2>&1 && vvp -n block.vvp >> block_vcd.log 2>&1)
+
+# sign-off STA at each claimed PVT point: the flow's libraries of that point,
+# its SPEF, the flow's SDC, the library's sign-off SDC (phases as clocks) and
+# the block's (chain ports); stage-to-stage slacks, the applied constraints,
+# one arc against our table, the constraints against the template (spec.py)
+STA_SDCS := $(FINAL).sdc $(REPO)/views/nrerl_signoff.sdc $(CASE_DIR)/signoff.sdc
+define sta_rule
+$(SIGNOFF)/sta_$(1).log: $(FINAL).gds $(BLOCK_DIR)/sta.tcl $(STA_SDCS) $(SIGNOFF)/block.vcd
+	$$(call timed,sta_$(1),$(CHECK_ENV) SPEF=$(FINAL).spef CORNER=$(1) VCD=$(SIGNOFF)/block.vcd VCD_SCOPE=block_tb/dut \
+	  LIBS="$$(FLOW_$(shell echo $(1) | tr a-z A-Z)_LIB_FILES)" SDCS="$(STA_SDCS)" \
+	  STA_ARC="$(NRERL_STA_ARC)" SDC_OUT=$(SIGNOFF)/signoff_$(1).sdc \
+	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/sta.tcl > $$@.tmp 2>&1 && mv $$@.tmp $$@)
+$(SIGNOFF)/sta_arc_$(1).txt: $(SIGNOFF)/sta_$(1).log $(BLOCK_DIR)/sta_arc.py
+	$(NRERL_PYTHON) $(BLOCK_DIR)/sta_arc.py $$< \
+	  "$$(filter $(REPO)/views/%,$$(FLOW_$(shell echo $(1) | tr a-z A-Z)_LIB_FILES))" \
+	  $(NRERL_PHASE_SLEW_NS) $(NRERL_STA_REL_TOL) $$@ > /dev/null
+$(SIGNOFF)/spec_$(1).txt: $(SIGNOFF)/sta_$(1).log $(BLOCK_DIR)/spec.py $(WORK_HOME)/flow_vars.mk
+	$(NRERL_PYTHON) $(BLOCK_DIR)/spec.py $(SIGNOFF)/signoff_$(1).sdc $$< \
+	  $(WORK_HOME)/logs/$(FLOW_PLATFORM)/$(TOP)/base/6_report.log $(1) $(WORK_HOME)/flow_vars.mk $$@
+endef
+$(foreach p,$(NRERL_SIGNOFF_PVTS),$(eval $(call sta_rule,$(p))))
+sta: $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_$(p).log $(SIGNOFF)/sta_arc_$(p).txt $(SIGNOFF)/spec_$(p).txt)
 
 summary: checks drc lvs sta
-	@echo "== $(DESIGN_NAME) in $(WORK_HOME)"
+	@echo "== $(TOP) run $(NRERL_RUN) in $(WORK_HOME)"
 	@cat $(SIGNOFF)/place_check.txt $(SIGNOFF)/net_check.txt
-	@echo "DRC items: $$(tail -1 $(SIGNOFF)/drc_count.txt)"; cat $(SIGNOFF)/lvs_result.txt
-	@cat $(SIGNOFF)/sta_arc.txt
+	@echo "DRC items: $$(tail -1 $(SIGNOFF)/drc_count.txt)"; head -1 $(SIGNOFF)/lvs_result.txt
+	@cat $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_arc_$(p).txt $(SIGNOFF)/spec_$(p).txt)
+	@grep -h "^NRERL_STA_SUMMARY" $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_$(p).log)
 	@cat $(TIMES)
 	@grep -q "^NRERL_PLACE_CHECK .* violations=0$$" $(SIGNOFF)/place_check.txt
 	@grep -q "^NRERL_NET_CHECK .* violations=0$$" $(SIGNOFF)/net_check.txt
 	@test "$$(tail -1 $(SIGNOFF)/drc_count.txt)" = "total 0"
 	@grep -qx "LVS match" $(SIGNOFF)/lvs_result.txt
-	@grep -qx "STA arc match" $(SIGNOFF)/sta_arc.txt
+	@for p in $(NRERL_SIGNOFF_PVTS); do grep -qx "STA arc match" $(SIGNOFF)/sta_arc_$$p.txt; \
+	  grep -qx "SPEC match" $(SIGNOFF)/spec_$$p.txt; \
+	  grep -q "^NRERL_STA_SUMMARY .* violated=0 " $(SIGNOFF)/sta_$$p.log; done
 
 clean:
 	rm -rf $(WORK_HOME)/logs $(WORK_HOME)/objects $(WORK_HOME)/reports $(WORK_HOME)/results \
-	  $(WORK_HOME)/src $(SIGNOFF) $(TIMES) $(WORK_HOME)/orfs* $(WORK_HOME)/template.mk
+	  $(WORK_HOME)/src $(SIGNOFF) $(WORK_HOME)/orfs* $(WORK_HOME)/template.mk $(WORK_HOME)/flow_vars.mk

@@ -1,16 +1,18 @@
 #!/usr/bin/env bash
-# Run the nRERL block end to end: block/run.sh <workdir> [VAR=value ...]
-# Views: views/ (LEF, Liberty), build/cells/ (GDS), cells/ (CDL), copied into
-# <workdir>/views once; extra arguments go to make (e.g. NRERL_CDL=<file>).
-# Exit 0 only when placement and net checks, kit DRC (0 items), kit LVS (match)
-# and the STA arc against our Liberty all pass.
+# Run the test block end to end: block/run.sh <workdir> <run> [VAR=value ...]
+# <run> names a block run of the template (block.runs, block.stripe_run).
+# The design is tests/cases/block/ with views/nrerl.mk (views/, build/cells/);
+# extra arguments go to make (e.g. NRERL_CDL_FILES=<files>).
+# Exit 0 only when the placement and net checks, kit DRC (0 items), kit LVS
+# (match) and sign-off STA (slacks, the arc, the constraints) all pass.
 set -euo pipefail
-if [[ $# -lt 1 ]]; then
-  echo "usage: $0 <workdir> [VAR=value ...]" >&2
+if [[ $# -lt 2 ]]; then
+  echo "usage: $0 <workdir> <run> [VAR=value ...]" >&2
   exit 2
 fi
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$(realpath -m "$1")"
-shift
+run="$2"
+shift 2
 # -k: a failed step does not hide the verdicts of the steps beside it
-exec make -k --no-print-directory -f "$here/Makefile" NRERL_WORK="$work" "$@" all
+exec make -k --no-print-directory -f "$here/Makefile" NRERL_WORK="$work" NRERL_RUN="$run" "$@" all

@@ -2,7 +2,7 @@
 
   sta_arc.py <sta.log> <liberty> <slew_ns> <rel_tol> <out.txt>
 
-Reads the report_dcalc of block/sta_arc.tcl (between its markers), looks the
+Reads the report_dcalc of block/sta.tcl (between its markers), looks the
 same arc up in our Liberty and interpolates its delay table at the slew and
 load STA used. Writes 'arc', 'slew_ns', 'load_pf', 'sta_delay_ns',
 'table_delay_ns' lines and the verdict 'STA arc match' or 'STA arc mismatch'
@@ -55,17 +55,16 @@ def parse_dcalc(text):
     }
 
 
-def _bracket(index, x, what):
+def _bracket(index, x):
     """Position i of the table cell x lies in, as STA picks it: the last
-    index[i] <= x, at most the second last; no extrapolation."""
-    if not index[0] <= x <= index[-1]:
-        raise StaArcError(f"{what} {x:g} outside the table ({index[0]:g} .. {index[-1]:g})")
-    return min(max(i for i, v in enumerate(index) if v <= x), len(index) - 2)
+    index[i] <= x, clamped to the first and the last interval (outside the
+    table STA extends the edge interval's line)."""
+    return min(max([i for i, v in enumerate(index) if v <= x], default=0), len(index) - 2)
 
 
 def interpolate(index_1, index_2, rows, x, y):
     """Bilinear interpolation of a 2-D Liberty table, as STA does inside it."""
-    i, j = _bracket(index_1, x, "slew"), _bracket(index_2, y, "load")
+    i, j = _bracket(index_1, x), _bracket(index_2, y)
     fx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     fy = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     low = rows[i][j] + fy * (rows[i][j + 1] - rows[i][j])

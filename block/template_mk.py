@@ -1,12 +1,13 @@
-"""Write the block flow's numbers as a make include, read from the template
-(make cannot read YAML). Usage: python3 block/template_mk.py <out.mk>
-Every number the Makefile, config.mk and the Tcl steps use comes from here."""
+"""Write one block run's numbers as a make include, read from the template
+(make cannot read YAML). Usage: python3 block/template_mk.py <out.mk> <run>
+<run> is a name of block.runs or block.stripe_run. Every number the
+Makefile, tests/cases/block/config.mk and the Tcl steps use comes from here."""
 import sys
 from decimal import Decimal
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nrerl import build, template, views  # noqa: E402
+from nrerl import template, views  # noqa: E402
 
 
 def um(value):
@@ -14,69 +15,69 @@ def um(value):
     return format(Decimal(repr(round(value, 6))).normalize(), "f")
 
 
-def floorplan(tpl):
-    """DIE_AREA and CORE_AREA (um) from the block's site/row counts."""
+def run_of(tpl, name):
+    """The block.runs entry (or block.stripe_run) called name, and its stage count."""
+    blk = tpl["block"]
+    for run in blk["runs"]:
+        if run["name"] == name:
+            return run, blk["stages"]
+    if blk["stripe_run"]["name"] == name:
+        return blk["stripe_run"], blk["stripe_stages"]
+    names = [r["name"] for r in blk["runs"]] + [blk["stripe_run"]["name"]]
+    raise template.TemplateError(f"unknown block run {name!r}; the template has {', '.join(names)}")
+
+
+def floorplan(tpl, run):
+    """DIE_AREA and CORE_AREA (um) from the run's site and row counts."""
     blk, site = tpl["block"], tpl["site"]
     w, h = site["width_um"], site["kit_row_height_um"]
     x0, y0 = blk["margin_sites"] * w, blk["margin_rows"] * h
-    x1, y1 = x0 + blk["core_sites"] * w, y0 + blk["core_rows"] * h
-    die = (0, 0, x1 + x0, y1 + y0)
-    return " ".join(map(um, die)), " ".join(map(um, (x0, y0, x1, y1)))
+    x1, y1 = x0 + run["core_sites"] * w, y0 + blk["core_rows"] * h
+    return " ".join(map(um, (0, 0, x1 + x0, y1 + y0))), " ".join(map(um, (x0, y0, x1, y1)))
 
 
-def phase_clocks(tpl):
-    """The phases as STA clocks at the fastest T the library claims: period,
-    per phase its delay-threshold rise and fall times, and its 20-80 % slew."""
-    ph, lib = tpl["phases"], tpl["sim"]["liberty"]
-    t_ns = min(tpl["sim"]["t_ns"])
-    period = ph["count"] * t_ns  # as nrerl.simulate.Clock
-    edges = []
-    for j in range(ph["count"]):
-        start = j * t_ns  # phase j is delayed by j T
-        rise = start + lib["delay_frac"] * ph["rise_t"] * t_ns
-        fall = start + (ph["rise_t"] + ph["high_t"] + lib["delay_frac"] * ph["fall_t"]) * t_ns
-        edges += [rise, fall]
-    slew = (lib["slew_upper_frac"] - lib["slew_lower_frac"]) * ph["rise_t"] * t_ns
-    return period, edges, slew
-
-
-def variables(tpl):
-    blk, grid = tpl["block"], tpl["grid"]
-    cell = blk["cell"]
-    template.cell(tpl, cell)   # an unknown name is an error here, not in ORFS
-    die, core = floorplan(tpl)
-    period, edges, slew = phase_clocks(tpl)
+def variables(tpl, name):
+    blk = tpl["block"]
+    run, stages = run_of(tpl, name)
+    for cell in blk["cells"]:
+        template.cell(tpl, cell)   # an unknown name is an error here, not in ORFS
+    pvts = {pvt["name"]: cells for pvt, _, cells in template.claimed_pvts(tpl)}
+    if blk["flow_pvt"] not in pvts:
+        raise template.TemplateError(f"block.flow_pvt {blk['flow_pvt']!r} is no claimed PVT point")
+    missing = sorted(set(blk["cells"]) - set(pvts[blk["flow_pvt"]]))
+    if missing:
+        raise template.TemplateError(f"block.flow_pvt {blk['flow_pvt']!r} does not claim {', '.join(missing)}")
+    if sorted(blk["rc_rules"]) != sorted(pvts):
+        raise template.TemplateError(f"block.rc_rules names {sorted(blk['rc_rules'])}, the claims {sorted(pvts)}")
+    die, core = floorplan(tpl, run)
+    period, edges, slew = views.phase_clocks(tpl)
     kit_dt = {tpl["layers"][f"{m}.pin"][1] for m in ("Metal1", "Metal2")}
     if len(kit_dt) != 1:
         raise template.TemplateError(f"Metal1/Metal2 pin datatypes differ: {sorted(kit_dt)}")
     return {
-        "NRERL_CELL": cell,
-        # where the project keeps the cell's views (the Liberty: nominal corner)
-        "NRERL_LEF_SRC": views.lef_path(tpl, cell),
-        "NRERL_LIB_SRC": views.liberty_path(tpl),
-        # the other claimed PVT points, each beside the kit's of the same
-        # point (platform SLOW/FAST_LIB_FILES); an unclaimed one has none
-        **{f"NRERL_LIB_{pvt['name'].upper()}_SRC": views.liberty_path(tpl, pvt["name"])
-           for pvt, _, cells in template.claimed_pvts(tpl)[1:] if cell in cells},
-        "NRERL_GDS_SRC": build.cell_gds(cell),
-        "NRERL_CDL": build.cell_cdl(tpl, cell),
-        "NRERL_SITE": tpl["site"]["name"],
-        "NRERL_STAGES": blk["stages"],
+        "NRERL_RUN": name,
+        "NRERL_BLOCK_CELLS": " ".join(blk["cells"]),
+        "NRERL_STAGES": stages,
         "NRERL_PHASES": tpl["phases"]["count"],
-        "NRERL_SR_BITS": blk["sr_bits"],
+        "NRERL_COUNTER_MODULUS": blk["counter_modulus"],
         "NRERL_CLOCK_PERIOD_NS": um(blk["clock_period_ns"]),
         "NRERL_IO_DELAY_NS": um(blk["io_delay_ns"]),
+        # the flow times with this point's Liberty files (platform <PVT>_LIB_FILES)
+        "NRERL_FLOW_LIBS": f"{blk['flow_pvt'].upper()}_LIB_FILES",
+        "NRERL_SIGNOFF_PVTS": " ".join(pvts),
+        **{f"NRERL_RC_RULES_{p.upper()}": blk["rc_rules"][p] for p in pvts},
         "NRERL_PHASE_PERIOD_NS": um(period),
-        "NRERL_PHASE_EDGES_NS": " ".join(map(um, edges)),
+        "NRERL_PHASE_EDGES_NS": " ".join(um(x) for edge in edges for x in edge),
         "NRERL_PHASE_SLEW_NS": um(slew),
+        "NRERL_T_NS": um(min(tpl["sim"]["t_ns"])),
+        # the chain's input bits (sim.bits, bit c = cycle c) after warm-up cycles
+        "NRERL_BITS": sum(b << i for i, b in enumerate(tpl["sim"]["bits"])),
+        "NRERL_NBITS": len(tpl["sim"]["bits"]),
+        "NRERL_WARMUP": tpl["sim"]["warmup_cycles"],
         "DIE_AREA": die,
         "CORE_AREA": core,
-        # Metal2 tracks on the cell's pin bar columns
-        "NRERL_M2_PITCH": um(grid["col_pitch_um"]),
-        "NRERL_M2_OFFSET": um(grid["col0_x_um"]),
-        "NRERL_ROW_PAIR": blk["row_pair"],
-        "NRERL_COL_SITES": blk["col_sites"],
-        "NRERL_GAP_SITES": blk["gap_sites"],
+        "PLACE_DENSITY": um(run["place_density"]),
+        "NRERL_STRIPE_INST": blk["stripe_inst"],
         "FLOW_PIN_DATATYPE": blk["flow_pin_datatype"],
         "KIT_PIN_DATATYPE": kit_dt.pop(),
         "LVS_RUN_MODE": blk["lvs_run_mode"],
@@ -87,11 +88,14 @@ def variables(tpl):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: template_mk.py <out.mk>")
-    tpl = template.load()
+    if len(argv) != 3:
+        raise SystemExit("usage: template_mk.py <out.mk> <run>")
+    try:
+        values = variables(template.load(), argv[2])
+    except template.TemplateError as err:
+        raise SystemExit(f"template_mk.py: {err}") from None
     lines = [f"# generated by block/template_mk.py from {template.DEFAULT.name}; do not edit"]
-    lines += [f"export {k} = {v}" for k, v in variables(tpl).items()]
+    lines += [f"export {k} = {v}" for k, v in values.items()]
     text = "\n".join(lines) + "\n"
     out = Path(argv[1])
     # unchanged numbers keep the file's time: an edit elsewhere in the

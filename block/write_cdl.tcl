@@ -1,9 +1,9 @@
 # Sign-off step (openroad): the routed block as CDL, fill cells included, with
-# the kit's and our cell's CDL as masters (for pin order). write_cdl emits only
-# the top subckt, so the masters are appended for a self-contained LVS netlist.
-# Usage: ODB=.. CDL_OUT=.. KIT_CDL=.. NRERL_CDL=.. openroad -no_init -exit write_cdl.tcl
+# the CDL masters (the flow's CDL_FILE: the kit's and ours) appended for a
+# self-contained LVS netlist; write_cdl takes the pin order from them.
+# Usage: ODB=.. CDL_OUT=.. CDL_FILES="<kit cdl> <our cdl> .." openroad -no_init -exit write_cdl.tcl
 read_db $::env(ODB)
-set masters [list $::env(KIT_CDL) $::env(NRERL_CDL)]
+set masters $::env(CDL_FILES)
 set top $::env(CDL_OUT).top
 write_cdl -include_fillers -masters $masters $top
 set out [open $::env(CDL_OUT) w]

@@ -1,9 +1,11 @@
-"""Sign-off checks: the kit's DRC and LVS runners, abutment layouts, kit XOR.
+"""Sign-off checks: the kit's DRC and LVS runners, abutment layouts, kit XOR,
+phase bars in the views.
 
 Everything is judged from what the kit's tools write (result databases and
 logs), never from their exit codes; a run that produced no verdict is an error.
 """
 import random
+import re
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -11,7 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
-from nrerl import kit, template
+from nrerl import kit, template, views
 
 LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "ERROR : Netlists don't match"
@@ -497,3 +499,80 @@ def kit_xor(cell_gds, cell_name, tpl=None):
         if all((our_regions[n] ^ theirs[n]).is_empty() for n in names):
             same.append(kc.name)
     return same
+
+
+# ---------------------------------------------------------------- phase bars
+
+BAR_METAL = "Metal2"   # the drop via's bottom metal: every phase pin's bar is on it
+
+
+def phase_bar_problems(tpl, cell, lef_text, gds_path):
+    """Where a phase pin's bar cannot hold the Metal2 a drop via needs
+    (phases.drop_pad_um) on some phase track: in a block a line on any track
+    drops onto the bar of its phase. Read from the LEF text (the pin's
+    Metal2 RECTs) and the GDS (the Metal2 under the pin's label), tracks
+    measured from the cell's bottom. One line per pin, view and track;
+    empty means every bar takes the pad on every track."""
+    dbu = tpl["kit"]["dbu_um"]
+    pins = tpl["cells"][cell]["phases"]
+    lef_pins = views.read_lef_pins(lef_text, cell)
+    lef_bottom = _lef_bottom(lef_text, cell, dbu)
+    gds_bottom, gds_bars = _gds_bars(tpl, gds_path, cell, pins)
+    problems = []
+    for pin in pins:
+        lef_bar = kdb.Region([kdb.DBox(*r).to_itype(dbu) for metal, r in lef_pins.get(pin, []) if metal == BAR_METAL])
+        for view, bar, bottom in (("LEF", lef_bar, lef_bottom), ("GDS", gds_bars[pin], gds_bottom)):
+            problems += [f"{pin}: {view} {p}" for p in bar_misses(bar.merged(), bottom, tpl)]
+    return problems
+
+
+def bar_misses(bar, bottom_dbu, tpl):
+    """One line per phase track where the merged Region `bar` (dbu) does not
+    hold the drop via's Metal2 (the pad): too short to cover its height, or
+    narrower than its width over all of it. Tracks are above bottom_dbu."""
+    dbu = tpl["kit"]["dbu_um"]
+    pad_w, pad_h = (round(v / dbu) for v in tpl["phases"]["drop_pad_um"])
+    um = lambda v: f"{round((v - bottom_dbu) * dbu, 6):g}"  # noqa: E731
+    spans = f"spans y {um(bar.bbox().bottom)}..{um(bar.bbox().top)} um" if not bar.is_empty() else "is absent"
+    out = []
+    for k, y_um in enumerate(views.phase_tracks_um(tpl)):
+        lo = bottom_dbu + round(y_um / dbu) - pad_h // 2
+        width = full_width(bar, lo, lo + pad_h)
+        track = f"track {k} (y = {y_um:g} um)"
+        if width == 0:
+            out.append(f"{BAR_METAL} bar misses {track}: the drop pad needs y {um(lo)}..{um(lo + pad_h)} um, "
+                       f"the bar {spans}")
+        elif width < pad_w:
+            out.append(f"{BAR_METAL} bar is {width * dbu:g} um wide at {track}, the drop pad needs {pad_w * dbu:g} um")
+    return out
+
+
+def full_width(region, lo, hi):
+    """Widest x-run (dbu) over which `region` covers every y from lo to hi; 0 if none."""
+    if region.is_empty():
+        return 0
+    box = region.bbox()
+    full = kdb.Region(kdb.Box(box.left, lo, box.right, hi))
+    # a gap anywhere in a column between lo and hi takes the whole column out
+    for gap in (full - region).each():
+        full -= kdb.Region(kdb.Box(gap.bbox().left, lo, gap.bbox().right, hi))
+    return max((p.bbox().width() for p in full.merged().each()), default=0)
+
+
+def _lef_bottom(text, cell, dbu):
+    """y (dbu) of the macro's bottom in its RECTs' frame: minus its ORIGIN's y."""
+    macro = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\n", text, re.S | re.M)
+    origin = macro and re.search(r"^  ORIGIN (\S+) (\S+) ;", macro.group(1), re.M)
+    if not origin:
+        raise views.ViewError(f"LEF MACRO {cell} has no ORIGIN")
+    return -round(float(origin.group(2)) / dbu)
+
+
+def _gds_bars(tpl, gds_path, cell, pins):
+    """(y of the prBoundary's bottom, pin -> merged Metal2 under its label), dbu."""
+    layout = _require_cell(gds_path, cell)
+    top = layout.cell(cell)
+    bottom = round(_boundary(layout, top, tpl).bottom / layout.dbu)
+    metal = kdb.Region(top.begin_shapes_rec(_layer(layout, tpl, BAR_METAL))).merged()
+    labels = kdb.Texts(top.begin_shapes_rec(_layer(layout, tpl, f"{BAR_METAL}.text")))
+    return bottom, {pin: metal.interacting(labels.with_text(pin, False)) for pin in pins}

@@ -188,6 +188,8 @@ CELL_ENTRY = {   # one entry of cells:
     "input_isolation": listof(text, empty=True),
 }
 
+RUN = {"name": text, "core_sites": pos_int, "place_density": frac}   # one block flow run
+
 SCHEMA = {
     "kit": {
         "device": text,
@@ -252,6 +254,14 @@ SCHEMA = {
         "fall_t": pos,
         "low_t": pos,
         "pin_offsets": mapping_of(nonneg_int),
+        "line_width_um": um,
+        "drop_via": text,
+        "drop_pad_um": size_um,
+        "spine_layer": text,
+        "spine_width_um": um,
+        "spine_via": text,
+        "spine_gap_um": um,
+        "port_pin_um": size_um,
     },
     "cells": mapping_of(CELL_ENTRY),
     "extract": {
@@ -318,6 +328,7 @@ SCHEMA = {
         },
     },
     "checks": {
+        "test_worker_nice": nonneg_int,
         "drc_mp": pos_int,
         "drc_threads": pos_int,
         "lvs_run_mode": one_of("flat", "deep"),
@@ -335,22 +346,25 @@ SCHEMA = {
         },
     },
     "block": {
-        "cell": key_of("cells"),
+        "cells": listof(key_of("cells")),
         "stages": pos_int,
-        "sr_bits": pos_int,
+        "counter_modulus": pos_int,
         "clock_period_ns": pos,
         "io_delay_ns": nonneg,
-        "core_sites": pos_int,
+        "flow_pvt": text,
         "core_rows": pos_int,
         "margin_sites": nonneg_int,
         "margin_rows": nonneg_int,
-        "row_pair": nonneg_int,
-        "col_sites": nonneg_int,
-        "gap_sites": nonneg_int,
+        "runs": listof(RUN),
+        "stripe_run": RUN,
+        "stripe_stages": pos_int,
+        "stripe_inst": text,
+        "rc_rules": mapping_of(text),
         "flow_pin_datatype": nonneg_int,
         "lvs_run_mode": one_of("flat", "deep"),
         "sta_arc": listof(text, n=3),
         "sta_rel_tol": pos,
+        "power_rel_tol": frac,
         "num_cores": pos_int,
     },
     "views": {
@@ -380,6 +394,10 @@ SCHEMA = {
             "digits": pos_int,
         },
         "nominal_t_ns": pos,
+        "signoff": {
+            "derate_early": pos,
+            "derate_late": pos,
+        },
         "check": {
             "rel_tol": pos,
             "abs_tol_ns": pos,
@@ -400,6 +418,7 @@ SCHEMA = {
             "max_cap_corner": text,
             "max_parallel": pos_int,
             "max_step_retry_scales": listof(frac),
+            "chain_load_tol": frac,
         },
     },
     "supply": {

@@ -11,6 +11,7 @@ import fcntl
 import json
 import os
 import pickle
+import subprocess
 import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,12 +22,14 @@ from nrerl import build, kit, simulate
 from nrerl import template as tmpl
 
 CELLS = sorted(tmpl.load()["cells"])
+RUNS = [r["name"] for r in tmpl.load()["block"]["runs"]]
 
 
 def pytest_configure(config):
     # one id for the whole run, the same in every xdist worker
     worker_input = getattr(config, "workerinput", None)
     config.nrerl_run = worker_input["testrunuid"] if worker_input else uuid.uuid4().hex
+    config.nrerl_niced = False
 
 
 def pytest_sessionstart(session):
@@ -41,6 +44,11 @@ def pytest_runtest_setup(item):
     reason = getattr(item.config, "nokit", None)
     if reason:
         pytest.fail(reason, pytrace=False)
+    # the two longest results go out first and keep their cores: a worker
+    # lowers its priority for good once it runs anything else
+    if (_long_key(item) or (len(LONG), None))[0] > 1 and not item.config.nrerl_niced:
+        os.nice(tmpl.load()["checks"]["test_worker_nice"])
+        item.config.nrerl_niced = True
 
 
 class SharedError(RuntimeError):
@@ -75,6 +83,59 @@ def shared_dir(config, key):
     path = run_root(config) / "shared" / key
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+# ---------------------------------------------------------------- order
+
+# the tests (or fixtures) behind the long results, longest first (as seen:
+# the fresh Liberty and the supply claims 35-60 min under load, each bench2
+# comparison and each block run 5-25 min, the limits and the rewired benches
+# 5-15 min, each cell's chains 5-10 min)
+LONG = ({"fresh_nominal"}, {"test_claims_are_the_fresh_choice"},
+        {"test_liberty_agrees_with_bench2", "load_constraints", "load_tables"},
+        {"block", "first_block", "stripe_fixed", "stripe_unfixed"},
+        {"test_limits_hold_at_the_value_and_fail_past_it", "test_fanout_of_four", "test_isolation_gate_phase"},
+        {"chains"})
+
+
+def _long_key(item):
+    """(rank, result) of the long result a test needs first, or None."""
+    names = {item.originalname, *item.fixturenames}
+    params = getattr(item, "callspec", None)
+    for rank, group in enumerate(LONG):
+        hit = sorted(group & names)
+        if not hit:
+            continue
+        key = hit[0]
+        if key in ("block", "chains"):          # one result per parameter
+            key += "-" + str(params.params.get(key, params.params.get("cell")))
+        elif key == "first_block":
+            key = f"block-{RUNS[0]}"
+        elif key.startswith("test_"):           # each test is its own result
+            key = item.nodeid
+        return rank, key
+    return None
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_collection_modifyitems(config, items):
+    """Tests go out one by one in this order (make test: --maxschedchunk 1):
+    the first test of each long result first, longest first, so that they
+    run side by side from the start (a worker that takes a test of a result
+    another worker is making waits for it), each followed by a short test,
+    as xdist hands every worker two to begin with; then the rest in pytest's
+    order."""
+    leaders, seen = [], set()
+    for item in items:
+        key = _long_key(item)
+        if key and key[1] not in seen:
+            seen.add(key[1])
+            leaders.append((key[0], item))
+    leaders = [item for _, item in sorted(leaders, key=lambda pair: pair[0])]
+    short = iter([item for item in items if _long_key(item) is None])
+    front = [i for leader in leaders for i in (leader, next(short, None)) if i is not None]
+    placed = {id(i) for i in front}
+    items[:] = front + [item for item in items if id(item) not in placed]
 
 
 # ---------------------------------------------------------------- per cell
@@ -185,3 +246,39 @@ def workdir(request):
     path = run_root(request.config) / os.environ.get("PYTEST_XDIST_WORKER", "main")
     path.mkdir(parents=True, exist_ok=True)
     return Path(path)
+
+
+# ---------------------------------------------------------------- the block
+
+def block_make(work, *args):
+    """block/Makefile in run folder `work` with make arguments args."""
+    env = dict(os.environ, TMPDIR="/tmp")   # yosys/abc want a short writable TMPDIR
+    return subprocess.run(["make", "--no-print-directory", "-f", str(tmpl.ROOT / "block" / "Makefile"),
+                           f"NRERL_WORK={work}", *args],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env, check=False)
+
+
+def block_run(config, key, run, *extra, targets=("all",)):
+    """One run of the test block (block/Makefile's targets, make -k) in its
+    own folder, once per test run: (folder, exit code, output tail, run name)."""
+    def make():
+        tpl = tmpl.load()
+        for cell in tpl["cells"]:   # views/nrerl.mk reads build/cells/<cell>.gds
+            cell_gds_of(config, tpl, cell)
+        work = shared_dir(config, key)
+        res = block_make(work, f"NRERL_RUN={run}", "-k", *extra, *targets)
+        (work / "make.log").write_text(res.stdout)
+        return work, res.returncode, "\n".join(res.stdout.splitlines()[-30:]), run
+    return shared(config, key, make)
+
+
+@pytest.fixture(scope="session", params=RUNS)
+def block(request):
+    """Each flow-placed run of block.runs."""
+    return block_run(request.config, f"block-{request.param}", request.param)
+
+
+@pytest.fixture(scope="session")
+def first_block(request):
+    """The first run of block.runs (the same run the `block` fixture makes)."""
+    return block_run(request.config, f"block-{RUNS[0]}", RUNS[0])

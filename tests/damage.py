@@ -43,6 +43,24 @@ def remove_overlapping(layout, cell_name, tpl, layer_name, where):
     return out, len(hit)
 
 
+def replace_under_label(layout, cell_name, tpl, metal, label, box):
+    """Copy where the shapes of `metal` under its text `label` are one box
+    (dbu) instead, the label moved to the box's centre so it stays on it:
+    (copy, count removed)."""
+    def only_label(ly):
+        texts = [s for s in _cell(ly, cell_name).shapes(_layer(ly, tpl, f"{metal}.text")).each()
+                 if s.is_text() and s.text_string == label]
+        if len(texts) != 1:
+            raise DamageError(f"{len(texts)} labels {label!r} on {metal}, expected one")
+        return texts[0]
+    at = only_label(layout).text.trans.disp
+    out, removed = remove_overlapping(layout, cell_name, tpl, metal,
+                                      kdb.Region(kdb.Box(at - kdb.Vector(1, 1), at + kdb.Vector(1, 1))))
+    _cell(out, cell_name).shapes(_layer(out, tpl, metal)).insert(box)
+    only_label(out).text = kdb.Text(label, kdb.Trans(box.center() - kdb.Point()))
+    return out, removed
+
+
 def swap_labels(layout, cell_name, tpl, a, b):
     """Copy with the pin labels a and b exchanged on every label layer: (copy, count changed)."""
     out, cell = _copy(layout, cell_name)

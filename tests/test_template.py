@@ -173,7 +173,9 @@ REFUSED = [
     ([(("cells",), {})], "cells = {} must be a non-empty mapping"),
     ([(("checks", "lvs_run_mode"), "flatt")],
      "checks.lvs_run_mode = 'flatt' must be one of 'flat', 'deep'"),
-    ([(("block", "cell"), "nrerl_nand9")], "block.cell = 'nrerl_nand9' is not a key of cells"),
+    ([(("block", "cells", 1), "nrerl_nand9")], "block.cells[1] = 'nrerl_nand9' is not a key of cells"),
+    ([(("block", "runs", 0, "place_density"), 1.5)], "block.runs[0].place_density = 1.5 must be in (0, 1]"),
+    ([(("phases", "spine_gap_um"), 0.843)], "phases.spine_gap_um = 0.843 is off the 0.005 um grid (kit.grid_um)"),
     ([(("checks", "xor_layers"), ["Activ", "Metal9"])],
      "checks.xor_layers[1] = 'Metal9' is not a key of layers"),
     # a bool where a number is wanted
@@ -325,7 +327,7 @@ def test_missing_kit_is_one_line(monkeypatch, tmp_path, capsys, stage):
     """supply and views without the kit: exit 2, one line naming it, nothing written."""
     from nrerl import supply, views
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    before = {p: p.read_bytes() for p in [tmpl.DEFAULT, *sorted(tmpl.ROOT.glob("views/*"))]}
+    before = {p: p.read_bytes() for p in [tmpl.DEFAULT, *sorted(tmpl.ROOT.glob("views/**/*"))] if p.is_file()}
     capsys.readouterr()
     assert {"supply": supply.main, "views": views.main}[stage]([]) == 2
     err = capsys.readouterr().err

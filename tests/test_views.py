@@ -2,10 +2,12 @@
 import json
 import re
 
+import klayout.db as kdb
 import pytest
 
+import damage
 from conftest import CELLS, cell_gds_of, chains_of, shared, shared_dir
-from nrerl import netlist, views
+from nrerl import checks, netlist, views
 from nrerl import template as tmpl
 
 
@@ -82,6 +84,100 @@ def test_damage_lef_pin_moved_is_caught(tpl, cell, cell_gds, committed_lef):
     assert moved != committed_lef
     problems = views.check_lef_pins(tpl, moved, cell, cell_gds)
     assert any(p.startswith("Y:") and "leave the pin shape" in p for p in problems), problems
+
+
+def test_flow_views_equal_regenerated(tpl):
+    """views/nrerl_config.mk (what views/nrerl.mk and its hooks read) and the
+    sign-off SDC are the template's, as nrerl.views writes them."""
+    assert views.flow_config_path(tpl).read_text() == views.flow_config(tpl)
+    assert views.signoff_sdc_path(tpl).read_text() == views.signoff_sdc(tpl)
+
+
+def test_phase_bars_cross_every_track(tpl, cell, cell_gds, committed_lef):
+    """Every phase bar takes the drop via's Metal2 pad on all six tracks, in
+    the LEF and in the GDS: a line on any track can drop onto it."""
+    assert checks.phase_bar_problems(tpl, cell, committed_lef, cell_gds) == []
+
+
+def _phase_bar(committed_lef, cell, pin):
+    """The pin's one Metal2 RECT (um) in the LEF: its bar."""
+    rects = views.read_lef_pins(committed_lef, cell)[pin]
+    assert [metal for metal, _ in rects] == [checks.BAR_METAL], rects
+    return rects[0][1]
+
+
+def _with_bar(tpl, cell, cell_gds, committed_lef, pin, rect_um, folder):
+    """(LEF text, GDS path) of copies where the pin's bar is rect_um instead."""
+    m = re.search(rf"^  PIN {pin}\n.*?^        RECT ([^;]+) ;", committed_lef, re.S | re.M)
+    lef = committed_lef[:m.start(1)] + " ".join(f"{round(v, 6):g}" for v in rect_um) + committed_lef[m.end(1):]
+    layout = kdb.Layout()
+    layout.read(str(cell_gds))
+    out, removed = damage.replace_under_label(layout, cell, tpl, checks.BAR_METAL, pin,
+                                              kdb.DBox(*rect_um).to_itype(layout.dbu))
+    assert removed == 1
+    gds = folder / f"{cell}_{pin}.gds"
+    out.write(str(gds))
+    return lef, gds
+
+
+def _pin_problems(tpl, cell, lef, gds, pin):
+    """view -> the problems of one pin in it."""
+    problems = checks.phase_bar_problems(tpl, cell, lef, gds)
+    return {view: [p for p in problems if p.startswith(f"{pin}: {view} ")] for view in ("LEF", "GDS")}
+
+
+def test_damage_phase_bar_short_is_caught(tpl, cell, cell_gds, committed_lef, tmp_path):
+    """Each phase bar's top edge moved down to the top track's centre: one
+    new problem in each view, that pin missing the top track."""
+    before = set(checks.phase_bar_problems(tpl, cell, committed_lef, cell_gds))
+    k = tpl["phases"]["count"] - 1
+    y = views.phase_tracks_um(tpl)[k]
+    for pin in tpl["cells"][cell]["phases"]:
+        x0, y0, x1, _ = _phase_bar(committed_lef, cell, pin)
+        lef, gds = _with_bar(tpl, cell, cell_gds, committed_lef, pin, (x0, y0, x1, y), tmp_path)
+        added = [p for p in checks.phase_bar_problems(tpl, cell, lef, gds) if p not in before]
+        assert sorted(added) == [f"{pin}: {view} {checks.BAR_METAL} bar misses track {k} (y = {y:g} um): "
+                                 f"the drop pad needs y {y - tpl['phases']['drop_pad_um'][1] / 2:g}.."
+                                 f"{y + tpl['phases']['drop_pad_um'][1] / 2:g} um, the bar spans y {y0:g}..{y:g} um"
+                                 for view in ("GDS", "LEF")], added
+
+
+@pytest.mark.parametrize("end", ["top", "bottom"])
+def test_phase_bar_end_gate(tpl, cell, cell_gds, committed_lef, tmp_path, end):
+    """A bar as wide as the drop pad with its top (bottom) edge exactly at the
+    top (bottom) track's pad edge passes; one grid step shorter misses that
+    track, in the LEF and in the GDS."""
+    pad_w, pad_h = tpl["phases"]["drop_pad_um"]
+    grid = tpl["kit"]["grid_um"]
+    tracks = views.phase_tracks_um(tpl)
+    k = len(tracks) - 1 if end == "top" else 0
+    limit = tracks[k] + pad_h / 2 if end == "top" else tracks[k] - pad_h / 2
+    inward = -grid if end == "top" else grid
+    for pin in tpl["cells"][cell]["phases"]:
+        x0, y0, x1, y1 = _phase_bar(committed_lef, cell, pin)
+        left = (x0 + x1 - pad_w) / 2
+        for edge, misses in ((limit, 0), (limit + inward, 1)):
+            rect = (left, y0, left + pad_w, edge) if end == "top" else (left, edge, left + pad_w, y1)
+            lef, gds = _with_bar(tpl, cell, cell_gds, committed_lef, pin, rect, tmp_path)
+            for view, problems in _pin_problems(tpl, cell, lef, gds, pin).items():
+                assert len(problems) == misses, (pin, view, edge, problems)
+                assert all(f"bar misses track {k} (y = {tracks[k]:g} um)" in p for p in problems), problems
+
+
+def test_phase_bar_width_gate(tpl, cell, cell_gds, committed_lef, tmp_path):
+    """A bar exactly as wide as the drop pad passes; one grid step narrower
+    is too narrow on every track, in the LEF and in the GDS."""
+    pad_w = tpl["phases"]["drop_pad_um"][0]
+    grid = tpl["kit"]["grid_um"]
+    count = tpl["phases"]["count"]
+    for pin in tpl["cells"][cell]["phases"]:
+        x0, y0, x1, y1 = _phase_bar(committed_lef, cell, pin)
+        left = (x0 + x1 - pad_w) / 2
+        for width, want in ((pad_w, 0), (pad_w - grid, count)):
+            lef, gds = _with_bar(tpl, cell, cell_gds, committed_lef, pin, (left, y0, left + width, y1), tmp_path)
+            for view, problems in _pin_problems(tpl, cell, lef, gds, pin).items():
+                assert len(problems) == want, (pin, view, width, problems)
+                assert all(f"bar is {round(width, 6):g} um wide" in p for p in problems), problems
 
 
 def test_lef_antenna_areas_agree_with_the_schematic(tpl, cell, cell_cdl, committed_lef):

@@ -58,7 +58,8 @@ One module a stage, data one way; every number is in
 | datasheet | `nrerl/datasheet.py` | the Liberty files and their figures | `docs/datasheets/<cell>.md` and its energy plot `<cell>_energy.svg` |
 | second bench | `bench2/` | extracted netlists, a Liberty | every entry type measured anew with `.meas` decks, gated |
 | checks | `nrerl/checks.py` | GDS, CDL | kit DRC item counts (from `.lyrdb`), kit LVS verdict (from its log), abutment, kit-row and mixed-row layouts, kit XOR |
-| block | `block/` (Makefile, config.mk, small Tcl steps) | views | ORFS run, placement and net checks, kit DRC and LVS of the routed block, STA arc |
+| flow include | `views/nrerl.mk`, `views/flow/*.tcl` (hand); `views/nrerl_config.mk`, `views/nrerl_signoff.sdc` (written by views) | a user's ORFS design config | our views, site, CDL and four hooks in the user's flow: nets kept from buffering and clock trees, phase ports, rows cut under the power grid's stacks, phase lines |
+| block | `block/` (Makefile, small Tcl and Python steps) on `tests/cases/block/` (the design) | views, the flow include | a flow-placed block: placement and net checks, kit DRC and LVS, sign-off STA (timing, power, constraints against the template) at every claimed PVT point |
 
 ## Template decisions
 
@@ -76,8 +77,8 @@ One module a stage, data one way; every number is in
   N+ Activ of ours is within 4 um of a tie whatever stands beside it. Kit cells
   are self-tapped too, so any mix of rows meets LU.b (20 um) with no tap cells.
 - **Pins**: A, AB, Y, YB and the four phases are vertical Metal2 bars on the
-  0.48 um column grid (pitch = site width), one column each; Metal2 tracks in
-  the block use the same grid. A bar is at least `M2.d` in area (a net in one
+  0.48 um column grid (pitch = site width), one column each; the flow's
+  router reaches them on its own Metal2 tracks. A bar is at least `M2.d` in area (a net in one
   half, like buft_x1's A, may have a single Via1). An internal net with
   terminals in both halves (buft_x1's G1/G2) gets a Metal2 bar too, not a pin.
 - **Devices**: each half holds one diffusion chain in the template's order
@@ -88,7 +89,24 @@ One module a stage, data one way; every number is in
   phase j delayed by jT. A stage at phase i takes PHI_FI, PHI_FL, PHI_BL,
   PHI_BI from phases i, i+1, i+2, i+3 (`phases.pin_offsets`). The phase lines have fixed Metal3 tracks
   at y = 1.44 + k 0.96 um (k = 0..5); every phase bar crosses all six, so any
-  line can drop a Via2 onto it. Phases never run on a shared rail.
+  line can drop a Via2 onto it (checked on the LEF and the GDS). Phases never run on a shared rail.
+  The tracks keep `M3.b` from the Metal3 pads a power stripe's via stack
+  puts on the rails (VDD's at 3.78: track 2 at 3.36 is 0.22 um away), so a
+  line crosses any stripe.
+- **Power grid**: a power stripe's via stack (Metal1 to TopMetal1) lands on
+  every rail it crosses. On the middle rail it would short every Metal2 bar
+  of ours that crosses the rail (all phase bars, Y, YB) to VDD; the router
+  and the kit DRC see nothing wrong, only LVS does. Rather than a second
+  cell or a narrower pin scheme (the bars must cross the rail to reach all
+  six tracks), our rows are cut: after the power grid, `views/flow/cut_rows.tcl`
+  removes from the rows of `nrerl_site` every site that comes within a
+  layer's spacing of a power-grid shape on a layer our cells use (Metal2,
+  and Metal3 where the drops sit) inside the band they use it in. The
+  placers put our cells only on rows of our site, so none can stand under a
+  VDD stripe; kit rows stay whole and kit cells fill the gap. A VSS
+  stripe's stacks land on our outer rails, same net, 0.55 um from the
+  nearest bar: our cells may stand under them. The cut is computed from
+  the grid the design's own PDN drew, not from the platform's numbers.
 
 ## Supply
 
@@ -206,21 +224,102 @@ What the Liberty says (each file's header states it too):
   at a slightly smaller max step, `sim.max_step_retry_scales`; one that
   still stops is an error: a short waveform once read as a failing token.)
 
+## Using the cells in an ORFS design
+
+After `make library`, in the design's `config.mk` (platform `ihp-sg13g2`):
+
+    export NRERL_PHASE_NETS = phi[0] phi[1] phi[2] phi[3] phi[4] phi[5]
+    include <this repo>/views/nrerl.mk
+
+`NRERL_PHASE_NETS` names the six phase ports in phase order (a stage at
+phase i has PHI_FI, PHI_FL, PHI_BL, PHI_BI on phases i .. i+3). The include
+sets `ADDITIONAL_LEFS`, `ADDITIONAL_GDS`, `ADDITIONAL_SITES` (our double-height
+site, whose rows the floorplan puts on even kit rows only),
+`ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS` (the platform reads these, not
+`ADDITIONAL_LIBS`; no fast Liberty exists, `GAPS.md`) and `CDL_FILE` (the
+kit's CDL and ours), and four hooks. The platform's own fill cells, decaps
+among them, stand beside ours (the block keeps them: 0 DRC items).
+
+| hook | script | what |
+|---|---|---|
+| `POST_SYNTH_TCL` | `views/flow/dont_touch.tcl` | every net on our pins dont_touch: port buffering, repair and clock-tree synthesis leave the phases and the dual-rail nets alone |
+| `POST_FLOORPLAN_TCL` | `views/flow/phase_ports.tcl` | each phase port on Metal4 at the bottom die edge, under its spine |
+| `POST_PDN_TCL` | `views/flow/cut_rows.tcl` | our rows cut where the power grid's stacks are (Template decisions) |
+| `PRE_GLOBAL_ROUTE_TCL` | `views/flow/phase_lines.tcl` | the phase lines: per double row holding our cells a Metal3 line on each of the six tracks over every stage of the row, a Via2 where each phase bar crosses its phase's track, per phase a Metal4 spine right of the core from its port through a Via3 on each of its lines; the phase nets become special nets, so the router keeps off them; our stages are locked |
+
+The hook stops the flow with one line if a stage's phase pins are not on
+consecutive phases, a bar misses its track, or a line or spine would come
+within spacing of the power grid. A design that sets one of these hooks
+itself sources ours from its own: the include says so and stops. The flow's
+SDC leaves the phases out (as clocks, clock-tree synthesis would buffer
+them); sign-off STA reads `views/nrerl_signoff.sdc` after it: the phases as
+clocks at the fastest claimed T (period 6T, edges at their 50 % points,
+transition 0.6 T), a clock-path transition limit at the slowest, and the
+derates `views.signoff`. LVS: `run_lvs.py` on `write_cdl -include_fillers
+-masters $CDL_FILE` (the flow's own `make lvs` fails as installed). A design
+that uses `nrerl_buft_x1` runs its flow at the slow point
+(`export LIB_FILES = $(SLOW_LIB_FILES)`): buft_x1 has no typical Liberty.
+
 ## Block
 
-`block/run.sh <run dir>` (or `make -f block/Makefile NRERL_WORK=<run dir> all`)
-writes a structural netlist (`block/netlist.tcl`: six `nrerl_buf_x1` stages on
-six phase ports beside a kit shift register of `sg13g2_inv_1` and
-`sg13g2_dfrbp_1`), runs ORFS on `ihp-sg13g2` with our LEF, Liberty and GDS as
-additional views, places our stages FIXED on an even kit row pair before the
-power grid (`block/place_nrerl.tcl`) with kit cells around them, keeps every
-net on our pins dont_touch (no buffer or clock tree lands on a phase), then
-checks placement and nets in OpenROAD, copies the flow's datatype-16 pins to
-the kit's datatype 2, runs the kit's `run_drc.py --no_density` (items counted
-from the `.lyrdb`) and `run_lvs.py` against `write_cdl -include_fillers` plus
-our CDL and the kit's, and has OpenSTA report the PHI_FL -> Y arc of a stage
-with the six phases as clocks. Every number comes from the template through
-`block/template_mk.py`. The flow's own `make lvs` is not used.
+The test block is a user's design: `tests/cases/block/config.mk` includes
+`views/nrerl.mk` and nothing else of ours. `block/Makefile`
+(`block/run.sh <run dir> <run>`) writes its top (`block/netlist.tcl`: a chain
+of `block.stages` = 12 stages cycling through every cell of the library, stage
+k on phases k..k+3, beside the kit counter `tests/cases/block/counter.v`,
+mod `block.counter_modulus` = 6, which the flow's Yosys maps to kit cells),
+runs ORFS to the end with the platform's defaults (port buffering and
+timing-driven placement on; our cells are placed by global and detailed
+placement, nothing fixed by hand), then:
+- checks placement (`block/check_place.tcl`, on the flow's placement and on
+  the routed block): every stage on a row of our site with its bottom on an
+  even kit row, inside the core, overlapping nothing, every power-grid
+  shape at its layer's spacing from the cell's metal, dpl's `check_placement`
+  clean; how far the nearest VDD stack is;
+- checks nets (`block/check_nets.tcl`): the phases and chain nets reach only
+  our pins and ports and stay dont_touch; the phase nets carry their lines
+  (a test holds every line, drop and spine against the template);
+- copies the flow's datatype-16 pins to the kit's datatype 2, runs the kit's
+  `run_drc.py --no_density` (items from the `.lyrdb`) and `run_lvs.py
+  --run_mode=deep` against `write_cdl -include_fillers` with the flow's
+  `CDL_FILE`;
+- sign-off STA at each claimed PVT point (`block/sta.tcl`): that point's
+  Liberty files as the flow reads them, the flow's SPEF, the flow's SDC,
+  `views/nrerl_signoff.sdc` and `tests/cases/block/signoff.sdc` (the chain's
+  ports); the worst setup and hold slack from each stage into the next, the
+  inputs no constraint reaches, an arc against our table
+  (`block/sta_arc.py`), `report_power` of our stages with the activity of an
+  Icarus run of the routed netlist (`tests/cases/block/block_tb.v`, the kit's
+  and our Verilog models), and the constraints STA held and the corner/RC
+  pair it read against the template (`block/spec.py`).
+
+Two runs, `block.runs`: 180 and 157 kit sites wide at placement density
+0.65 and 0.45. The phase spines right of the core pull the chain there,
+across the VDD stripe at 50.3 um into the core: stages sit beside it on both
+sides. The stripe test (`block.stripe_run`, six stages) moves stage 4 onto
+that stripe before detailed placement (`tests/cases/block/under_stripe.tcl`):
+with the cut rows the placer takes it off again and the block signs off;
+with the rows made whole (`uncut_rows.tcl`) it stays, the stack shorts its
+phase bars to VDD, and LVS fails. The odd-row test moves a placed stage
+onto the odd kit row above (VDD at its bottom): `check_placement` and ours
+refuse it and detailed placement puts it back on an even row.
+
+Block figures (this commit; `build/tests/run-*/shared/block-*/signoff/`):
+
+| figure | run wide | run narrow |
+|---|---|---|
+| core (die) | 86.40 x 56.70 um (122.88 x 94.50) | 75.36 x 56.70 um (111.84 x 94.50) |
+| placement density, utilisation | 0.65, 17 % | 0.45, 20 % |
+| cells | 12 stages (4 of each); the counter: 3 `sg13g2_dfrbpq_1`, 8 gates, 3 clock-tree buffers; 4 port buffers (none on a chain port) | same |
+| beside the VDD stripe (50.3-52.5 um into the core) | u_nrerl0, u_nrerl10 left of it (0.56 um edge to stack), u_nrerl1 right of it (0.48 um), u_nrerl2, u_nrerl9 (1.44 um) | u_nrerl0, u_nrerl1, u_nrerl10 (0.56 um), u_nrerl3 (1.44 um) |
+| kit DRC (`--no_density`), kit LVS | 0 items, match | 0 items, match |
+| STA slow (125 C, 1.0 V), T = 50 ns: worst setup / hold slack into a stage | 26.2 / 115.1 ns, all 22 checks timed | 25.8 / 115.2 ns, all 22 timed |
+| STA typ (25 C, 1.15 V) | 40.7 / 141.3 ns, 8 of 22 timed (buft_x1 unclaimed, `GAPS.md` row 10) | 40.7 / 141.3 ns, 8 of 22 |
+| report_power of the ten inner stages (slow) against the second bench's chain with the routed loads | 15.55 against 17.78 fJ per cycle (-12.5 %, `GAPS.md` row 9) | 16.62 against 18.46 fJ (-10.0 %) |
+
+The stripe runs: with the fix stage 4 ends 0.56 um beside the stripe,
+0 DRC items, LVS match; without it it stays on the stripe, LVS mismatch
+(and one kit DRC item).
 
 ## Figures (this commit, extracted cells)
 
@@ -353,7 +452,21 @@ energy step; and the five damages (Metal1 space under M1.b, M3's gate contact
 removed, A and AB swapped or M3's gate cut, a LEF pin moved, a Liberty delay
 halved), each caught by its owner check. Across cells: mixed rows, a mixed
 chain, M_T's phase, fan-out 4, the supply claims (every higher candidate
-loses a claimed cell, an unclaimed cell or temperature fails everywhere), the
-routed block. A broken or mistyped template, a bad CDL size and a missing kit
-get a one-line error and leave the built GDS and the views as they were.
+loses a claimed cell, an unclaimed cell or temperature fails everywhere).
+The flow (`tests/test_block.py`, both runs): the one command passes; placed
+by the flow's placers, every placement check clean, stages beside a VDD
+stripe; nets and phase lines against the template; kit DRC and LVS; STA
+timing every claimed stage pair at every claimed PVT point, the arc against
+our table, the constraints and the corner/RC pair against the template (each
+kind one printed digit off must fail); `report_power` against the second
+bench's chain (`bench2/chain.py`, `tests/test_bench2_chain.py`); the stripe
+test, the odd-row test, swapped phase pins caught by the block's LVS, and
+the include refusing a missing or short `NRERL_PHASE_NETS` or a hook of the
+design's own. The hooks' gates, each at its limit and a grid step past it on
+each side (`tests/test_hooks.py`): the row cut, the lines' spacing to the
+power grid, the bars against the tracks, the phase order, the placement
+check's clearance; every phase bar crosses all six tracks in the LEF and the
+GDS (`tests/test_views.py`). A broken or mistyped template, a bad CDL size
+and a missing kit get a one-line error and leave the built GDS and the views
+as they were.
 `GAPS.md` lists every figure not yet met; `.ci/run` prints it last.
