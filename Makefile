@@ -18,8 +18,10 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# the project's own copy of the source papers, as shared/ holds them
+# the project's own copy of the source papers, as shared/ holds them now
+# (a paper shared/ renamed or dropped goes here too)
 references:
+	rm -rf docs/references
 	mkdir -p docs/references
 	cp $(SHARED_REFS)/INDEX.md $(SHARED_REFS)/*.txt docs/references/
 

@@ -12,12 +12,14 @@ import json
 import os
 import pickle
 import subprocess
+import time
 import uuid
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import timing
 from nrerl import build, kit, simulate
 from nrerl import template as tmpl
 
@@ -30,6 +32,9 @@ def pytest_configure(config):
     worker_input = getattr(config, "workerinput", None)
     config.nrerl_run = worker_input["testrunuid"] if worker_input else uuid.uuid4().hex
     config.nrerl_niced = False
+    config.nrerl_t0 = time.time()
+    _CONFIG[:] = [config]
+    timing.install_shim(run_root(config))
 
 
 def pytest_sessionstart(session):
@@ -41,6 +46,7 @@ def pytest_sessionstart(session):
 
 
 def pytest_runtest_setup(item):
+    os.environ["NRERL_RESULT"] = item.nodeid   # ngspice runs of the test's own (tests/timing.py)
     reason = getattr(item.config, "nokit", None)
     if reason:
         pytest.fail(reason, pytrace=False)
@@ -49,6 +55,27 @@ def pytest_runtest_setup(item):
     if (_long_key(item) or (len(LONG), None))[0] > 1 and not item.config.nrerl_niced:
         os.nice(tmpl.load()["checks"]["test_worker_nice"])
         item.config.nrerl_niced = True
+
+
+_CONFIG = []
+
+
+def pytest_runtest_logreport(report):
+    # the controller sees every worker's reports: it writes them once
+    config = _CONFIG[0]
+    if not getattr(config, "workerinput", None):
+        timing.record_test(run_root(config), report)
+
+
+def pytest_sessionfinish(session):
+    if getattr(session.config, "workerinput", None):
+        return
+    root = run_root(session.config)
+    text = timing.table(root, time.time() - session.config.nrerl_t0, session.testscollected)
+    report = tmpl.BUILD / "reports" / "ci_time.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(f"\ntime table of this run: {report}\n" + text.splitlines()[0])
 
 
 class SharedError(RuntimeError):
@@ -69,7 +96,8 @@ def shared(config, key, make):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not path.is_file():
             try:
-                value = ("ok", make())
+                with timing.for_result(run_root(config), key):
+                    value = ("ok", make())
             except Exception as err:  # noqa: BLE001 - kept and raised in every worker
                 value = ("error", f"{type(err).__name__}: {err}")
             path.write_bytes(pickle.dumps(value))
