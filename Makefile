@@ -1,5 +1,5 @@
 # nRERL cells for IHP SG13G2.
-#   make library   set up, build every cell, choose the phase amplitudes, write the views and datasheets
+#   make library   set up, build every cell, choose the phase amplitudes, characterize, write the views and datasheets
 #   make test      set up, then the whole sign-off as pytest (what .ci/run calls)
 SHELL     := /bin/bash
 PYTHON3   ?= python3
@@ -28,6 +28,7 @@ references:
 library: setup
 	$(PY) -m nrerl.build
 	$(PY) -m nrerl.supply
+	$(PY) -m nrerl.characterize
 	$(PY) -m nrerl.views
 	$(PY) -m nrerl.datasheet
 

@@ -4,10 +4,12 @@ in the spec's units: ns, pF, pJ (dissipation per token; the Liberty's
 rise_power is compared after its conversion), pW. Table values are keyed by
 T (ns) and (output pin, extra load in fF), as bench2.compare plans them.
 """
+import math
 import re
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 from statistics import mean
 
@@ -214,6 +216,9 @@ class Point:
 
     def job(self, b, probes, name):
         cells = sorted({s.cell for s in b.stages})
+        missing = [c for c in cells if c not in self.texts]
+        if missing:
+            raise MeasureError(f"no netlist of {', '.join(missing)} at this point")
         text = decks.deck(b, [f"{c}.spice" for c in cells], self.ports, probes)
         folder = self.workroot / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -287,106 +292,162 @@ def leakage(pt, cell, t_ns):
     return res["p_leak"] * 1e12
 
 
-def search(passes, good, bad, coarse, steps, what):
-    """Walk from `good` (must pass) toward `bad` in `coarse` equal strides;
-    at the first stride that fails, halve `steps` times between it and the
-    stride before. The answer is the last value that passed (`bad` itself
-    when no stride fails): a limit met from the passing side, as the
-    Liberty's spec asks. passes(v) -> (ok, result). Returns (value, result)."""
-    ok, res_good = passes(good)
-    if not ok:
-        raise MeasureError(f"{what}: full swing fails already at the search's passing end {good:g}")
-    stride = (bad - good) / coarse
-    for i in range(1, coarse + 1):
-        v = good + stride * i if i < coarse else bad
-        ok, res = passes(v)
-        if not ok:
-            lo, hi = good + stride * (i - 1), v
-            break
-        res_good = res
-    else:
-        return bad, res_good
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        ok, res = passes(mid)
-        if ok:
-            lo, res_good = mid, res
-        else:
-            hi = mid
-    return lo, res_good
+# ---------------------------------------------------------------- limits
 
-
-def search_steps_of(tpl):
-    """Resolution of each search: setup / hold in T, max_capacitance in fF."""
-    lk = lib_keys(tpl)
-    n = lk["search_coarse"] * 2 ** lk["search_steps"]
-    lo, hi = lk["hold_range_t"]
-    return {"setup": lk["setup_max_t"] / n, "hold": (hi - lo) / n, "max_capacitance": lk["max_cap_hi_ff"] / n}
-
-
-def _token_search(pt, cell, t_ns, name, set_value, good, bad):
-    """search() over one knob of the token bench (the DUT behind the driver);
-    returns the answer's results and its window cycles with a token on A."""
-    cycles = window_of(pt.tpl)
-
-    def bench(v):
-        b = pt.bench(chain_token(pt.tpl, cell), t_ns)
-        set_value(b, v)
-        return b
-
-    def passes(v):
-        b, probes = bench(v), decks.Probes()
-        decks.probe_swing(b, probes, cycles, pt.tpl["sim"]["sample_frac_of_rise"])
-        decks.probe_input_edges(b, probes, cycles, fracs_of(pt.tpl)[0])
-        (res,) = pt.run([pt.job(b, probes, f"{cell}/{name}_T{t_ns:g}_{v:+.6f}T")])
-        return swing_ok(res, cycles, b.phases.vphi_v, pt.tpl["sim"]), res
-
-    v, res = search(passes, good, bad, lib_keys(pt.tpl)["search_coarse"], lib_keys(pt.tpl)["search_steps"],
-                    f"{name} of {cell} at {pt.corner}, T = {t_ns:g} ns")
-    return res, cycles
-
-
-def setup(pt, cell, t_ns):
-    """rise_constraint (ns): t50(PHI_FL rise) - t50(token rise on A or AB) at
-    the latest driver delay d (0 .. setup_max_t T) that gives every window
-    cycle right with full swing; the largest over the tokens (each must meet it)."""
-    def delay(b, d_t):
-        b.driver_delay_ns = d_t * t_ns
-    res, tokens = _token_search(pt, cell, t_ns, "setup", delay, 0.0, lib_keys(pt.tpl)["setup_max_t"])
-    return max(res[f"fl50_c{c}"] - res[f"a_r50_c{c}"] for c in tokens) * 1e9
-
-
-def hold(pt, cell, t_ns):
-    """fall_constraint (ns): t50(token fall on A or AB) - t50(PHI_FL rise) at
-    the earliest A/AB pull-down (hold_range_t from PHI_FL's 50 % rise) that
-    leaves every window cycle right with full swing; the largest over the tokens."""
-    ph = decks.phases_of(pt.tpl, t_ns, pt.vphi_v)
+def fl50_ns(ph):
+    """PHI_FL's 50 % rise of the stage behind the driver, from its cycle's start."""
     fl = ph.pin_phase(0, "PHI_FL")
-    fl50_ns = (ph.start_ns(fl, 0) + ph.rise_end_ns(fl, 0)) / 2
-
-    def pull_down(b, u_t):
-        b.hold_at_ns = fl50_ns + u_t * t_ns
-    early, late = lib_keys(pt.tpl)["hold_range_t"]
-    res, tokens = _token_search(pt, cell, t_ns, "hold", pull_down, late, early)
-    return max(res[f"a_f50_c{c}"] - res[f"fl50_c{c}"] for c in tokens) * 1e9
+    return (ph.start_ns(fl, 0) + ph.rise_end_ns(fl, 0)) / 2
 
 
-def max_capacitance(pt, cell, corner, t_list_ns, base_pf):
-    """pin -> largest C_in + x (pF), x on Y and YB both, at which chain D
-    keeps full swing at `corner` for every T; base_pf: pin -> C_in."""
-    cycles = window_of(pt.tpl)
+def ideal_gap(tpl, kind, t_ns):
+    """(gap at knob 0, gap per knob ns) of the token bench's ideal edges:
+    setup's gap is PHI_FL's 50 % rise less the driver's, whose delay (the
+    knob) moves it later; hold's is the pull-down's start (the knob) after
+    PHI_FL's 50 % rise."""
+    if kind == "hold":
+        return 0.0, 1.0
+    ph = decks.phases_of(tpl, t_ns, 1.0)
+    return fl50_ns(ph) - (ph.start_ns(0, 0) + ph.rise_end_ns(0, 0)) / 2, -1.0
 
-    def passes(x_ff):
-        jobs = []
+
+def token_runs(pt, cell, kind, t_ns, knobs, tag):
+    """The DUT straight behind the driver at each knob (ns; setup: the
+    driver's delay, hold: the A/AB pull-down's start after PHI_FL's 50 %
+    rise), side by side: [(gap ns, every window cycle right with full
+    swing)], the gap the largest over the tokens (each must meet it):
+    setup PHI_FL's 50 % rise less the token's 50 % rise on A/AB, hold the
+    token's 50 % fall less PHI_FL's 50 % rise."""
+    cycles, frac = window_of(pt.tpl), fracs_of(pt.tpl)[0]
+    jobs, vphi = [], pt.vphi_v
+    for knob in knobs:
+        b = pt.bench(chain_token(pt.tpl, cell), t_ns)
+        if kind == "setup":
+            b.driver_delay_ns = knob
+        else:
+            b.hold_at_ns = fl50_ns(b.phases) + knob
+        probes = decks.Probes()
+        decks.probe_swing(b, probes, cycles, pt.tpl["sim"]["sample_frac_of_rise"])
+        decks.probe_input_edges(b, probes, cycles, frac)
+        jobs.append(pt.job(b, probes, f"{cell}/{kind}_T{t_ns:g}_{tag}_{knob:+.6f}ns"))
+    gap = {"setup": lambda res, c: res[f"fl50_c{c}"] - res[f"a_r50_c{c}"],
+           "hold": lambda res, c: res[f"a_f50_c{c}"] - res[f"fl50_c{c}"]}[kind]
+    return [(max(gap(res, c) for c in cycles) * 1e9, swing_ok(res, cycles, vphi, pt.tpl["sim"]))
+            for res in pt.run(jobs)]
+
+
+def load_runs(pt, cell, corner, t_list_ns, knobs, tag):
+    """Chain D at `corner` with x = each knob fF (none under 0) on Y and YB,
+    at every T of t_list_ns, all side by side: [(x, full swing at every T)]."""
+    cycles, loads = window_of(pt.tpl), [max(k, 0.0) for k in knobs]
+    jobs = []
+    for x_ff in loads:
         for t_ns in t_list_ns:
             b = pt.bench(chain_d(pt.tpl, cell), t_ns, corner)
             b.extra_ff = {"Y": x_ff, "YB": x_ff}
             probes = decks.Probes()
             decks.probe_swing(b, probes, cycles, pt.tpl["sim"]["sample_frac_of_rise"])
-            jobs.append(pt.job(b, probes, f"{cell}/maxcap_{corner}_T{t_ns:g}_x{x_ff:.6f}fF"))
-        return all(swing_ok(res, cycles, pt.vphi_v, pt.tpl["sim"]) for res in pt.run(jobs)), None
+            jobs.append(pt.job(b, probes, f"{cell}/load_{corner}_T{t_ns:g}_{tag}_x{x_ff:.6f}fF"))
+    ok = [swing_ok(res, cycles, pt.vphi_v, pt.tpl["sim"]) for res in pt.run(jobs)]
+    n = len(t_list_ns)
+    return [(x_ff, all(ok[i * n:(i + 1) * n])) for i, x_ff in enumerate(loads)]
 
-    x_ff, _ = search(passes, 0.0, lib_keys(pt.tpl)["max_cap_hi_ff"], lib_keys(pt.tpl)["search_coarse"],
-                     lib_keys(pt.tpl)["search_steps"],
-                     f"max_capacitance of {cell} at {corner} (extra fF)")
-    return {pin: base + x_ff * 1e-3 for pin, base in base_pf.items()}
+
+class Runs:
+    """The runs bench2.compare's parts ask of one cell at a Point (its tests
+    stand a fake of the same methods in for ngspice)."""
+
+    def __init__(self, pt, cell):
+        self.pt, self.cell = pt, cell
+
+    def tables(self, t_ns, extras):
+        return tables(self.pt, self.cell, t_ns, extras)
+
+    def leakage(self, t_ns):
+        return leakage(self.pt, self.cell, t_ns)
+
+    def gaps(self, kind, t_ns, knobs, tag):
+        return token_runs(self.pt, self.cell, kind, t_ns, knobs, tag)
+
+    def loads(self, corner, t_list_ns, knobs, tag):
+        return load_runs(self.pt, self.cell, corner, t_list_ns, knobs, tag)
+
+
+# ---------------------------------------------------------------- brackets
+
+ROUNDING = 1e-9     # a value aimed exactly at a window's end lands on it despite float rounding
+SAFE, UNSAFE = +1, -1        # the window's ends: where a run must pass, where it must fail
+
+
+@dataclass
+class Bracket:
+    """A Liberty limit checked by runs aimed at the ends of its window
+    [limit - tol, limit + tol]; sign +1 where larger values are safer
+    (setup and hold gaps), -1 where smaller ones are (a load). A pass at a
+    value means the fresh limit lies at or on the unsafe side of it, a
+    failure that it lies on the safe side. ok: a run passed no further
+    than tol to the safe side of the limit and one failed no further than
+    tol to the unsafe side; fail: a run failed at or beyond the safe end,
+    or one passed at or beyond the unsafe end; else undecided."""
+    limit: float
+    tol: float
+    sign: int
+    unit: str
+    runs: list = field(default_factory=list)    # (window end aimed at, knob, value, passed), in order
+    rounds: int = 0
+
+    def side(self, value):
+        """How far a value lies to the safe side of the limit."""
+        return self.sign * (value - self.limit)
+
+    def met(self, end):
+        """Whether a run proves the fresh limit on the limit's side of this end."""
+        return any(ok == (end == SAFE) and end * self.side(v) <= self.tol * (1 + ROUNDING)
+                   for _, _, v, ok in self.runs)
+
+    @property
+    def status(self):
+        if any(self.side(v) * (-1 if ok else 1) >= self.tol * (1 - ROUNDING) for _, _, v, ok in self.runs):
+            return "fail"
+        return "ok" if self.met(SAFE) and self.met(UNSAFE) else "undecided"
+
+    def describe(self):
+        runs = ", ".join(f"{'passes' if ok else 'fails'} at {v:.5g}" for _, _, v, ok in self.runs)
+        return f"{runs} {self.unit}: {self.status} in {self.rounds} round{'s' * (self.rounds != 1)}"
+
+
+def aim(b, end, margin):
+    """The value the next run at `end` aims at: the end itself first; then
+    margin x the window from it toward where the runs so far put the fresh
+    limit (between the failure nearest the safe side and the pass nearest
+    the unsafe side), so that its outcome decides as long as the run lands
+    within the margin of its aim."""
+    at = end * b.tol
+    if any(e == end for e, _, _, _ in b.runs):
+        lo = max((b.side(v) for _, _, v, ok in b.runs if not ok), default=-math.inf)
+        hi = min((b.side(v) for _, _, v, ok in b.runs if ok), default=math.inf)
+        guess = hi if hi == math.inf else lo if lo == -math.inf else (lo + hi) / 2
+        at += margin * b.tol * (1 if guess > at else -1)
+    return b.limit + b.sign * at
+
+
+def bracket(run, ideal, limit, tol, sign, unit, rounds, margin):
+    """Check a Liberty limit by a bracket: each round one run at each open
+    end of the window side by side (run(knobs) -> [(value, passed)]), its
+    knob from the ideal map (value = ideal[0] + ideal[1] * knob) less the
+    offset the end's last run measured, until ok or fail or `rounds`
+    rounds. A run that cannot be made raises (never a side)."""
+    b, (v0, slope) = Bracket(limit, tol, sign, unit), ideal
+    while b.status == "undecided" and b.rounds < rounds:
+        ends = [e for e in (SAFE, UNSAFE) if not b.met(e)]
+        knobs = []
+        for e in ends:
+            last = [r for r in b.runs if r[0] == e][-1:]
+            offset = last[0][2] - (v0 + slope * last[0][1]) if last else 0.0
+            knobs.append((aim(b, e, margin) - v0 - offset) / slope)
+        got = run(knobs)
+        if len(got) != len(knobs):
+            raise MeasureError(f"bracket of {limit:g} {unit}: {len(got)} results for {len(knobs)} runs")
+        b.runs += [(e, k, v, ok) for e, k, (v, ok) in zip(ends, knobs, got)]
+        b.rounds += 1
+    return b

@@ -124,9 +124,9 @@ def sources(tpl, cell):
         if cell not in cells:
             continue
         lib_path, rep_path = views.liberty_path(tpl, pvt["name"]), views.report_path(tpl, pvt["name"])
-        for path in (lib_path, rep_path):
+        for path, stage in ((lib_path, "nrerl.views --only liberty"), (rep_path, "nrerl.characterize")):
             if not path.is_file():
-                raise DatasheetError(f"no {path}: write it first (python -m nrerl.views --only liberty)")
+                raise DatasheetError(f"no {path}: write it first (python -m {stage})")
         out.append(source_of(pvt, vphi, cell, lib_path.read_text(), rep_path.read_text(), lib_path.name,
                              tpl["views"]["liberty"]["digits"]))
     return out

@@ -25,6 +25,7 @@ Every run gets its own folder with deck, the kit .spiceinit and ngspice output;
 ngspice runs in batch mode with one thread.
 """
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -45,6 +46,11 @@ PS = 1e-12
 
 class SimError(RuntimeError):
     """A bench could not be built, did not run, or its waveform is unusable."""
+
+
+def cores():
+    """ngspice runs a stage keeps going at once: one a core (each runs one thread)."""
+    return len(os.sched_getaffinity(0))
 
 
 # --------------------------------------------------------------------------
@@ -421,7 +427,8 @@ def _run(workdir, deck_lines, netlist_text, tpl=None):
     early (ngspice exits 0 with the data up to there when a breakpoint lands a
     rounding error from a step: "Timestep too small") is run again at each
     max step of sim.max_step_retry_scales, the last log kept; still stopped,
-    it is an error, never a short waveform."""
+    it is an error, never a short waveform, and so is a waveform that ends
+    before the deck's stop time, whatever the log says."""
     workdir = Path(workdir)
     env = kit.spice_env(workdir)
     (workdir / "cell.sp").write_text(kit_netlist(netlist_text))
@@ -445,7 +452,13 @@ def _run(workdir, deck_lines, netlist_text, tpl=None):
     with open(out) as fh:
         names = fh.readline().split()
     data = np.loadtxt(out, skiprows=1, ndmin=2)
-    return {name.lower(): data[:, i] for i, name in enumerate(names)}
+    w = {name.lower(): data[:, i] for i, name in enumerate(names)}
+    # a waveform cut short is never read: past its end every read is its last value
+    t_stop = float(TRAN.search(deck).group(2))
+    ends = float(w["time"][-1]) if "time" in w and len(w["time"]) else -1.0
+    if ends < t_stop * (1 - 1e-6):
+        raise SimError(f"ngspice in {workdir}: the waveform ends at {ends:g} s, the deck stops at {t_stop:g} s")
+    return w
 
 
 # --------------------------------------------------------------------------

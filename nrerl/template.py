@@ -369,7 +369,6 @@ SCHEMA = {
     },
     "views": {
         "dir": text,
-        "max_parallel": pos_int,
         "pvt": listof({"name": text, "corner": text, "temp_c": num}),
         "process": pos,
         "lef": {
@@ -413,6 +412,8 @@ SCHEMA = {
         "bench2": {
             "rel_tol": mapping_of(pos),
             "search_steps_tol": nonneg_int,
+            "bracket_rounds": pos_int,
+            "bracket_margin_frac": frac,
             "index_rel_tol": pos,
             "step_edge_frac": frac,
             "max_cap_corner": text,
@@ -423,6 +424,8 @@ SCHEMA = {
     },
     "supply": {
         "claims": listof({"temp_c": num, "vphi_v": pos, "cells": listof(key_of("cells"))}, empty=True),
+        "edges": listof({"temp_c": num, "vphi_v": pos, "cell": key_of("cells"), "corner": text, "t_ns": pos},
+                        empty=True),
     },
 }
 
@@ -485,8 +488,9 @@ def nominal(tpl):
     return pvts[0]
 
 
-def set_supply(path, found):
-    """Write supply.claims (found: [{temp_c, vphi_v, cells}]) back into the
+def set_supply(path, found, edges):
+    """Write supply.claims (found: [{temp_c, vphi_v, cells}]) and supply.edges
+    ([{temp_c, vphi_v, cell, corner, t_ns}], one row each) back into the
     template, keeping every other line."""
     path = Path(path)
     text = path.read_text()
@@ -497,4 +501,7 @@ def set_supply(path, found):
     for c in found:
         lines += [f"    - temp_c: {c['temp_c']:g}", f"      vphi_v: {c['vphi_v']:g}",
                   f"      cells: [{', '.join(c['cells'])}]"]
+    lines += ["  edges:" + ("" if edges else " []")]
+    lines += [f"    - {{temp_c: {e['temp_c']:g}, vphi_v: {e['vphi_v']:g}, cell: {e['cell']},"
+              f" corner: {e['corner']}, t_ns: {e['t_ns']:g}}}" for e in edges]
     path.write_text(head + sep + "\n".join(lines) + "\n")

@@ -1,6 +1,6 @@
 """Cell views: LEF from the drawn GDS, CDL = the hand schematic, Liberty from
-our ngspice runs on the extracted cell, Verilog = hand functional model +
-specify read from the Liberty.
+the figures nrerl.characterize measured, Verilog = hand functional model +
+specify read from the Liberty. Writers only: nothing here runs a bench.
 
   python -m nrerl.views [cells ...] [--only lef|cdl|liberty|verilog]
 
@@ -10,9 +10,9 @@ Liberty: one library per claimed kit PVT point (views.pvt, supply.claims)
 holding the cells claimed there, named as the kit names its files; arcs
 PHI_FL rising -> Y/YB rising and PHI_BI falling -> Y/YB falling (see
 simulate.related_pin) over input transition x total output capacitance,
-energy as dissipation, leakage, limits, setup/hold (characterize_pvt; the
-conventions are written into each file, CONVENTION). Beside each Liberty a
-JSON of its figures (pattern spread, raw setup/hold) for the datasheets.
+energy as dissipation, leakage, limits, setup/hold (the conventions are
+written into each file, CONVENTION), from the JSON of figures beside it
+(nrerl.characterize; the datasheets read it too).
 Nothing is written until every view asked for has been made: a run that fails
 leaves the committed views as they were.
 """
@@ -20,13 +20,11 @@ import argparse
 import json
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
-import numpy as np
 
-from . import build, extract, kit, simulate
+from . import build, simulate
 from . import template as tmpl
 
 PF_PER_FF = 1e-3
@@ -352,216 +350,6 @@ def slews_ns(tpl, t_list):
     return [(th["slew_upper_frac"] - th["slew_lower_frac"]) * ph["rise_t"] * t for t in t_list]
 
 
-def _search(passes, start, end, coarse, steps):
-    """The last passing value walking from `start` (must pass) toward `end`:
-    the first of `coarse` even steps that fails, then `steps` halvings
-    between it and the step before: the limit is the first failure met from
-    the passing side, where a bisection of the whole range could jump past a
-    failing stretch. Returns (value, its result); `end` when nothing fails."""
-    ok, res_good = passes(start)
-    if not ok:
-        raise ViewError(f"search: the passing end {start:g} fails: {res_good}")
-    good = start
-    for i in range(1, coarse + 1):
-        x = start + (end - start) * i / coarse
-        ok, res = passes(x)
-        if not ok:
-            bad = x
-            break
-        good, res_good = x, res
-    else:
-        return good, res_good
-    for _ in range(steps):
-        mid = 0.5 * (good + bad)
-        ok, res = passes(mid)
-        if ok:
-            good, res_good = mid, res
-        else:
-            bad = mid
-    return good, res_good
-
-
-class _Characterizer:
-    """Every ngspice run of one PVT point's Liberty (see characterize_pvt)."""
-
-    def __init__(self, tpl, parts, pvt, vphi_v, workroot):
-        self.tpl, self.parts, self.pvt, self.vphi = tpl, parts, pvt, vphi_v
-        self.work = Path(workroot)
-        self.load = parts[tpl["views"]["liberty"]["load_cell"]]
-
-    def run_dir(self, *names):
-        return self.work / "_".join(str(n) for n in names)
-
-    def stage(self, cell, t_ns, loads=None, corner=None):
-        tag = "_".join(f"{k}{v:g}" for k, v in sorted((loads or {}).items())) or "base"
-        return simulate.stage_bench(self.parts[cell], self.load, corner or self.pvt["corner"], self.pvt["temp_c"],
-                                    t_ns, self.vphi, self.run_dir(cell, corner or "", t_ns, tag), self.tpl,
-                                    loads=loads)
-
-    def reference(self, t_ns):
-        return simulate.reference_bench(self.load, self.pvt["corner"], self.pvt["temp_c"], t_ns, self.vphi,
-                                        self.run_dir("reference", t_ns), self.tpl)
-
-    def max_extra_ff(self, cell):
-        """The largest extra load on Y and YB at which the cell still meets
-        its stated full swing at the slow corner, every claimed T."""
-        lib = self.tpl["views"]["liberty"]
-
-        def passes(x):
-            bad = []
-            for t_ns in self.tpl["sim"]["t_ns"]:
-                res, k = self.stage(cell, t_ns, {"Y": x, "YB": x}, corner="mos_ss")
-                bad += simulate.stage_meets(res, k, self.vphi, self.tpl)
-            return not bad, bad
-        return _search(passes, 0.0, lib["max_cap_hi_ff"], lib["search_coarse"], lib["search_steps"])[0]
-
-    def token(self, cell, t_ns, kind):
-        """(setup or hold in ns, the bench's shift_t or pulldown_t there) of
-        the token at A/AB against PHI_FL's rise."""
-        lib = self.tpl["views"]["liberty"]
-
-        def passes(x):
-            opts = {"shift_t": x} if kind == "setup" else {"pulldown_t": x}
-            res, bad = simulate.token_bench(self.parts[cell], self.load, self.pvt["corner"], self.pvt["temp_c"],
-                                            t_ns, self.vphi, self.run_dir(cell, kind, t_ns, f"{x:.5f}"), self.tpl,
-                                            **opts)
-            return not bad, res
-        if kind == "setup":
-            at, res = _search(passes, 0.0, lib["setup_max_t"], lib["search_coarse"], lib["search_steps"])
-        else:
-            lo, hi = lib["hold_range_t"]
-            at, res = _search(passes, hi, lo, lib["search_coarse"], lib["search_steps"])
-        return self.token_gap_ns(cell, t_ns, kind, res), at
-
-    def token_gap_ns(self, cell, t_ns, kind, res):
-        """setup or hold (ns) a token_bench result at the bisection's limit
-        says: the largest gap any token needed."""
-        clock = simulate.Clock(self.tpl["phases"], t_ns, self.vphi)
-        tap = res["tap"][0]
-        warm = self.tpl["sim"]["warmup_cycles"]
-        fl50 = [clock.rise_start(clock.offsets["PHI_FL"], warm + i) + 0.5 * clock.rise
-                for i in range(len(tap["token"]))]
-        edge = tap["a_rise_50"] if kind == "setup" else tap["a_fall_50"]
-        if None in edge:
-            raise ViewError(f"{cell}: {kind} bench at T={t_ns} ns: the input token has no 50 % crossing")
-        gaps = [(f - e) if kind == "setup" else (e - f) for f, e in zip(fl50, edge)]
-        # the constraint must hold for every token: the largest gap any needed
-        return max(gaps) / simulate.NS
-
-    def leakage_pw(self, cell):
-        return simulate.leakage(self.parts[cell], self.load, self.pvt["corner"], self.pvt["temp_c"],
-                                self.tpl["views"]["nominal_t_ns"], self.vphi, self.run_dir(cell, "leakage"),
-                                self.tpl) * 1e12
-
-
-def _mean_arc(tap, pin, edge, key, where):
-    vals = tap["arcs"][f"{pin} {edge}"]
-    if not vals or any(v is None for v in vals):
-        raise ViewError(f"{where}: {pin} {edge} does not cross every threshold in every token")
-    return float(np.mean([v[key] for v in vals]))
-
-
-def neighbourhoods(tokens):
-    """{'prev cur next' bits: [window index]} of a cyclic token list."""
-    n = len(tokens)
-    out = {}
-    for i in range(n):
-        key = "".join(str(tokens[(i + d) % n]) for d in (-1, 0, 1))
-        out.setdefault(key, []).append(i)
-    return out
-
-
-def characterize_pvt(tpl, parts, pvt, vphi_v, cells, workroot):
-    """Every figure of the PVT point's Liberty for `cells`: {cell: figures}.
-
-    Bench (simulate.stage_bench): the cell as a steady inner stage of a chain
-    of views.liberty.load_cell on every 3-bit neighbourhood. Energy is
-    dissipation by whole-chain differences: the stage's own is the chain's
-    energy less the chain's without it (simulate.reference_bench); a load x on
-    one rail adds what the chain dissipates more with x there, per token of
-    that rail. Arcs and capacitances are means over the window's tokens;
-    max_capacitance, setup and hold come from bisections, leakage from a
-    stopped clock."""
-    lib, sim = tpl["views"]["liberty"], tpl["sim"]
-    ch = _Characterizer(tpl, parts, pvt, vphi_v, workroot)
-    t_list = list(lib["t_ns"])
-    with ThreadPoolExecutor(max_workers=tpl["views"]["max_parallel"]) as pool:
-        first = {("ref", t): pool.submit(ch.reference, t) for t in t_list}
-        for cell in cells:
-            first[(cell, "x_max")] = pool.submit(ch.max_extra_ff, cell)
-            first[(cell, "leak")] = pool.submit(ch.leakage_pw, cell)
-            for t in sim["t_ns"]:
-                for kind in ("setup", "hold"):
-                    first[(cell, kind, t)] = pool.submit(ch.token, cell, t, kind)
-        x_max = {cell: first[(cell, "x_max")].result() for cell in cells}
-        for cell, x in x_max.items():
-            if x <= 0:
-                raise ViewError(f"{cell}: at mos_ss {pvt['temp_c']:g} C no extra load above 0 keeps the full "
-                                f"swing within a search step of {lib['max_cap_hi_ff']:g} fF")
-        runs = {}
-        for cell in cells:
-            for t in t_list:
-                runs[(cell, t, None, 0.0)] = pool.submit(ch.stage, cell, t)
-                for f in lib["load_fracs"]:
-                    if f > 0:
-                        for rail in ("Y", "YB"):
-                            runs[(cell, t, rail, f)] = pool.submit(ch.stage, cell, t, {rail: f * x_max[cell]})
-        got = {key: fut.result() for key, fut in {**first, **runs}.items()}
-
-    out = {}
-    for cell in cells:
-        base = {t: got[(cell, t, None, 0.0)] for t in t_list}
-        nominal, k = base[tpl["views"]["nominal_t_ns"]]
-        tap, load_tap = nominal["tap"][k], nominal["tap"][k + 1]
-        cap_ff = {pin: float(np.mean(v)) for pin, v in tap["cap_ff"].items()}
-        c_in = {"Y": float(np.mean(load_tap["cap_ff"]["A"])), "YB": float(np.mean(load_tap["cap_ff"]["AB"]))}
-        extras = [f * x_max[cell] for f in lib["load_fracs"]]
-        stage_fj, patterns = {}, {}
-        for t in t_list:
-            res, _ = base[t]
-            if not res["logic_ok"]:
-                raise ViewError(f"{cell} {pvt['name']} T={t}: wrong bits in the characterization chain")
-            stage_fj[t] = res["energy_fj_bench"] - got[("ref", t)]
-            tk = res["tap"][k]
-            patterns[t] = {key: float(np.mean([tk["energy_fj"][i] for i in idx]))
-                           for key, idx in sorted(neighbourhoods(tk["token"]).items())}
-        tables = {}
-        for rail in ("Y", "YB"):
-            rows = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                                          "energy_fj")}
-            for t in t_list:
-                cols = {name: [] for name in rows}
-                for f in lib["load_fracs"]:
-                    res, _ = got[(cell, t, rail, f)] if f > 0 else base[t]
-                    tk = res["tap"][k]
-                    where = f"{cell} {pvt['name']} T={t} {rail}+{f:g}"
-                    cols["cell_rise"].append(_mean_arc(tk, rail, "rise", "delay_ns", where))
-                    cols["rise_transition"].append(_mean_arc(tk, rail, "rise", "transition_ns", where))
-                    cols["cell_fall"].append(_mean_arc(tk, rail, "fall", "delay_ns", where))
-                    cols["fall_transition"].append(_mean_arc(tk, rail, "fall", "transition_ns", where))
-                    tokens = sum(1 for b in tk["token"] if (b == 1) == (rail == "Y"))
-                    extra = (res["energy_fj_bench"] - base[t][0]["energy_fj_bench"]) * len(tk["token"]) / tokens
-                    cols["energy_fj"].append(stage_fj[t] + (extra if f > 0 else 0.0))
-                for name in rows:
-                    rows[name].append(cols[name])
-            tables[rail] = rows
-        out[cell] = {
-            "corner": pvt["corner"], "temp_c": pvt["temp_c"], "vphi_v": vphi_v,
-            "t_ns": t_list, "slew_ns": slews_ns(tpl, t_list),
-            "cap_ff": cap_ff, "load_ff": c_in, "extra_ff": extras, "max_extra_ff": x_max[cell],
-            "tables": tables, "stage_fj": {str(t): v for t, v in stage_fj.items()},
-            "pattern_fj": {str(t): v for t, v in patterns.items()},
-            "leakage_pw": got[(cell, "leak")],
-            "check_t_ns": list(sim["t_ns"]),
-            "setup_ns": [got[(cell, "setup", t)][0] for t in sim["t_ns"]],
-            "hold_ns": [got[(cell, "hold", t)][0] for t in sim["t_ns"]],
-            # where the bisections stopped: the gates' tests start from them
-            "setup_shift_t": [got[(cell, "setup", t)][1] for t in sim["t_ns"]],
-            "hold_pulldown_t": [got[(cell, "hold", t)][1] for t in sim["t_ns"]],
-        }
-    return out
-
-
 def _loads_pf(fig, rail):
     return [(fig["load_ff"][rail] + x) * PF_PER_FF for x in fig["extra_ff"]]
 
@@ -773,36 +561,45 @@ def read_liberty(text, cell):
     return figs
 
 
-def compare_liberty(tpl, committed, fresh, cell):
-    """Figures of `committed` that differ from `fresh` beyond the template's
-    tolerance (times: rel or abs, whichever is larger; the rest: rel)."""
+def _flat(x):
+    if isinstance(x, (list, tuple)):
+        return [y for item in x for y in _flat(item)]
+    return [x]
+
+
+def compare_liberty(tpl, committed, fresh, cell, select=None):
+    """(problems, values compared): figures of `committed` that differ from
+    `fresh` beyond the template's tolerance (times: rel or abs, whichever is
+    larger; the rest: rel). select(key) -> the flat indices of that figure
+    to compare, or None for all of them (default: every figure in full)."""
     chk = tpl["views"]["check"]
     a, b = read_liberty(committed, cell), read_liberty(fresh, cell)
-    problems = []
     if set(a) != set(b):
         return [f"figures differ: only committed {sorted(map(str, set(a) - set(b)))}, "
-                f"only fresh {sorted(map(str, set(b) - set(a)))}"]
-
-    def flat(x):
-        if isinstance(x, (list, tuple)):
-            return [y for item in x for y in flat(item)]
-        return [x]
-
+                f"only fresh {sorted(map(str, set(b) - set(a)))}"], 0
+    problems, count = [], 0
     for key in a:
+        want = select(key) if select else None
+        if want is not None and not want:
+            continue
         if isinstance(a[key], str):
+            count += 1
             if a[key] != b[key]:
                 problems.append(f"{key}: committed {a[key]!r}, fresh {b[key]!r}")
             continue
         timing = isinstance(key, tuple) and len(key) == 3 and not key[2].endswith("_power")
-        xs, ys = flat(a[key]), flat(b[key])
+        xs, ys = _flat(a[key]), _flat(b[key])
         if len(xs) != len(ys):
             problems.append(f"{key}: {len(xs)} values against {len(ys)}")
             continue
         for i, (x, y) in enumerate(zip(xs, ys)):
+            if want is not None and i not in want:
+                continue
+            count += 1
             tol = max(chk["rel_tol"] * abs(y), chk["abs_tol_ns"] if timing else 0.0)
             if abs(x - y) > tol:
                 problems.append(f"{key}[{i}]: committed {x:g}, fresh {y:g}")
-    return problems
+    return problems, count
 
 
 def table_value(figs, pin, related, table, t_pos, load_pos):
@@ -857,19 +654,16 @@ def liberty_of(tpl, cell, texts=None):
     raise ViewError(f"{cell} is claimed at no temperature (supply.claims): no delays for its Verilog")
 
 
-def make_views(tpl, names, only=None, workroot=None, pvt_names=None):
+def make_views(tpl, names, only=None):
     """{path: text} of the asked views of the named cells; nothing is written.
     A Liberty is the library's at one PVT point: it holds every cell claimed
-    there. pvt_names: only those claimed PVT points' Liberty files (default all)."""
-    workroot = Path(workroot or tmpl.BUILD / "views")
-    if only in (None, "liberty"):
-        kit.root()   # the Liberty runs the kit's models: say so before any work
+    there, written from the figures nrerl.characterize put beside it."""
     texts = {}
-    for cell in sorted(tpl["cells"]) if only in (None, "liberty") else names if only == "lef" else []:
-        if not build.cell_gds(cell).is_file():
-            raise ViewError(f"no layout {build.cell_gds(cell)}: build the cell first (python -m nrerl.build {cell})")
     if only in (None, "lef"):
         for cell in names:
+            if not build.cell_gds(cell).is_file():
+                raise ViewError(f"no layout {build.cell_gds(cell)}: build the cell first "
+                                f"(python -m nrerl.build {cell})")
             texts[lef_path(tpl, cell)] = lef(tpl, cell, build.cell_gds(cell))
     if only in (None, "cdl"):
         for cell in names:
@@ -877,30 +671,11 @@ def make_views(tpl, names, only=None, workroot=None, pvt_names=None):
             texts[cdl_path(tpl, cell)] = (f"* {cell}: the hand schematic {src}, copied by nrerl.views\n"
                                           + (tmpl.ROOT / src).read_text())
     if only in (None, "liberty"):
-        pvts = [p for p in tmpl.claimed_pvts(tpl) if pvt_names is None or p[0]["name"] in pvt_names]
+        pvts = tmpl.claimed_pvts(tpl)
         if not pvts:
             raise ViewError("supply.claims holds no temperature of views.pvt: no Liberty to write")
-        parts = {}
-        for cell in sorted(tpl["cells"]):
-            spice, internal = build.extracted(tpl, cell, workroot / cell / "extract")
-            parts[cell] = simulate.part(tpl, cell, spice, internal)
-
-        def one(point):
-            pvt, vphi, cells = point
-            return characterize_pvt(tpl, parts, pvt, vphi, cells, workroot / pvt["name"])
-        with ThreadPoolExecutor(max_workers=len(pvts)) as pool:
-            figures = list(pool.map(one, pvts))
-        for (pvt, vphi, _), fig in zip(pvts, figures):
-            texts[liberty_path(tpl, pvt["name"])] = liberty(tpl, fig, pvt, vphi)
-            texts[report_path(tpl, pvt["name"])] = json.dumps(fig, indent=1, sort_keys=True) + "\n"
-    if only == "liberty-text":
-        # the Liberty written again from its committed figures, no simulation:
-        # a change of how the file says things, not of what was measured
-        for pvt, vphi, cells in tmpl.claimed_pvts(tpl):
-            figures = json.loads(report_path(tpl, pvt["name"]).read_text())
-            if sorted(figures) != sorted(cells):
-                raise ViewError(f"{report_path(tpl, pvt['name'])} holds {sorted(figures)}, the claim {sorted(cells)}")
-            texts[liberty_path(tpl, pvt["name"])] = liberty(tpl, figures, pvt, vphi)
+        for pvt, vphi, cells in pvts:
+            texts[liberty_path(tpl, pvt["name"])] = liberty(tpl, figures_of(tpl, pvt["name"], cells), pvt, vphi)
     if only in (None, "verilog"):
         for cell in names:
             texts[verilog_path(tpl, cell)] = verilog(tpl, cell, liberty_of(tpl, cell, texts))
@@ -911,14 +686,29 @@ def make_views(tpl, names, only=None, workroot=None, pvt_names=None):
     return texts
 
 
+def figures_of(tpl, pvt_name, cells):
+    """{cell: figures} nrerl.characterize wrote for one claimed PVT point,
+    exactly the claim's cells."""
+    path = report_path(tpl, pvt_name)
+    if not path.is_file():
+        raise ViewError(f"no figures {path}: characterize first (python -m nrerl.characterize)")
+    try:
+        got = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ViewError(f"{path}: not JSON ({err})") from None
+    if sorted(got) != sorted(cells):
+        raise ViewError(f"{path} holds {sorted(got)}, the claim {sorted(cells)}: characterize again")
+    return got
+
+
 def write_views(tpl, texts):
-    """Write what make_views made; a new Liberty (and its figures) replaces
-    those of another amplitude or PVT point (their names carry it)."""
+    """Write what make_views made; a Liberty of another amplitude or PVT
+    point (its name carries it) goes."""
     d = views_dir(tpl)
     d.mkdir(parents=True, exist_ok=True)
-    libs = {p for p in texts if p.suffix in (".lib", ".json")}
-    if any(p.suffix == ".json" for p in libs):   # a characterization: it replaces every Liberty
-        for old in [*d.glob("nrerl_*.lib"), *d.glob("nrerl_*.json")]:
+    libs = {p for p in texts if p.suffix == ".lib"}
+    if libs:
+        for old in d.glob("nrerl_*.lib"):
             if old not in libs:
                 old.unlink()
     for path, text in texts.items():
@@ -930,16 +720,13 @@ def write_views(tpl, texts):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--only", choices=("lef", "cdl", "liberty", "liberty-text", "verilog", "flow"),
-                    help="liberty-text: rewrite each Liberty from the figures (.json) beside it, no simulation")
+    ap.add_argument("--only", choices=("lef", "cdl", "liberty", "verilog", "flow"),
+                    help="liberty: from the figures nrerl.characterize wrote beside each (.json)")
     try:
         args, tpl, names = tmpl.parse_cells(ap, argv)
         for path in write_views(tpl, make_views(tpl, names, args.only)):
             print(path)
-    except kit.NoKit as err:
-        print(err, file=sys.stderr)
-        return 2
-    except (tmpl.TemplateError, ViewError, simulate.SimError, extract.ExtractError) as err:
+    except (tmpl.TemplateError, ViewError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     return 0

@@ -14,13 +14,13 @@ import pickle
 import subprocess
 import time
 import uuid
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 import timing
-from nrerl import build, kit, simulate
+from nrerl import build, kit, per_bit, simulate
+from nrerl.characterize import side_by_side
 from nrerl import template as tmpl
 
 CELLS = sorted(tmpl.load()["cells"])
@@ -30,7 +30,12 @@ RUNS = [r["name"] for r in tmpl.load()["block"]["runs"]]
 def pytest_configure(config):
     # one id for the whole run, the same in every xdist worker
     worker_input = getattr(config, "workerinput", None)
-    config.nrerl_run = worker_input["testrunuid"] if worker_input else uuid.uuid4().hex
+    if worker_input:
+        config.nrerl_run = worker_input["testrunuid"]
+    else:   # the controller hands its id to the workers (xdist's --testrunuid)
+        config.nrerl_run = getattr(config.option, "testrunuid", None) or uuid.uuid4().hex
+        if hasattr(config.option, "testrunuid"):
+            config.option.testrunuid = config.nrerl_run
     config.nrerl_niced = False
     config.nrerl_t0 = time.time()
     _CONFIG[:] = [config]
@@ -50,9 +55,10 @@ def pytest_runtest_setup(item):
     reason = getattr(item.config, "nokit", None)
     if reason:
         pytest.fail(reason, pytrace=False)
-    # the two longest results go out first and keep their cores: a worker
-    # lowers its priority for good once it runs anything else
-    if (_long_key(item) or (len(LONG), None))[0] > 1 and not item.config.nrerl_niced:
+    # the flow runs go out first and keep their cores (ngspice is held to one
+    # run a core by the shim): a worker lowers its priority for good once it
+    # runs anything else
+    if (_long_key(item) or (len(LONG), None))[0] > 0 and not item.config.nrerl_niced:
         os.nice(tmpl.load()["checks"]["test_worker_nice"])
         item.config.nrerl_niced = True
 
@@ -107,6 +113,12 @@ def shared(config, key, make):
     return value
 
 
+def count_entries(request, n):
+    """The test checked n Liberty entries against a fresh measurement (the
+    run's total is printed at its end, tests/timing.py)."""
+    timing.record_entries(run_root(request.config), request.node.nodeid, n)
+
+
 def shared_dir(config, key):
     path = run_root(config) / "shared" / key
     path.mkdir(parents=True, exist_ok=True)
@@ -115,15 +127,12 @@ def shared_dir(config, key):
 
 # ---------------------------------------------------------------- order
 
-# the tests (or fixtures) behind the long results, longest first (as seen:
-# the fresh Liberty and the supply claims 35-60 min under load, each bench2
-# comparison and each block run 5-25 min, the limits and the rewired benches
-# 5-15 min, each cell's chains 5-10 min)
-LONG = ({"fresh_nominal"}, {"test_claims_are_the_fresh_choice"},
-        {"test_liberty_agrees_with_bench2", "load_constraints", "load_tables"},
-        {"block", "first_block", "stripe_fixed", "stripe_unfixed"},
-        {"test_limits_hold_at_the_value_and_fail_past_it", "test_fanout_of_four", "test_isolation_gate_phase"},
-        {"chains"})
+# the tests (or fixtures) behind the long results, longest first: each flow
+# run of the block (10-30 min), then the results many tests read (each cell's
+# chains), then the widest benches; every other item is a few runs side by side
+LONG = ({"block", "first_block", "stripe_fixed", "stripe_unfixed"},
+        {"chains"},
+        {"test_isolation_gate_phase", "test_fanout_of_four", "test_cut_backward_gate_loses_recovery"})
 
 
 def _long_key(item):
@@ -216,14 +225,22 @@ def _chains(config, tpl, key, parts, runs, report=None):
                                  work / f"{corner}_{temp:g}C_{t_ns}", tpl=tpl, temp_c=temp)
             return {**res, "vphi_v": vphi}
 
-        with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-            out = dict(zip([r[:3] for r in runs], pool.map(one, runs)))
+        out = dict(zip([r[:3] for r in runs], side_by_side(one, runs)))
         if report:
             report.parent.mkdir(parents=True, exist_ok=True)
             report.write_text(json.dumps({f"{c} {temp:g}C T={t}ns": r for (c, temp, t), r in out.items()},
                                          indent=1, default=str))
         return out
     return shared(config, key, make)
+
+
+def kit_runs_of(config, tpl):
+    """The kit's flop chain at the nominal PVT point, every T of sim.t_ns
+    (per_bit.kit_runs), once a run: {t_ns: simulate.kit_chain result}."""
+    pvt = tmpl.nominal(tpl)[0]
+    return shared(config, "kit_chain",
+                  lambda: per_bit.kit_runs(tpl, pvt["corner"], pvt["temp_c"], tpl["sim"]["t_ns"],
+                                           shared_dir(config, "kit_chain")))
 
 
 def chains_of(config, tpl, name):

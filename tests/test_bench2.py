@@ -2,13 +2,14 @@
 gates (each at and past its limit, and the damages it must catch), its
 measurement, and every claimed Liberty against it."""
 import copy
+import os
 import re
 from pathlib import Path
 
 import pytest
 
 from bench2 import compare, decks, liberty, measure
-from conftest import cell_gds_of, shared, shared_dir
+from conftest import cell_gds_of, count_entries, shared, shared_dir
 from nrerl import build
 from nrerl import template as tmpl
 
@@ -59,9 +60,9 @@ def test_reader_tables_constraints_limits(tmp_path):
     assert liberty.find_table(cell, "cell_fall", "YB").index_2 == [0.0035, 0.0045]   # YB's own template
     energy = liberty.find_table(cell, "rise_power", "Y")
     assert (energy.related_pin, energy.at(0, 0)) == ("PHI_FL", -0.00514925)
-    setups = compare.constraint_tables(cell, "setup")
+    setups = [compare.constraint_table(cell, "setup", pin) for pin in ("A", "AB")]
     assert [t.pin for t in setups] == ["A", "AB"] and setups[0].values == [[13.1415], [13.5285]]
-    assert compare.constraint_tables(cell, "hold")[0].index_2 == []
+    assert compare.constraint_table(cell, "hold", "A").index_2 == []
     assert cell.pins["Y"]["max_capacitance"] == 0.0055 and cell.pins["YB"]["max_transition"] == 115.9
     assert cell.pins["PHI_FL"] == {"direction": "input", "clock": True, "function": "", "capacitance": 0.01366,
                                    "max_transition": 60.0, "min_period": 300.0}
@@ -220,7 +221,7 @@ def test_unknown_function_is_refused(tpl):
         decks.stage_of(odd, "nrerl_buf_x1")
 
 
-# ---------------------------------------------------------------- running and searching
+# ---------------------------------------------------------------- running
 
 def test_log_results_and_missing_ones():
     log = ("r50_y_c3            =  2.150963e-06\nE_BENCH = -3.3e-14 from= 1e-06 to= 2e-06\n"
@@ -235,41 +236,18 @@ def test_detuned_scales_only_the_steps():
     assert measure.detuned("x\ntran 5e-10 6.3e-06 0 5e-10\n", 0.97) == "x\ntran 4.85e-10 6.3e-06 0 4.85e-10\n"
 
 
-@pytest.mark.parametrize("good, bad, edge, want, runs", [(0.0, 1.0, 0.3, 0.28125, 6), (1.0, 0.0, 0.3, 0.3125, 7)])
-def test_search_stops_on_the_grid_next_to_the_edge(good, bad, edge, want, runs):
-    """4 strides of 0.25 to the first failure, then 3 halvings: the grid is
-    (1/4)/8 = 1/32 wide, and the answer the last passing point of it."""
-    calls = []
-
-    def passes(v):
-        calls.append(v)
-        return (v <= edge if good < bad else v >= edge), v
-    assert measure.search(passes, good, bad, 4, 3, "x") == (want, want)
-    assert len(calls) == runs   # the passing end, strides to the first failure, 3 halvings
-
-
-def test_search_takes_the_first_failure_from_the_passing_side():
-    """A pass beyond a failure (the clamps' race near a limit) is not the limit."""
-    fails = lambda v: 0.5 <= v < 0.6  # noqa: E731
-    assert measure.search(lambda v: (not fails(v), v), 0.0, 1.0, 4, 3, "x") == (0.46875, 0.46875)
-
-
-def test_search_ends():
-    assert measure.search(lambda v: (True, v), 0.0, 2.0, 4, 3, "x") == (2.0, 2.0)   # nothing fails: the far end
-    with pytest.raises(measure.MeasureError, match="setup of c: full swing fails already at .* passing end 0$"):
-        measure.search(lambda v: (False, v), 0.0, 2.0, 4, 3, "setup of c")
-
-
 # ---------------------------------------------------------------- gates
 
-@pytest.mark.parametrize("kind", sorted(TOL))
+LIMITS = ("setup", "hold", "max_capacitance")     # checked by brackets, the rest by gate()
+
+
+@pytest.mark.parametrize("kind", sorted(set(TOL) - set(LIMITS)))
 @pytest.mark.parametrize("bench", [1.7, -0.0052])
 def test_gate_limits(kind, bench):
-    slack = 0.3 if kind in ("setup", "hold", "max_capacitance") else 0.0
-    limit = TOL[kind] * abs(bench) + slack
+    limit = TOL[kind] * abs(bench)
     for side in (+1, -1):
-        assert compare.gate(kind, bench + side * limit, bench, TOL[kind], slack).ok
-        assert not compare.gate(kind, bench + side * limit * PAST, bench, TOL[kind], slack).ok
+        assert compare.gate(kind, bench + side * limit, bench, TOL[kind]).ok
+        assert not compare.gate(kind, bench + side * limit * PAST, bench, TOL[kind]).ok
 
 
 def test_energy_gate_limits():
@@ -289,42 +267,184 @@ def test_index_gate_limits(tpl):
     assert not compare.index_gate("i", [30], [30, 60], tol).ok
 
 
-def measured_from(tpl, cell, h):
-    """What a right bench would measure for the case file: its own values."""
-    span, tables = compare.slew_span(tpl), {}
-    for t in cell.tables:
-        if t.kind not in compare.ARCS:
-            continue
-        for i, i1 in enumerate(t.index_1):
-            run = tables.setdefault(compare.t_of(i1, span), {"arcs": {}, "energy": {}})
-            for j, c in enumerate(t.index_2):
+def test_limit_tolerance_is_rel_tol_plus_search_steps(tpl):
+    keys, lk = tpl["views"]["bench2"], tpl["views"]["liberty"]
+    n, grid = keys["search_steps_tol"], lk["search_coarse"] * 2 ** lk["search_steps"]
+    hold_span = lk["hold_range_t"][1] - lk["hold_range_t"][0]
+    assert compare.limit_tol(tpl, keys, "setup", -13.0, 50) == pytest.approx(
+        TOL["setup"] * 13.0 + n * lk["setup_max_t"] / grid * 50)
+    assert compare.limit_tol(tpl, keys, "hold", 10.0, 100) == pytest.approx(TOL["hold"] * 10.0 + n * hold_span / grid * 100)
+    assert compare.limit_tol(tpl, keys, "max_capacitance", 0.005) == pytest.approx(
+        TOL["max_capacitance"] * 0.005 + n * lk["max_cap_hi_ff"] / grid * 1e-3)
+
+
+# ---------------------------------------------------------------- brackets (a fake bench)
+
+# kind -> (limit, tol, the fake's offset from the ideal map as measured on the
+# load cell, sign: +1 where larger values are safer): dyadic numbers, so a run
+# aimed at a window's end through an exact map lands on it exactly
+BRACKETS = {"setup": (13.25, 0.5, -0.140625, +1), "hold": (10.5, 0.5, 0.078125, +1),
+            "max_capacitance": (0.75, 0.125, 0.0, -1)}
+
+
+def fake_run(tpl, kind, boundary, at_boundary, offset, sign, calls):
+    """Stands in for ngspice: a knob gives the ideal map's value plus
+    `offset`; the run passes on the safe side of `boundary` and, when
+    at_boundary, on it."""
+    v0, slope = (0.0, 1.0) if kind == "max_capacitance" else measure.ideal_gap(tpl, kind, 50.0)
+
+    def run(knobs):
+        calls.append(len(knobs))
+        out = []
+        for k in knobs:
+            v = max(k, 0.0) if kind == "max_capacitance" else v0 + slope * k + offset
+            side = sign * (v - boundary)
+            out.append((v, side > 0 or (side == 0 and at_boundary)))
+        return out
+    return run, (v0, slope)
+
+
+def fake_bracket(tpl, kind, boundary, at_boundary, offset=0.0):
+    limit, tol, _, sign = BRACKETS[kind]
+    keys, calls = tpl["views"]["bench2"], []
+    run, ideal = fake_run(tpl, kind, boundary, at_boundary, offset, sign, calls)
+    b = measure.bracket(run, ideal, limit, tol, sign, "u", keys["bracket_rounds"], keys["bracket_margin_frac"])
+    return b, calls
+
+
+@pytest.mark.parametrize("kind", sorted(BRACKETS))
+@pytest.mark.parametrize("end", ["safe", "unsafe"])
+def test_bracket_at_its_window_passes_a_hair_past_fails(tpl, kind, end):
+    """Runs that land where they are aimed: the fresh limit on the window's
+    safe end (a run there passes) or on its unsafe end (a run there fails)
+    is ok; a hair past either fails, each in one round."""
+    limit, tol, _, sign = BRACKETS[kind]
+    out = sign * (1 if end == "safe" else -1)      # the direction past this end
+    at = limit + out * tol
+    b, _ = fake_bracket(tpl, kind, at, end == "safe")
+    assert b.status == "ok" and b.rounds == 1, b.describe()
+    assert compare.bracket_gate("x", limit, b).ok
+    past, _ = fake_bracket(tpl, kind, at + out * tol * (PAST - 1), end == "safe")
+    assert past.status == "fail" and past.rounds == 1, past.describe()
+    assert not compare.bracket_gate("x", limit, past).ok
+
+
+@pytest.mark.parametrize("kind", sorted(BRACKETS))
+def test_bracket_of_a_right_limit_takes_at_most_two_rounds(tpl, kind):
+    """The usual case, runs off the ideal map as on the load cell (setup's
+    gap 0.14 ns short, hold's 0.07-0.11 ns over): the fresh limit near the
+    Liberty's is ok in two rounds, four runs."""
+    limit, _, offset, _ = BRACKETS[kind]
+    b, calls = fake_bracket(tpl, kind, limit, True, offset)
+    assert b.status == "ok" and b.rounds <= 2 and sum(calls) <= 4, b.describe()
+
+
+@pytest.mark.parametrize("kind", sorted(BRACKETS))
+@pytest.mark.parametrize("end", ["safe", "unsafe"])
+def test_bracket_off_the_map_fails_a_limit_past_its_window(tpl, kind, end):
+    """Runs off the ideal map: a fresh limit twice the margin past either
+    end is a decided failure."""
+    limit, tol, offset, sign = BRACKETS[kind]
+    out = sign * (1 if end == "safe" else -1)
+    margin = tpl["views"]["bench2"]["bracket_margin_frac"] * tol
+    b, _ = fake_bracket(tpl, kind, limit + out * (tol + 2 * margin), True, offset)
+    assert b.status == "fail", b.describe()
+
+
+def test_bracket_undecided_is_a_failure(tpl):
+    """A run that never lands where it is aimed: undecided after
+    bracket_rounds rounds, which fails the gate."""
+    keys, limit, tol = tpl["views"]["bench2"], 13.25, 0.5
+    n = []
+
+    def run(knobs):     # every run passes 2 tol beyond the safe end, whatever its knob
+        n.append(len(knobs))
+        return [(limit + 3 * tol, True) for _ in knobs]
+    b = measure.bracket(run, (50.0, -1.0), limit, tol, +1, "ns", keys["bracket_rounds"], keys["bracket_margin_frac"])
+    assert b.status == "undecided" and b.rounds == len(n) == keys["bracket_rounds"]
+    assert not compare.bracket_gate("A setup", limit, b).ok
+
+
+def test_bracket_run_that_cannot_be_made_raises(tpl):
+    keys = tpl["views"]["bench2"]
+
+    def run(knobs):
+        raise measure.MeasureError("ngspice failed")
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        measure.bracket(run, (0.0, 1.0), 13.25, 0.5, +1, "ns", keys["bracket_rounds"], keys["bracket_margin_frac"])
+    with pytest.raises(measure.MeasureError, match="1 results for 2 runs"):
+        measure.bracket(lambda knobs: [(13.25, True)], (0.0, 1.0), 13.25, 0.5, +1, "ns", 3, 0.5)
+
+
+# ---------------------------------------------------------------- parts (a fake bench)
+
+class FakeRuns:
+    """Stands in for ngspice (measure.Runs): what a right bench measures for
+    the Liberty `truth`: its own table values, capacitances and leakage; a
+    token run passes where truth's setup or hold says and measures the
+    ideal map's gap plus `offset`; a load run passes up to truth's extra
+    load."""
+
+    def __init__(self, tpl, truth, h, offset=0.1):
+        self.tpl, self.cell, self.h, self.offset = tpl, truth, h, offset
+
+    def tables(self, t_ns, extras):
+        span, cell, out = compare.slew_span(self.tpl), self.cell, {"arcs": {}, "energy": {}}
+        for t in cell.tables:
+            i = compare.end_at(t.index_1, t_ns, span) if t.kind in compare.ARCS else None
+            for j, c in enumerate(t.index_2 if i is not None else []):
                 key = (t.pin, compare.x_of(c, t.index_2[0]))
                 if t.kind == "rise_power":
-                    period_ns = tpl["phases"]["count"] * compare.t_of(i1, span)
-                    run["energy"][key] = (t.at(i, j) + c * h.vphi_v ** 2
-                                          + cell.leakage_pw * period_ns * compare.PJ_PER_PW_NS)
+                    out["energy"][key] = (t.at(i, j) + c * self.h.vphi_v ** 2 + cell.leakage_pw
+                                          * self.tpl["phases"]["count"] * t_ns * compare.PJ_PER_PW_NS)
                 else:
-                    run["arcs"].setdefault(key, {})[t.kind] = t.at(i, j)
-    caps = {p: info["capacitance"] for p, info in cell.pins.items() if "capacitance" in info}
-    caps.update({p: liberty.find_table(cell, "cell_rise", p).index_2[0] for p in ("Y", "YB")})
+                    out["arcs"].setdefault(key, {})[t.kind] = t.at(i, j)
+        out["caps"] = {p: info["capacitance"] for p, info in cell.pins.items() if "capacitance" in info}
+        out["caps"].update({p: liberty.find_table(cell, "cell_rise", p).index_2[0] for p in ("Y", "YB")})
+        return out
 
-    def constraint(name):
-        return {compare.t_of(i1, span): t.at(i) for t in compare.constraint_tables(cell, name)
-                for i, i1 in enumerate(t.index_1)}
-    return {"tables": tables, "caps": caps, "setup": constraint("setup"), "hold": constraint("hold"),
-            "leakage": cell.leakage_pw,
-            "max_capacitance": {p: cell.pins[p]["max_capacitance"] for p in ("Y", "YB")}}
+    def leakage(self, t_ns):
+        return self.cell.leakage_pw
+
+    def gaps(self, kind, t_ns, knobs, tag):
+        limit = compare.token_limits(self.tpl, self.cell, kind, t_ns)[0]
+        v0, slope = measure.ideal_gap(self.tpl, kind, t_ns)
+        return [(v0 + slope * k + self.offset, v0 + slope * k + self.offset >= limit) for k in knobs]
+
+    def loads(self, corner, t_list_ns, knobs, tag):
+        x_max = min(compare.cap_limit(self.cell, p)[1] for p in ("Y", "YB"))
+        return [(max(k, 0.0), max(k, 0.0) <= x_max) for k in knobs]
+
+
+def verdicts_of(tpl, cell, h, runs):
+    """{part name: its verdicts} of every part of a cell's check."""
+    keys = tpl["views"]["bench2"]
+    return {p.name: compare.judge_part(tpl, keys, cell, h, p, compare.measure_part(tpl, keys, cell, runs, p))
+            for p in compare.parts(tpl, cell)}
+
+
+def failing_parts(case_tpl, text, tmp_path):
+    """{part: its failing entries} of a (damaged) case file against a bench
+    that measures the clean one."""
+    h, clean = read_text(case_text(), tmp_path, "clean.lib")
+    _, cell = read_text(text, tmp_path, "damaged.lib")
+    made = verdicts_of(case_tpl, cell, h, FakeRuns(case_tpl, clean, h))
+    return {part: [v.entry for v in vs if not v.ok] for part, vs in made.items() if any(not v.ok for v in vs)}
 
 
 def failing(case_tpl, text, tmp_path):
-    _, clean = read_text(case_text(), tmp_path, "clean.lib")
-    h, cell = read_text(text, tmp_path, "damaged.lib")
-    got = measured_from(case_tpl, clean, h)
-    return [v.entry for v in compare.judge(case_tpl, case_tpl["views"]["bench2"], cell, h, got) if not v.ok]
+    return [e for entries in failing_parts(case_tpl, text, tmp_path).values() for e in entries]
 
 
-def test_judge_passes_the_right_values(case_tpl, tmp_path):
+def test_parts_pass_the_right_values(case_tpl, tmp_path):
     assert failing(case_tpl, case_text(), tmp_path) == []
+
+
+def test_parts_of_the_case_file(case_tpl, tmp_path):
+    _, cell = read_text(case_text(), tmp_path)
+    assert [p.name for p in compare.parts(case_tpl, cell)] == [
+        "static", "tables-T50", "tables-T100", "hold-T50", "hold-T100", "setup-T50", "setup-T100",
+        "leakage", "max_capacitance"]
 
 
 def swap(text, a, b):
@@ -350,8 +470,9 @@ DAMAGES = {
     "setup and hold swapped": (lambda t: swap(t, '"13.1415, 13.5285"', '"10.4251, 14.174"'),
                                r"A?B? (setup|hold) \["),
     "PHI_FL capacitance doubled": (lambda t: t.replace("0.01366", "0.02732"), "PHI_FL capacitance"),
+    # max_capacitance is checked as the extra load over the tables' own base
     "YB's index_2 based on A": (lambda t: t.replace('index_2 ("0.0035, 0.0045")', 'index_2 ("0.0045, 0.0055")'),
-                                r"YB (\w+ index_2\[0\]|rise_power)"),
+                                r"YB (\w+ index_2\[0\]|rise_power|max_capacitance)"),
     # rise_power holds the dissipation less the leakage over a bit period: a
     # wrong leakage shows there too
     "leakage doubled": (lambda t: t.replace("392.55", "785.1"), r"(cell_leakage_power|YB? rise_power .* dissipation)"),
@@ -361,11 +482,118 @@ DAMAGES = {
 
 
 @pytest.mark.parametrize("damage", sorted(DAMAGES))
-def test_judge_catches_damage(case_tpl, tmp_path, damage):
+def test_parts_catch_damage(case_tpl, tmp_path, damage):
     edit, entry = DAMAGES[damage]
     bad = failing(case_tpl, edit(case_text()), tmp_path)
     assert bad, f"{damage}: not caught"
     assert all(re.match(entry, e) for e in bad), f"{damage}: other entries fail too: {bad}"
+
+
+def without_timing(text, pins, ttype):
+    """The case file without the `ttype` timing groups of these pins."""
+    for pin in pins:
+        head = f"    pin ({pin}) {{\n"
+        start = text.index(head)
+        group = re.compile(r'      timing \(\) \{\n        related_pin : "PHI_FL";\n        timing_type : '
+                           + ttype + r';\n.*?\n      \}\n', re.S)
+        text = text[:start] + group.sub("", text[start:], count=1)
+    return text
+
+
+# a Liberty lacking an entry fails every part that checks it
+MISSING = {
+    "A's setup table": (lambda t: without_timing(t, ["A"], "setup_rising"),
+                        {"static": r"A setup related_pin", "setup-T50": r"A setup \[T 50 ns\]",
+                         "setup-T100": r"A setup \[T 100 ns\]"}),
+    "every hold table": (lambda t: without_timing(t, ["A", "AB"], "hold_rising"),
+                         {"static": r"A?B? hold related_pin", "hold-T50": r"A?B? hold \[T 50 ns\]",
+                          "hold-T100": r"A?B? hold \[T 100 ns\]"}),
+    "Y max_capacitance": (lambda t: t.replace("      max_capacitance : 0.0055;\n", ""),
+                          {"max_capacitance": r"Y max_capacitance$"}),
+    "YB max_transition": (lambda t: t.replace("      max_transition : 115.9;\n", ""),
+                          {"tables-T100": r"YB max_transition$"}),
+    "cell_leakage_power": (lambda t: t.replace("    cell_leakage_power : 392.55;\n", ""),
+                           {"leakage": r"cell_leakage_power$", "tables-T50": r"YB? rise_power .* dissipation",
+                            "tables-T100": r"YB? rise_power .* dissipation"}),
+    "Y cell_fall": (lambda t: re.sub(r"        cell_fall \(nrerl_buf_x1_Y_delay\) \{.*?\n        \}\n", "", t,
+                                     count=1, flags=re.S),
+                    {"static": r"Y cell_fall$", "tables-T50": r"Y cell_fall \[T 50 ns\]$",
+                     "tables-T100": r"Y cell_fall \[T 100 ns\]$"}),
+}
+
+
+@pytest.mark.parametrize("lack", sorted(MISSING))
+def test_parts_fail_a_missing_entry(case_tpl, tmp_path, lack):
+    edit, want = MISSING[lack]
+    text = edit(case_text())
+    assert text != case_text()
+    bad = failing_parts(case_tpl, text, tmp_path)
+    assert sorted(bad) == sorted(want), bad
+    for part, entry in want.items():
+        assert all(re.match(entry, e) for e in bad[part]), (part, bad[part])
+
+
+# ---------------------------------------------------------------- the parts make the old judge's verdicts
+
+def old_judge_names(tpl, cell):
+    """The entry names the single judge before the split into parts made
+    for a Liberty (its loops, kept here as names): the header's thresholds;
+    per Y/YB table its related pin, timing type, index_1, index_2 base and
+    four corners (a missing table one name); the pin capacitances; per
+    constraint table its related pin and both ends; leakage, max_capacitance
+    and max_transition where the Liberty has them."""
+    span = compare.slew_span(tpl)
+    out = [f"header {k}_{s}" for k in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                                       "slew_upper_threshold_pct") for s in ("rise", "fall")]
+    for pin in ("Y", "YB"):
+        for kind, (_, ttype) in compare.ARCS.items():
+            t = liberty.find_table(cell, kind, pin)
+            if t is None:
+                out.append(f"{pin} {kind}")
+                continue
+            out += [f"{pin} {kind} related_pin"] + [f"{pin} {kind} timing_type"] * bool(ttype)
+            out += [f"{pin} {kind} index_1", f"{pin} {kind} index_2[0] (load C_in)"]
+            out += [f"{pin} {kind} [T {compare.t_of(t.index_1[i], span):g} ns, C {t.index_2[j]:g} pF]"
+                    + " dissipation" * (kind == "rise_power")
+                    for i in (0, len(t.index_1) - 1) for j in (0, len(t.index_2) - 1)]
+    out += [f"{p} capacitance" for p in ("A", "AB", *tpl["cells"][cell.name]["phases"])]
+    for name, (kind, ttype) in compare.CONSTRAINTS.items():
+        for t in [t for t in cell.tables if t.kind == kind and t.timing_type == ttype]:
+            out += [f"{t.pin} {name} related_pin"] + [
+                f"{t.pin} {name} [T {compare.t_of(t.index_1[i], span):g} ns]" for i in (0, len(t.index_1) - 1)]
+    out += ["cell_leakage_power"] * (cell.leakage_pw is not None)
+    return out + [f"{p} {a}" for a in ("max_capacitance", "max_transition") for p in ("Y", "YB")
+                  if a in cell.pins.get(p, {})]
+
+
+def liberty_path(tpl, pvt, vphi_v):
+    """views/nrerl_<pvt>_<v>V_<temp>C.lib, as the kit names its own (1p20V, m40C)."""
+    volts = f"{vphi_v:.2f}".replace(".", "p")
+    temp = f"{pvt['temp_c']:g}".replace("-", "m")
+    return tmpl.ROOT / tpl["views"]["dir"] / f"nrerl_{pvt['name']}_{volts}V_{temp}C.lib"
+
+
+def committed(tpl, pvt_name, cell_name):
+    """(path, header, cell) of a claimed point's committed Liberty."""
+    pvt, vphi, _ = next(p for p in tmpl.claimed_pvts(tpl) if p[0]["name"] == pvt_name)
+    path = liberty_path(tpl, pvt, vphi)
+    h, lib = liberty.read(path)
+    return path, h, liberty.cell(lib, cell_name, h, str(path))
+
+
+CLAIMED = [(pvt["name"], cell) for pvt, _, cells in tmpl.claimed_pvts(tmpl.load()) for cell in cells]
+
+
+@pytest.mark.parametrize("pvt_name, cell", CLAIMED, ids=[f"{p}-{c}" for p, c in CLAIMED])
+def test_parts_make_each_old_verdict_once(tpl, pvt_name, cell):
+    """On the committed Liberty, with a bench measuring its own values: the
+    parts' verdicts are the old single judge's, each made by one part, all ok."""
+    _, h, c = committed(tpl, pvt_name, cell)
+    made = verdicts_of(tpl, c, h, FakeRuns(tpl, c, h))
+    names = [v.entry for vs in made.values() for v in vs]
+    assert len(set(names)) == len(names), sorted(n for n in names if names.count(n) > 1)
+    assert sorted(names) == sorted(old_judge_names(tpl, c))
+    assert all(v.ok for vs in made.values() for v in vs), [v.line() for vs in made.values() for v in vs if not v.ok]
 
 
 # ---------------------------------------------------------------- the bench on the extracted cells
@@ -383,10 +611,18 @@ def nominal_point(request, tpl, name):
                          shared_dir(request.config, f"bench2-{name}"), [tpl["views"]["liberty"]["load_cell"]])
 
 
+def nominal_liberty(tpl):
+    """(header, load cell) of the nominal PVT point's committed Liberty."""
+    pvt, _, _ = tmpl.nominal(tpl)
+    _, h, cell = committed(tpl, pvt["name"], tpl["views"]["liberty"]["load_cell"])
+    return h, cell
+
+
 @pytest.fixture(scope="module")
 def load_tables(request, tpl):
     """The load cell as DUT at the nominal PVT and T, with and without a
-    quarter of the max_capacitance search range on each output."""
+    quarter of the max_capacitance search range on each output: the runs
+    side by side."""
     cell, t_ns = tpl["views"]["liberty"]["load_cell"], tpl["views"]["nominal_t_ns"]
     x_ff = tpl["views"]["liberty"]["max_cap_hi_ff"] / 4
 
@@ -431,46 +667,105 @@ def test_bench_catches_damage_in_measured_values(tpl, load_tables):
 
 @pytest.fixture(scope="module")
 def load_constraints(request, tpl):
-    """Setup and hold of the load cell at the nominal PVT, the smallest T."""
-    cell, t_ns = tpl["views"]["liberty"]["load_cell"], min(tpl["sim"]["t_ns"])
+    """The load cell at the nominal PVT point and the smallest T: its setup
+    bracket at the committed Liberty's hold value, its hold bracket at the
+    setup value, side by side."""
+    cell, t_ns, keys = tpl["views"]["liberty"]["load_cell"], min(tpl["sim"]["t_ns"]), tpl["views"]["bench2"]
 
     def make():
-        pt = nominal_point(request, tpl, "constraints")
-        return measure.setup(pt, cell, t_ns), measure.hold(pt, cell, t_ns), t_ns
+        runs = measure.Runs(nominal_point(request, tpl, "constraints"), cell)
+        _, lib = nominal_liberty(tpl)
+        (setup_ns,), (hold_ns,) = (compare.token_limits(tpl, lib, n, t_ns) for n in ("setup", "hold"))
+        at = {"setup": hold_ns, "hold": setup_ns}
+        return compare.side_by_side(lambda n: compare.token_bracket(
+            tpl, keys, runs, n, t_ns, at[n], compare.limit_tol(tpl, keys, n, at[n], t_ns)), at)
     return shared(request.config, "bench2-load-constraints", make)
 
 
-def test_bench_tells_setup_from_hold(tpl, load_constraints):
-    setup_ns, hold_ns, t_ns = load_constraints
-    steps = measure.search_steps_of(tpl)
-    n = tpl["views"]["bench2"]["search_steps_tol"]
-    caught = [not compare.gate("setup", hold_ns, setup_ns, TOL["setup"], n * steps["setup"] * t_ns).ok,
-              not compare.gate("hold", setup_ns, hold_ns, TOL["hold"], n * steps["hold"] * t_ns).ok]
-    assert any(caught), (f"setup {setup_ns:.3f} ns and hold {hold_ns:.3f} ns at T = {t_ns:g} ns differ by less "
-                         f"than the searches' step ({steps['setup'] * t_ns:g} / {steps['hold'] * t_ns:g} ns): "
-                         f"raise views.liberty.search_steps")
+def test_bench_tells_setup_from_hold(load_constraints):
+    """Setup for hold and hold for setup, at T = 50 ns, both fail (decided)."""
+    for kind, b in load_constraints.items():
+        assert b.status == "fail", f"{kind} bracket at the other's value: {b.describe()}: raise views.liberty.search_steps"
 
 
-# ---------------------------------------------------------------- every claimed Liberty
-
-def liberty_path(tpl, pvt, vphi_v):
-    """views/nrerl_<pvt>_<v>V_<temp>C.lib, as the kit names its own (1p20V, m40C)."""
-    volts = f"{vphi_v:.2f}".replace(".", "p")
-    temp = f"{pvt['temp_c']:g}".replace("-", "m")
-    return tmpl.ROOT / tpl["views"]["dir"] / f"nrerl_{pvt['name']}_{volts}V_{temp}C.lib"
+BITES = [(kind, side) for kind in LIMITS for side in (+1, -1)]
 
 
-CLAIMED = [(pvt["name"], cell) for pvt, _, cells in tmpl.claimed_pvts(tmpl.load()) for cell in cells]
+@pytest.mark.parametrize("kind, side", BITES, ids=[f"{k}-{'up' if s > 0 else 'down'}" for k, s in BITES])
+def test_bracket_fails_a_limit_moved_past_its_window(request, tpl, kind, side):
+    """The load cell at the nominal PVT point and T: its committed limit
+    moved by its window plus one search step, up or down, fails."""
+    cell, t_ns, keys = tpl["views"]["liberty"]["load_cell"], tpl["views"]["nominal_t_ns"], tpl["views"]["bench2"]
+    runs = measure.Runs(nominal_point(request, tpl, f"bite-{kind}-{side:+d}"), cell)
+    _, lib = nominal_liberty(tpl)
+    step = compare.search_steps_of(tpl)[kind]
+    if kind == "max_capacitance":
+        lib_pf, x_ff = compare.cap_limit(lib, "Y")
+        tol = compare.limit_tol(tpl, keys, kind, lib_pf) * 1e3
+        b = compare.cap_bracket(tpl, keys, runs, x_ff + side * (tol + step), tol, "moved")
+    else:
+        (limit,) = compare.token_limits(tpl, lib, kind, t_ns)
+        tol = compare.limit_tol(tpl, keys, kind, limit, t_ns)
+        b = compare.token_bracket(tpl, keys, runs, kind, t_ns, limit + side * (tol + step * t_ns), tol)
+    assert b.status == "fail", b.describe()
 
 
-@pytest.mark.parametrize("pvt_name, cell", CLAIMED, ids=[f"{p}-{c}" for p, c in CLAIMED])
-def test_liberty_agrees_with_bench2(request, tpl, pvt_name, cell):
-    pvt, vphi, _ = next(p for p in tmpl.claimed_pvts(tpl) if p[0]["name"] == pvt_name)
-    path = liberty_path(tpl, pvt, vphi)
-    built(request, tpl)
-    verdicts = compare.check(tpl, path, cell, shared_dir(request.config, f"bench2-{path.stem}-{cell}"))
+FAKE_NGSPICE = """#!/bin/sh
+# DELIBERATE TEST BUG (tests/test_bench2.py): an ngspice that makes no run.
+# It writes the log named after -o with: {what}; and exits {rc}.
+printf '{log}' > "$4"
+exit {rc}
+"""
+BROKEN_RUNS = {
+    "a log without its measurements": ("Simulation executed\\n", 0),
+    "a run cut short": ("fl50_c2 = 1.0e-07\\nr50_y_c2 = 1.2e-07\\n", 1),
+}
+
+
+@pytest.mark.parametrize("broken", sorted(BROKEN_RUNS))
+def test_bracket_run_that_cannot_be_made_raises_on_the_bench(request, tpl, tmp_path, monkeypatch, broken):
+    """A broken ngspice run is an error, never a side of a bracket."""
+    log, rc = BROKEN_RUNS[broken]
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(FAKE_NGSPICE.format(what=broken, log=log, rc=rc))
+    (fake / "ngspice").chmod(0o755)
+    runs = measure.Runs(nominal_point(request, tpl, "broken"), tpl["views"]["liberty"]["load_cell"])
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    keys = tpl["views"]["bench2"]
+    with pytest.raises(measure.MeasureError):
+        compare.token_bracket(tpl, keys, runs, "setup", 50.0, 13.0, 0.5)
+    with pytest.raises(measure.MeasureError):
+        compare.cap_bracket(tpl, keys, runs, 0.7, 0.1, "broken")
+
+
+def test_bracket_run_without_its_netlist_raises(request, tpl):
+    cell = tpl["views"]["liberty"]["load_cell"]
+    pt = copy.copy(nominal_point(request, tpl, "no-netlist"))
+    pt.texts = {}        # deliberate test bug: the point's copy lost its netlists
+    keys = tpl["views"]["bench2"]
+    with pytest.raises(measure.MeasureError, match=f"no netlist of {cell}"):
+        compare.token_bracket(tpl, keys, measure.Runs(pt, cell), "hold", 50.0, 10.0, 0.5)
+    with pytest.raises(measure.MeasureError, match=f"no netlist of {cell}"):
+        compare.cap_bracket(tpl, keys, measure.Runs(pt, cell), 0.7, 0.1, "no-netlist")
+
+
+# ---------------------------------------------------------------- every claimed Liberty, part by part
+
+CLAIMED_PARTS = [(p, c, part.name) for p, c in CLAIMED
+                 for part in compare.parts(tmpl.load(), committed(tmpl.load(), p, c)[2])]
+
+
+@pytest.mark.parametrize("pvt_name, cell, part", CLAIMED_PARTS, ids=[f"{p}-{c}-{part}" for p, c, part in CLAIMED_PARTS])
+def test_liberty_agrees_with_bench2(request, tpl, pvt_name, cell, part):
+    path, _, _ = committed(tpl, pvt_name, cell)
+    if part != "static":
+        built(request, tpl)
+    verdicts = compare.check(tpl, path, cell, shared_dir(request.config, f"bench2-{path.stem}-{cell}-{part}"),
+                             only=[part])
+    count_entries(request, len(verdicts))
     bad = [v.line() for v in verdicts if not v.ok]
-    assert not bad, "\n".join(bad)
+    assert verdicts and not bad, "\n".join(bad)
 
 
 def test_cli_bad_input_is_one_line(tmp_path, capsys, monkeypatch):

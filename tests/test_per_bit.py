@@ -3,7 +3,7 @@ sum, the kit chain's clock-driver figure against the kit Liberty's CLK pin,
 and the README's table against a fresh run."""
 import pytest
 
-from conftest import shared, shared_dir
+from conftest import kit_runs_of
 from nrerl import kit, per_bit, views
 from nrerl import template as tmpl
 
@@ -13,10 +13,7 @@ README = tmpl.ROOT / "README.md"
 @pytest.fixture(scope="session")
 def kit_runs(request, tpl):
     """kit_chain at the nominal PVT point (views.pvt, supply.claims) at every T of sim.t_ns."""
-    pvt = tmpl.nominal(tpl)[0]
-    return shared(request.config, "per_bit_kit",
-                  lambda: per_bit.kit_runs(tpl, pvt["corner"], pvt["temp_c"], tpl["sim"]["t_ns"],
-                                           shared_dir(request.config, "per_bit_kit")))
+    return kit_runs_of(request.config, tpl)
 
 
 @pytest.fixture(scope="session")

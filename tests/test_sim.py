@@ -1,12 +1,12 @@
 """Extracted cells in chains on ideal six-phase power, at every claimed corner."""
 import dataclasses
 import json
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import CELLS, chains_of, claim_of, extracted_of, part_of, shared, shared_dir
+from conftest import CELLS, chains_of, claim_of, extracted_of, kit_runs_of, part_of
 from nrerl import build, extract, simulate, supply, views
+from nrerl.characterize import side_by_side
 from nrerl import template as tmpl
 
 TPL = tmpl.load()
@@ -20,22 +20,9 @@ def _models(tpl, cells):
 @pytest.fixture(scope="session")
 def kit_chains(request, tpl):
     """The kit's flop chain at the nominal PVT point's corner, every T:
-    {(corner, temp_c, t_ns): result}."""
-    sim = tpl["sim"]
+    {(corner, temp_c, t_ns): result} (the runs test_per_bit reads too)."""
     pvt = tmpl.nominal(tpl)[0]
-    runs = [(pvt["corner"], pvt["temp_c"], t) for t in sim["t_ns"]]
-
-    def make():
-        work = shared_dir(request.config, "kit_chain")
-
-        def one(run):
-            corner, temp, t_ns = run
-            return simulate.kit_chain(corner, t_ns, sim["bits"], sim["n_stages"], work / f"{corner}_{t_ns}", tpl=tpl,
-                                      temp_c=temp)
-
-        with ThreadPoolExecutor(max_workers=sim["kit_reference"]["max_parallel"]) as pool:
-            return dict(zip(runs, pool.map(one, runs)))
-    return shared(request.config, "kit_chain", make)
+    return {(pvt["corner"], pvt["temp_c"], t): res for t, res in kit_runs_of(request.config, tpl).items()}
 
 
 def test_chain_has_enough_stages(tpl):
@@ -204,8 +191,7 @@ def test_isolation_gate_phase(request, tpl, workdir, cell_t):
                              workdir / f"mt_{cell_t}_{offset}_{t_ns}", tpl=tpl, temp_c=temp)
         return {**res, "vphi_v": vphi}
 
-    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-        runs = dict(zip(jobs, pool.map(one, jobs)))
+    runs = dict(zip(jobs, side_by_side(one, jobs)))
     summary = {}
     for o in range(count):
         found = [f"T={t}: {p}" for t in (fast, slow) for p in supply.problems(runs[o, t], tpl)]
@@ -259,8 +245,7 @@ def test_fanout_of_four(request, tpl, workdir, cell_t):
                               workdir / f"fanout_{c}_{corner}", tpl=tpl, fanout={k: fo["extra_inputs"]},
                               temp_c=temp)
 
-    with ThreadPoolExecutor(max_workers=sim["max_parallel"]) as pool:
-        loaded = dict(zip(jobs, pool.map(one, jobs)))
+    loaded = dict(zip(jobs, side_by_side(one, jobs)))
     figures = {}
     for (c, corner), res in loaded.items():
         alone = chains_of(request.config, tpl, c)[corner, temp, t_ns]

@@ -32,7 +32,7 @@ import subprocess
 
 import pytest
 
-from nrerl import kit, views
+from nrerl import characterize, kit, views
 from nrerl import template as tmpl
 
 TPL = tmpl.load()
@@ -358,7 +358,7 @@ def test_damage_power_template_missing_warns(point, tmp_path):
 
 def test_chain_bits_hold_every_neighbourhood_once():
     """stage_fj is the average over every 3-bit neighbourhood: the chain must feed each once."""
-    assert {k: len(v) for k, v in views.neighbourhoods(TPL["views"]["liberty"]["bits"]).items()} \
+    assert {k: len(v) for k, v in characterize.neighbourhoods(TPL["views"]["liberty"]["bits"]).items()} \
         == {f"{i:03b}": 1 for i in range(8)}
 
 

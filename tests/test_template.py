@@ -35,12 +35,12 @@ def test_set_supply_keeps_the_rest(tmp_path):
     copy = tmp_path / "t.yaml"
     copy.write_text(tmpl.DEFAULT.read_text())
     found = [{"temp_c": -40, "vphi_v": 1.2, "cells": [CELL]}, {"temp_c": 25, "vphi_v": 1.1, "cells": [CELL]}]
-    tmpl.set_supply(copy, found)
+    tmpl.set_supply(copy, found, [])
     assert tmpl.load(copy)["supply"]["claims"] == found
     assert tmpl.claims(tmpl.load(copy)) == {-40: (1.2, [CELL]), 25: (1.1, [CELL])}
     head = lambda text: text.partition("\nsupply:\n")[0]  # noqa: E731
     assert head(copy.read_text()) == head(tmpl.DEFAULT.read_text())
-    tmpl.set_supply(copy, [])
+    tmpl.set_supply(copy, [], [])
     assert tmpl.load(copy)["supply"]["claims"] == []
     with pytest.raises(tmpl.TemplateError, match="no Liberty to write"):
         tmpl.nominal(tmpl.load(copy))
@@ -322,14 +322,15 @@ def test_cdl_grid_is_the_callers(tmp_path):
         netlist.read(_cdl(tmp_path, "2.005u", "0.13u"), "sizes", 0.01)
 
 
-@pytest.mark.parametrize("stage", ["supply", "views"])
+@pytest.mark.parametrize("stage", ["supply", "characterize"])
 def test_missing_kit_is_one_line(monkeypatch, tmp_path, capsys, stage):
-    """supply and views without the kit: exit 2, one line naming it, nothing written."""
-    from nrerl import supply, views
+    """The stages that run the kit's models without the kit: exit 2, one line
+    naming it, nothing written."""
+    from nrerl import characterize, supply
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     before = {p: p.read_bytes() for p in [tmpl.DEFAULT, *sorted(tmpl.ROOT.glob("views/**/*"))] if p.is_file()}
     capsys.readouterr()
-    assert {"supply": supply.main, "views": views.main}[stage]([]) == 2
+    assert {"supply": supply.main, "characterize": characterize.main}[stage]([]) == 2
     err = capsys.readouterr().err
     assert err.startswith("nokit: ") and err.count("\n") == 1 and "Traceback" not in err, err
     assert {p: p.read_bytes() for p in before} == before

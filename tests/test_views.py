@@ -6,8 +6,8 @@ import klayout.db as kdb
 import pytest
 
 import damage
-from conftest import CELLS, cell_gds_of, chains_of, shared, shared_dir
-from nrerl import checks, netlist, views
+from conftest import chains_of
+from nrerl import characterize, checks, netlist, views
 from nrerl import template as tmpl
 
 
@@ -27,24 +27,6 @@ def committed_figures(tpl):
     """pvt name -> the committed JSON figures beside its Liberty."""
     return {pvt["name"]: json.loads(views.report_path(tpl, pvt["name"]).read_text())
             for pvt, _, _ in tmpl.claimed_pvts(tpl)}
-
-
-NOMINAL, _, NOMINAL_CELLS = tmpl.nominal(tmpl.load())
-
-
-@pytest.fixture(scope="session")
-def fresh_nominal(request, tpl):
-    """The nominal PVT point's Liberty, every cell characterized anew in this
-    run (the other points are measured anew entry by entry by bench2 and at
-    their limits by test_limits: a whole second characterization of each
-    would double the run)."""
-    def make():
-        for name in CELLS:
-            cell_gds_of(request.config, tpl, name)
-        texts = views.make_views(tpl, CELLS, only="liberty", workroot=shared_dir(request.config, "liberty"),
-                                 pvt_names=[NOMINAL["name"]])
-        return texts[views.liberty_path(tpl, NOMINAL["name"])]
-    return shared(request.config, "fresh_liberty", make)
 
 
 def _holding(tpl, cell, libs):
@@ -216,19 +198,26 @@ def test_liberty_for_every_claimed_pvt_point(tpl, committed_libs):
     assert views.liberty_name({"name": "fast", "temp_c": -40}, 1.15) == "nrerl_fast_1p15V_m40C"
 
 
-@pytest.mark.parametrize("name", NOMINAL_CELLS)
-def test_nominal_liberty_within_tolerance_of_fresh_run(tpl, committed_libs, fresh_nominal, name):
-    assert views.compare_liberty(tpl, committed_libs[NOMINAL["name"]], fresh_nominal, name) == []
+def test_liberty_is_written_from_its_figures(tpl, committed_libs):
+    """Each committed Liberty is exactly what nrerl.views writes from the
+    figures beside it: checking the figures checks the file."""
+    for pvt, vphi, cells in tmpl.claimed_pvts(tpl):
+        assert views.liberty(tpl, views.figures_of(tpl, pvt["name"], cells), pvt, vphi) == committed_libs[pvt["name"]]
 
 
-@pytest.mark.parametrize("name", NOMINAL_CELLS)
-def test_damage_liberty_delay_halved_is_caught(tpl, committed_libs, fresh_nominal, name):
-    lib = committed_libs[NOMINAL["name"]]
-    block = re.search(rf"\n  cell \({name}\) \{{", lib).end()
-    m = re.compile(r"(cell_rise \(\w+\) \{\s*values \(\")([0-9.eE+-]+)").search(lib, block)
-    halved = lib[:m.start(2)] + f"{float(m.group(2)) / 2:g}" + lib[m.end(2):]
-    problems = views.compare_liberty(tpl, halved, fresh_nominal, name)
-    assert len(problems) == 1 and "cell_rise" in problems[0] and "[0]" in problems[0], problems
+def test_liberty_figures_missing_or_garbled_is_one_line(tpl, tmp_path, monkeypatch):
+    """No figures, figures that are not JSON, or figures of other cells:
+    one line naming the file, no Liberty."""
+    pvt, _, cells = tmpl.nominal(tpl)
+    monkeypatch.setattr(views, "report_path", lambda tpl_, name: tmp_path / "figures.json")
+    with pytest.raises(views.ViewError, match="no figures .*figures.json: characterize first"):
+        views.figures_of(tpl, pvt["name"], cells)
+    (tmp_path / "figures.json").write_text('{"nrerl_buf_x1": ')
+    with pytest.raises(views.ViewError, match="figures.json: not JSON"):
+        views.figures_of(tpl, pvt["name"], cells)
+    (tmp_path / "figures.json").write_text('{"nrerl_nokit_x1": {}}')
+    with pytest.raises(views.ViewError, match="holds \\['nrerl_nokit_x1'\\], the claim"):
+        views.figures_of(tpl, pvt["name"], cells)
 
 
 def test_liberty_tables_grow_with_load(tpl, committed_libs, cell):
@@ -276,7 +265,7 @@ def test_pattern_energies_give_a_real_chains_energy(request, tpl, committed_figu
     load = tpl["views"]["liberty"]["load_cell"]
     fig = committed_figures[pvt["name"]][load]
     chains = chains_of(request.config, tpl, load)
-    counts = {k: len(v) for k, v in views.neighbourhoods(tpl["sim"]["bits"]).items()}
+    counts = {k: len(v) for k, v in characterize.neighbourhoods(tpl["sim"]["bits"]).items()}
     for t_ns in tpl["sim"]["t_ns"]:
         patterns = fig["pattern_fj"][str(t_ns)]
         assert sorted(patterns) == [f"{i:03b}" for i in range(8)]

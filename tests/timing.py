@@ -1,10 +1,11 @@
 """Where a test run's time goes: per shared result and per test, its wall
 time and the ngspice runs made for it (count and their summed wall time).
 
-conftest puts an ngspice shim first on PATH that logs, for every run, the
-result or test it was made for (NRERL_RESULT) and its start and end; shared()
-and each test's report write their own wall times. At the end of the run the
-controller writes build/reports/ci_time.md from both.
+conftest puts an ngspice shim first on PATH that keeps the whole run at one
+ngspice a core and logs, for every run, the result or test it was made for
+(NRERL_RESULT) and its start and end; shared() and each test's report write
+their own wall times. At the end of the run the controller writes
+build/reports/ci_time.md from both.
 """
 import json
 import os
@@ -14,31 +15,43 @@ from collections import defaultdict
 from pathlib import Path
 
 SHIM = """#!/bin/sh
-# ngspice as the test run calls it, its run logged for the time table (tests/timing.py)
-t0=$(date +%s.%N)
-"{real}" "$@"
-rc=$?
-echo "${{NRERL_RESULT:-?}} $t0 $(date +%s.%N)" >> "{log}"
-exit $rc
+# ngspice as the test run calls it: at most {slots} runs at once over every
+# worker (a run holds one of the slot files' locks; benches hand out all their
+# runs side by side and wait here), each run logged for the time table
+while :; do
+  for i in $(seq 1 {slots}); do
+    exec 9>"{root}/bin/slot$i"
+    if flock -n 9; then
+      t0=$(date +%s.%N)
+      "{real}" "$@"
+      rc=$?
+      echo "${{NRERL_RESULT:-?}} $t0 $(date +%s.%N)" >> "{root}/times/ngspice.log"
+      exit $rc
+    fi
+  done
+  sleep 0.5
+done
 """
 
 
 def install_shim(root):
-    """An ngspice shim first on PATH of this process and its children (no-op
-    without ngspice: the tests then say nokit as they would)."""
+    """The ngspice shim first on PATH of this process and its children: one
+    run a core at most (no-op without ngspice: the tests then say nokit as
+    they would)."""
     real = shutil.which("ngspice")
     if not real:
         return
-    folder = Path(root) / "bin"
-    folder.mkdir(parents=True, exist_ok=True)
+    root = Path(root)
+    folder = root / "bin"
     if Path(real).parent == folder:
         return
+    folder.mkdir(parents=True, exist_ok=True)
+    (root / "times").mkdir(exist_ok=True)
     shim = folder / "ngspice"
     tmp = folder / f"ngspice.{os.getpid()}"
-    tmp.write_text(SHIM.format(real=real, log=Path(root) / "times" / "ngspice.log"))
+    tmp.write_text(SHIM.format(real=real, root=root, slots=len(os.sched_getaffinity(0))))
     tmp.chmod(0o755)
     tmp.replace(shim)
-    (Path(root) / "times").mkdir(exist_ok=True)
     os.environ["PATH"] = f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
@@ -75,6 +88,25 @@ def record_test(root, report):
                              "outcome": report.outcome}) + "\n")
 
 
+def record_entries(root, nodeid, n):
+    """A test that checked n Liberty entries against a fresh measurement."""
+    folder = Path(root) / "times"
+    folder.mkdir(parents=True, exist_ok=True)
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    with open(folder / f"entries-{worker}.jsonl", "a") as fh:
+        fh.write(json.dumps({"nodeid": nodeid, "n": n}) + "\n")
+
+
+def entries(root):
+    """{nodeid: Liberty entries it checked} of a run."""
+    out = {}
+    for path in (Path(root) / "times").glob("entries-*.jsonl"):
+        for line in path.read_text().splitlines():
+            rec = json.loads(line)
+            out[rec["nodeid"]] = out.get(rec["nodeid"], 0) + rec["n"]
+    return out
+
+
 def _ngspice(root):
     runs = defaultdict(lambda: [0, 0.0])
     log = Path(root) / "times" / "ngspice.log"
@@ -101,7 +133,9 @@ def table(root, wall_s, items):
             tests[rec["nodeid"]] += rec["s"]
     total_runs = sum(n for n, _ in runs.values())
     total_core_s = sum(s for _, s in runs.values())
-    lines = [f"Run {root.name}: {items} test items, wall {wall_s:.0f} s; ngspice {total_runs} runs, "
+    checked = entries(root)
+    lines = [f"Run {root.name}: {items} test items, {sum(checked.values())} Liberty entries checked against "
+             f"a fresh measurement ({len(checked)} items), wall {wall_s:.0f} s; ngspice {total_runs} runs, "
              f"{total_core_s / 60:.0f} core-min", "",
              "| shared result | wall (s) | ngspice runs | ngspice core-s |", "|---|---|---|---|"]
     for rec in shared:
