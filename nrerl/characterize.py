@@ -194,12 +194,17 @@ class Point:
     def limit_problems(self, cell, kind, t_ns, at):
         """(problems, result) of the limit's bench at knob `at`: empty
         problems means the cell meets its stated figures there. The load
-        limit holds at mos_ss for every claimed T at once (t_ns unused)."""
+        limit holds at mos_ss for every claimed T (t_ns unused)."""
         if kind == "max_capacitance":
-            def one(t):
+            # every claimed T must keep the full swing; one after the other,
+            # none after a failure, the fastest first: a step past each claimed
+            # limit T = 50 ns fails and T = 100 ns passes (every cell, both points)
+            for t in sorted(self.tpl["sim"]["t_ns"]):
                 res, k = self.stage(cell, t, {"Y": at, "YB": at}, corner="mos_ss")
-                return simulate.stage_meets(res, k, self.vphi, self.tpl)
-            return [p for ps in side_by_side(one, self.tpl["sim"]["t_ns"]) for p in ps], None
+                bad = simulate.stage_meets(res, k, self.vphi, self.tpl)
+                if bad:
+                    return [f"T = {t:g} ns: {p}" for p in bad], None
+            return [], None
         opts = {"shift_t": at} if kind == "setup" else {"pulldown_t": at}
         with self.slots:
             res, bad = simulate.token_bench(self.parts[cell], self.load, self.pvt["corner"], self.pvt["temp_c"],

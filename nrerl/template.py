@@ -289,7 +289,6 @@ SCHEMA = {
         "reltol": pos,
         "abstol_a": pos,
         "vntol_v": pos,
-        "max_parallel": pos_int,
         "liberty": {
             "delay_frac": frac,
             "slew_lower_frac": frac,

@@ -141,6 +141,15 @@ def table(root, wall_s, items):
     for rec in shared:
         n, s = runs.get(rec["key"], (0, 0.0))
         lines.append(f"| {rec['key']} | {rec['wall_s']:.0f} | {n} | {s:.0f} |")
+    lines += ["", "| test function (its items together) | items | longest item (s) | ngspice runs | ngspice core-s |",
+              "|---|---|---|---|---|"]
+    groups = defaultdict(lambda: [0, 0.0, 0, 0.0])
+    for nodeid, s in tests.items():
+        g = groups[nodeid.split("[")[0]]
+        n, cs = runs.get(nodeid, (0, 0.0))
+        g[0], g[1], g[2], g[3] = g[0] + 1, max(g[1], s), g[2] + n, g[3] + cs
+    for name, (count, longest, n, cs) in sorted(groups.items(), key=lambda kv: (-kv[1][3], -kv[1][1]))[:30]:
+        lines.append(f"| {name} | {count} | {longest:.0f} | {n} | {cs:.0f} |")
     lines += ["", "| test (its own time, longest 40) | wall (s) | ngspice runs | ngspice core-s |",
               "|---|---|---|---|"]
     for nodeid, s in sorted(tests.items(), key=lambda kv: -kv[1])[:40]:

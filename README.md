@@ -20,9 +20,11 @@ template entry and `views/<cell>.*`; the Liberty holds them all):
     make library     # venv, build every cell, choose the amplitudes, write views/ and docs/datasheets/
     make test        # venv, then the whole sign-off as pytest (what .ci/run calls)
 
-`make library` takes about an hour on 8 cores: the supply search (five
-process corners at three temperatures, about 25 minutes) and the
-characterization of two PVT points (about 35 minutes).
+`make library` takes 21-23 min on 8 cores (`docs/reports/ci_time.md`): the
+supply search about 6 min (102 chain runs), the characterization of two PVT
+points 15-17 min (390 ngspice runs, every core busy throughout); the
+specification's 20 min is not met (`GAPS.md`). `make test` (what `.ci/run`
+calls) about 30 min.
 
 Both create `.venv` (Python 3.11) from `requirements.txt`. The machine
 provides the rest: `$PDK_ROOT/ihp-sg13g2` (the kit), `$FLOW_HOME`
@@ -34,7 +36,7 @@ Without the kit every test fails with `nokit`.
 `make references` copies the source papers from `../shared/references/` into
 `docs/references/` (committed; never retyped).
 
-Packages: the guide names `z3-solver` or `ortools` for placement and routing;
+Packages: the specification names `z3-solver` or `ortools` for placement and routing;
 we use `ortools` (CP-SAT), served on PyPI. `klayout-pex` needs Python 3.12, so
 Magic (`ext2spice` with `cthresh 0`, `extresist`) is the extractor. Every
 package the project imports is served; nothing is replaced.
@@ -53,8 +55,9 @@ One module a stage, data one way; every number is in
 | draw | `nrerl/draw.py` | placement + routing | `build/cells/<cell>.gds` |
 | extract | `nrerl/extract.py`, `nrerl/tcl/extract.tcl` | GDS | Magic RC netlist |
 | simulate | `nrerl/simulate.py` | extracted netlists (parts) | chains of one or several cells, rewired or fanned out; Liberty arcs; Verilog twin |
-| supply | `nrerl/supply.py` | every cell at the candidates of `sim.sweep.vphi_v`, five process corners, each temperature of `sim.temperatures_c` | `supply.claims` in the template (amplitude and cells per temperature) |
-| views | `nrerl/views.py` | GDS, extracted netlist, hand CDL, `cells/<cell>.func.v`, claims | `views/<cell>.lef`, `.v`, `.cdl`; one `views/nrerl_<pvt>_<vphi>V_<T>C.lib` per claimed kit PVT point with its claimed cells, and its figures `.json` |
+| supply | `nrerl/supply.py` | every cell at the candidates of `sim.sweep.vphi_v`, five process corners, each temperature of `sim.temperatures_c` | `supply.claims` in the template (amplitude and cells per temperature) and `supply.edges` (the failing runs the claims stand on) |
+| characterize | `nrerl/characterize.py` | extracted netlists, claims | per claimed kit PVT point its figures `views/nrerl_<pvt>_<vphi>V_<T>C.json` (tables, pin capacitances, energy per neighbourhood, leakage, where each limit's search stopped) |
+| views | `nrerl/views.py` | GDS, hand CDL, `cells/<cell>.func.v`, claims, the figures | `views/<cell>.lef`, `.v`, `.cdl`; one `views/nrerl_<pvt>_<vphi>V_<T>C.lib` per claimed kit PVT point with its claimed cells, written from its figures |
 | datasheet | `nrerl/datasheet.py` | the Liberty files and their figures | `docs/datasheets/<cell>.md` and its energy plot `<cell>_energy.svg` |
 | second bench | `bench2/` | extracted netlists, a Liberty | every entry type measured anew with `.meas` decks, gated |
 | checks | `nrerl/checks.py` | GDS, CDL | kit DRC item counts (from `.lyrdb`), kit LVS verdict (from its log), abutment, kit-row and mixed-row layouts, kit XOR |
@@ -123,16 +126,35 @@ the undriven rail under `sim.full_swing.low_max_v` over the whole token) at
 candidate with the most legal cells wins, the highest of those (the better
 swing); its legal cells are the claim, written to `supply.claims`.
 Overstress is worst at the fast corners and slow T, function at the slow
-corners and fast T, so each cell's runs start there and stop at the first
-failure.
+corners and fast T, so each cell's runs (a sequence per temperature,
+candidate and cell) start there and stop at the first failure. A sequence
+also stops once another candidate beats its own whatever the rest give
+(more legal cells than it can still reach, or as many and higher): the
+claims are those of every sequence run out, with fewer runs. One run a core
+at a time; the runs the committed claims and edges stand on go first, then
+the candidate that may still have the most legal cells. They only order the
+runs: the search decides, and a wrong hint costs runs, not the result
+(`tests/test_supply.py` on made-up runs).
 
-Legal candidates found (V; "-" none):
+**Edges.** `make library` also writes `supply.edges`: the failing runs the
+claims stand on, each at the process corner and T where the search saw it
+fail: at an unclaimed temperature every cell at every candidate; at a
+claimed one each unclaimed cell at the claim, at each higher candidate one
+failing cell more than are unclaimed (fewer legal cells), at each lower one
+as many (no more legal cells). CI runs each again, one test item an edge: a
+run that now meets every figure fails CI, and so does one that cannot be
+made (an ngspice error is no failure). With the claimed cells' own chains
+at every corner and T this proves the claims are still the rule's choice
+without searching again.
+
+Legal candidates found (V; "-" none; every sequence run out, `build/supply/runs.json` of
+`python -m nrerl.supply` on this commit's cells):
 
 | temperature | buf_x1 | inv_x1 | buft_x1 | claimed |
 |---|---|---|---|---|
 | -40 C | - (mos_ss boost 1.169 V at 1.2 V) | - (1.172 V at 1.2 V) | - (undriven rail 0.187 V at 1.2 V) | nothing: no fast Liberty (`GAPS.md`) |
 | 25 C | 1.12-1.15 (1.18: A 1.602 V at mos_ff) | 1.12-1.18 | - (1.08: undriven 0.190 V at mos_ss; 1.10: G2 1.619 V at mos_ff) | **1.15 V**: buf_x1, inv_x1 |
-| 125 C | 1.0-1.12 | 1.0-1.15 | 1.0 (1.05: G2 1.621 V at mos_ff) | **1.0 V**: all three |
+| 125 C | 0.95-1.12 | 0.95-1.15 | 0.95-1.0 (1.05: G2 1.621 V at mos_ff) | **1.0 V**: all three |
 
 So the typical Liberty (25 C, 1.15 V) holds buf_x1 and inv_x1, the slow one
 (125 C, 1.0 V) all three, and there is no fast one. buft_x1's window at 25 C
@@ -197,8 +219,7 @@ What the Liberty says (each file's header states it too):
   claimed T): the cell straight behind the bench's driver; setup is the
   latest token arrival (its 50 % point, the driver delayed) at which every
   token still gives the right bit with full swing, hold the earliest removal
-  (a pull-down on A/AB) after PHI_FL's 50 % rise. Both bisected; each limit
-  holds at the value and fails one step past it (`tests/test_limits.py`).
+  (a pull-down on A/AB) after PHI_FL's 50 % rise. Both searched (below).
 - **Function.** `function` is rail level (buf_x1 Y = "A", YB = "AB"; inv_x1
   Y = "AB", YB = "A"): Yosys `read_liberty` without `-lib` makes a module
   per cell from it; the timing lives in the arcs.
@@ -211,15 +232,30 @@ What the Liberty says (each file's header states it too):
   index_2 base), leakage, setup/hold and max_capacitance. Each entry type has
   a relative tolerance (`views.bench2.rel_tol`: 3 % on delays, 2 % on
   transitions, 5 % on energy, 3 % on capacitance, 10 % on leakage, 2 % on
-  setup, hold and max_capacitance, the searched ones plus one search step),
-  tight enough to catch a factor of 2, an arc timed from PHI_FL's rise
-  instead of PHI_BI's fall, rise for fall, and setup for hold; each gate is
-  tested just past its limit on each side. `python -m bench2.compare
+  setup, hold and max_capacitance, those plus one search step), tight
+  enough to catch a factor of 2, an arc timed from PHI_FL's rise instead of
+  PHI_BI's fall, rise for fall, and setup for hold; each gate is tested just
+  past its limit on each side. A cell's check is split into parts (the
+  static entries, the tables at one T, setup or hold at one T, leakage,
+  max_capacitance), one test item each, that together make every verdict
+  once. The searched limits are confirmed by a bracket (below), bench2's
+  own: a run aimed at each end of the limit's window (its tolerance either
+  side), aimed through the bench's ideal edges and judged on what the run
+  measured; an end not yet decided runs again with the measured offset taken
+  out (`views.bench2.bracket_rounds`), and still undecided is a failure.
+  `python -m bench2.compare
   views/<lib> <cell>` prints one line an entry.
-- **Searches.** max_capacitance, setup and hold walk from the passing end in
-  `views.liberty.search_coarse` strides to the first failure, then halve
-  `search_steps` times: the limit is the first failure met from the passing
-  side. (A bench that ngspice stops early, "Timestep too small" when a
+- **Searches.** In `make library` max_capacitance, setup and hold walk from
+  the passing end in `views.liberty.search_coarse` strides to the first
+  failure, then halve `search_steps` times: the limit is the first failure
+  met from the passing side. A check of a committed limit does not search
+  again: these limits are monotone in their knob, so its **bracket**, the
+  committed knob meeting every stated figure and a search step past it
+  not, proves a fresh search would stop within a step of it, in two runs
+  side by side instead of up to 14 in series (`tests/test_characterize.py`, every claimed PVT point and cell;
+  each limit moved by a step plus one more, up and down, must fail; a run
+  that cannot be made, a missing netlist or a waveform cut short, is an
+  error, never a side). (A bench that ngspice stops early, "Timestep too small" when a
   shifted source's corner lands a rounding error from a step, is run again
   at a slightly smaller max step, `sim.max_step_retry_scales`; one that
   still stops is an error: a short waveform once read as a failing token.)
@@ -426,12 +462,21 @@ M_T's phase, fan-out, wrong phase) and the block's under
 ## Tests
 
 `make test` runs `tests/` with pytest-xdist, one worker a core, tests handed
-out one by one. Every test that takes the `cell` fixture runs for every cell of
-the template: adding a cell adds all of its tests. The heavy results (layout,
-extraction, chains, a fresh Liberty, the block run) are made once a test run
-under `build/tests/run-<id>/shared/` behind a file lock, by whichever worker
-asks first; each worker's own benches run in `build/tests/run-<id>/<worker>/`,
-one ngspice thread a run.
+out one by one, the flow runs first. Every test that takes the `cell` fixture runs for every cell of
+the template: adding a cell adds all of its tests. The results several tests
+read (layout, extraction, chains, a fresh table column, the block run) are
+made once a test run under `build/tests/run-<id>/shared/` behind a file lock,
+by whichever worker asks first; each worker's own benches run in
+`build/tests/run-<id>/<worker>/`, one ngspice thread a run. An ngspice shim
+first on `PATH` (`tests/timing.py`) holds the whole run to one ngspice a
+core, so a bench may hand out all its runs side by side, and logs each run
+for the time table: at the end the run writes `build/reports/ci_time.md`
+(per shared result and per test its wall time, ngspice runs and their
+core time) and prints the count of test items and of Liberty entries
+checked against a fresh measurement. The heavy checks are cut into items
+of a few runs each: the fresh Liberty per (cell, T) column and per limit
+(`tests/test_characterize.py`), the second bench per (PVT point, cell, part),
+the supply per edge.
 
 Every sign-off step is a test, per cell: kit DRC (main and extra rules,
 `--no_density`) alone, in an abutment array and between kit cells; kit LVS
@@ -439,9 +484,11 @@ against the hand CDL; kit XOR; the extracted chain at every run of its supply
 claim (five process corners, both T, each claimed temperature) against the
 Verilog model, full swing over the whole token, peak bootstrapped node,
 energy against T and against the kit flop; the views regenerated equal (LEF,
-CDL, the nominal Liberty in full, Verilog); every Liberty entry type of every
-claimed PVT point against the second bench (`tests/test_bench2.py`); the
-limits at their value and one step past it (`tests/test_limits.py`); OpenSTA
+CDL, the Liberty written from its figures, Verilog); the nominal Liberty's
+tables, pin capacitances and leakage measured anew column by column, and
+every claimed PVT point's limits confirmed by their brackets
+(`tests/test_characterize.py`); every Liberty entry type of every
+claimed PVT point against the second bench (`tests/test_bench2.py`); OpenSTA
 reading our Liberty beside the kit's with no warning, `report_power` on a
 chain of our cells against the stage's dissipation, max_transition and
 min_period biting (`tests/test_sta.py`); Yosys reading the Liberty without
@@ -451,8 +498,8 @@ of delay against the kit flop (`tests/test_per_bit.py`); the wrong-phase
 energy step; and the five damages (Metal1 space under M1.b, M3's gate contact
 removed, A and AB swapped or M3's gate cut, a LEF pin moved, a Liberty delay
 halved), each caught by its owner check. Across cells: mixed rows, a mixed
-chain, M_T's phase, fan-out 4, the supply claims (every higher candidate
-loses a claimed cell, an unclaimed cell or temperature fails everywhere).
+chain, M_T's phase, fan-out 4, the supply claims (the claimed cells' chains
+at every corner and T; every edge of `supply.edges` fails again).
 The flow (`tests/test_block.py`, both runs): the one command passes; placed
 by the flow's placers, every placement check clean, stages beside a VDD
 stripe; nets and phase lines against the template; kit DRC and LVS; STA
