@@ -35,3 +35,44 @@ Liberty had finished: 1,702 s wall, 176 ngspice runs, 6,614 ngspice core-s
 25 min, the characterization about 35 min); not run again at that commit.
 
 ## After
+
+Commit fb05a30, clean clone with `../shared` beside it, `HOME` empty,
+`bash .ci/run` on 8 cores: green, **1,735 s** (pytest 1,712 s), **883 test
+items** (680 before), **915 Liberty entries** checked against a fresh
+measurement (881 before: 545 second-bench verdicts as before, 370 from the
+fresh Liberty items: every value of the nominal Liberty but setup and hold
+column by column, and every claimed point's limits by their brackets);
+438 ngspice runs, 220 ngspice core-min as the shim logged them (a run's
+wall time while every core is busy). The table is that run's
+`build/reports/ci_time.md`, cut here to the results named before.
+
+| result | wall | ngspice runs |
+|---|---|---|
+| `test_liberty_agrees_with_bench2`: 50 items, one a (PVT point, cell, part) | longest item 136 s | 155 in all (a searched limit: its bracket, one to three rounds) |
+| block runs: narrow, wide, stripe fixed, stripe unfixed (side by side) | 279, 277, 268, 144 s | 0 |
+| fresh nominal Liberty: 8 column items (one shared result each, 5 runs side by side) and 4 references | columns 54-132 s | 44 |
+| the limits' brackets (`test_limit_confirmed_by_its_bracket`, 25 items) | longest 135 s | 55 |
+| supply edges (`test_edge_fails_as_recorded`, 45 items, one run each) | longest 46 s | 45 |
+| each cell's chains at its claims (shared: buf_x1, inv_x1, buft_x1) | 595, 533, 577 s | 20, 20, 10 |
+| cut-gate damage (`test_cut_backward_gate_loses_recovery`) | 537-599 s waiting for the chains, 137 s its own | 1 a cell |
+| M_T's phase, fan-out 4 | 583, 462 s | 12, 10 |
+
+The longest items now are the ones that wait for each cell's chains (made
+first, beside the four flow runs) and the two benches of twelve and ten
+runs side by side under a full machine; no item holds a search in series.
+
+## make library
+
+`make library` on a quiet machine, each step timed by the shell around it:
+
+| run | build | supply | characterize | views, datasheets | wall |
+|---|---|---|---|---|---|
+| the stages side by side, every supply sequence run out, searches without a guess (the working tree before 1714cb6, not committed) | 10 s | 1,368 s, 295 runs | 1,180 s, 405 runs | 3 s | 2,561 s |
+| commit 1714cb6: supply run by run, stopped where beaten, the committed claims and edges first; searches from the last figures' guess | 10 s | 352 s, 102 runs | 893 s, 405 runs (116 core-min) | 3 s | 1,258 s |
+| commit fb05a30: the load limit's T one after the other | 8 s | 342 s, 102 runs | 1,038 s, 390 runs (135 core-min) | 2 s | 1,391 s |
+
+Every core ran an ngspice run from the characterization's first minute to
+its last but one in both later runs: the time is the runs' own (the same
+runs took 16 % longer on average in the last run). The 20 minutes of issue
+14 are not met (`GAPS.md` row 14). Every run wrote the same claims, edges,
+figures, Liberty files and datasheets as committed.
