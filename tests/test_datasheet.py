@@ -309,7 +309,7 @@ DAMAGES = {
 
 @pytest.mark.parametrize("what", DAMAGES)
 def test_damaged_liberty_is_caught(tpl, cell, srcs, page, what):
-    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_limits holds every cell claimed)"
+    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_characterize holds every cell claimed)"
     lib_text, report_text = source_texts(tpl, srcs[0])
     bad = damaged_liberty(lib_text, cell, DAMAGES[what])
     assert bad != lib_text
@@ -319,7 +319,7 @@ def test_damaged_liberty_is_caught(tpl, cell, srcs, page, what):
 
 def test_damaged_liberty_energy_is_refused(tpl, cell, srcs):
     """A rise_power no longer the JSON's dissipation less C V^2: nothing is generated."""
-    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_limits holds every cell claimed)"
+    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_characterize holds every cell claimed)"
     lib_text, report_text = source_texts(tpl, srcs[0])
     bad = damaged_liberty(lib_text, cell, r"rise_power \(\w+_Y_energy\) \{\s*values \(\"")
     with pytest.raises(ds.DatasheetError, match="Y rise_power"):
@@ -328,7 +328,7 @@ def test_damaged_liberty_energy_is_refused(tpl, cell, srcs):
 
 @pytest.mark.parametrize("key", ["stage_fj", "pattern_fj"])
 def test_damaged_json_dissipation_is_caught(tpl, cell, srcs, page, key):
-    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_limits holds every cell claimed)"
+    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_characterize holds every cell claimed)"
     lib_text, report_text = source_texts(tpl, srcs[0])
     report = json.loads(report_text)
     t = str(report[cell]["t_ns"][0])
@@ -472,7 +472,7 @@ def test_missing_liberty_is_one_line(tpl, cell, tmp_path, capsys):
 
 
 def test_broken_json_and_foreign_liberty_are_refused(tpl, cell, srcs):
-    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_limits holds every cell claimed)"
+    assert srcs, f"{cell} is claimed nowhere: no Liberty to check (test_characterize holds every cell claimed)"
     lib_text, report_text = source_texts(tpl, srcs[0])
     with pytest.raises(ds.DatasheetError, match="not JSON"):
         rebuilt(tpl, cell, srcs[0], lib_text, report_text[:-10])

@@ -174,7 +174,7 @@ claimed kit PVT point, named as the kit names its own:
 operating conditions. The block hands them to ORFS as
 `ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS`; `ADDITIONAL_FAST_LIBS` stays
 empty (no fast point). Beside each Liberty a JSON holds the figures it cannot
-(per-neighbourhood energy, where the bisections stopped); the datasheets in
+(per-neighbourhood energy, where the searches stopped); the datasheets in
 `docs/datasheets/` are made from both.
 
 What the Liberty says (each file's header states it too):
@@ -207,7 +207,7 @@ What the Liberty says (each file's header states it too):
   second half of a 20 T hold.
 - **Limits.** `max_capacitance` is the largest load at which the output still
   meets the stated full swing at `mos_ss` and the PVT's temperature, both
-  claimed T (bisected). `max_transition` on Y/YB is the largest output
+  claimed T (searched). `max_transition` on Y/YB is the largest output
   transition in the tables; on A/AB the same, so our outputs drive our
   inputs and nothing else: a kit input takes at most its library's
   `default_max_transition` (2.5 ns in the typical file) and our outputs ramp
