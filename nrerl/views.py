@@ -567,12 +567,19 @@ def _flat(x):
     return [x]
 
 
+def within_tolerance(tpl, committed_value, fresh_value, timing):
+    """views.check: a time within rel_tol or abs_tol_ns, whichever is larger;
+    anything else within rel_tol."""
+    chk = tpl["views"]["check"]
+    tol = max(chk["rel_tol"] * abs(fresh_value), chk["abs_tol_ns"] if timing else 0.0)
+    return abs(committed_value - fresh_value) <= tol
+
+
 def compare_liberty(tpl, committed, fresh, cell, select=None):
     """(problems, values compared): figures of `committed` that differ from
     `fresh` beyond the template's tolerance (times: rel or abs, whichever is
     larger; the rest: rel). select(key) -> the flat indices of that figure
     to compare, or None for all of them (default: every figure in full)."""
-    chk = tpl["views"]["check"]
     a, b = read_liberty(committed, cell), read_liberty(fresh, cell)
     if set(a) != set(b):
         return [f"figures differ: only committed {sorted(map(str, set(a) - set(b)))}, "
@@ -596,8 +603,7 @@ def compare_liberty(tpl, committed, fresh, cell, select=None):
             if want is not None and i not in want:
                 continue
             count += 1
-            tol = max(chk["rel_tol"] * abs(y), chk["abs_tol_ns"] if timing else 0.0)
-            if abs(x - y) > tol:
+            if not within_tolerance(tpl, x, y, timing):
                 problems.append(f"{key}[{i}]: committed {x:g}, fresh {y:g}")
     return problems, count
 

@@ -102,12 +102,6 @@ def column_entries(tpl, fig, t_ns):
     return select
 
 
-def close(tpl, committed_value, fresh_value, timing):
-    chk = tpl["views"]["check"]
-    return abs(committed_value - fresh_value) <= max(chk["rel_tol"] * abs(fresh_value),
-                                                     chk["abs_tol_ns"] if timing else 0.0)
-
-
 # ---------------------------------------------------------------- tables, capacitances, leakage
 
 @pytest.mark.parametrize("pvt_name, cell, t_ns", COLUMNS, ids=ids(COLUMNS))
@@ -122,7 +116,7 @@ def test_table_column_within_tolerance_of_fresh_run(request, tpl, pvt_name, cell
     fig = figs[cell]
     for key, value in [("stage_fj", col["stage_fj"])] + [(f"pattern_fj {k}", v) for k, v in col["pattern_fj"].items()]:
         was = fig["stage_fj"][str(t_ns)] if key == "stage_fj" else fig["pattern_fj"][str(t_ns)][key.split()[1]]
-        if not close(tpl, was, value, False):
+        if not views.within_tolerance(tpl, was, value, False):
             problems.append(f"{key} at T = {t_ns:g} ns: committed {was:g}, fresh {value:g}")
     assert n > 0 and not problems, "\n".join(problems)
 
@@ -210,7 +204,7 @@ def test_limit_confirmed_by_its_bracket(request, tpl, workdir, pvt_name, cell, k
         entries = [((pin, "PHI_FL", f"{kind}_rising"), ns, True) for pin in tpl["cells"][cell]["inputs"]]
         values = {key: got[key][0][i] for key, _, _ in entries}   # one row: a value per claimed T
     for key, fresh, timing in entries:
-        if not close(tpl, values[key], fresh, timing):
+        if not views.within_tolerance(tpl, values[key], fresh, timing):
             problems.append(f"{key}: committed {values[key]:g}, fresh {fresh:g}")
     count_entries(request, len(entries))
     assert not problems, "\n".join(problems)
@@ -381,3 +375,54 @@ def test_search_with_a_guess_is_the_walk(start, end, off):
     assert set(walked) <= set(asked)
     if off == 0.0:
         assert sorted(asked) == sorted(walked)
+
+
+# ---------------------------------------------------------------- gates on made-up values
+
+@pytest.mark.parametrize("fresh, timing", [(0.01, True), (10.0, True), (10.0, False)],
+                         ids=["time-abs-term", "time-rel-term", "not-a-time"])
+@pytest.mark.parametrize("side", [+1, -1], ids=["over", "under"])
+def test_within_tolerance_at_and_past_its_limit(tpl, fresh, timing, side):
+    """views.check: at the larger of rel_tol x fresh and abs_tol_ns (times
+    only) passes, a hair past fails, over and under; a non-time has no abs term."""
+    chk = tpl["views"]["check"]
+    tol = max(chk["rel_tol"] * fresh, chk["abs_tol_ns"] if timing else 0.0)
+    assert views.within_tolerance(tpl, fresh + side * tol * (1 - 1e-9), fresh, timing)
+    assert not views.within_tolerance(tpl, fresh + side * tol * (1 + 1e-6), fresh, timing)
+    if not timing:
+        assert not views.within_tolerance(tpl, chk["abs_tol_ns"] / 2, 0.0, False)
+
+
+@pytest.mark.parametrize("failing", [None, 50, 100], ids=["none", "T50", "T100"])
+def test_load_limit_checks_every_claimed_t(tpl, failing):
+    """max_capacitance's bench at one knob: a single claimed T that misses
+    the full swing is named whichever it is; none after a failure runs."""
+    ran = []
+
+    class Fake(characterize.Point):
+        def __init__(self):
+            self.tpl, self.vphi = tpl, 1.0
+
+        def stage(self, cell, t_ns, loads=None, corner=None):
+            ran.append(t_ns)
+            spec = tpl["sim"]["full_swing"]
+            boost = spec["boosted_over_vphi_min"] * self.vphi - (1e-6 if t_ns == failing else 0.0)
+            return {"seqs": [[1]], "expected": [[1]],
+                    "full_swing_stage": [{"y_boosted_v": boost, "y_low_v": spec["low_max_v"]}]}, 0
+    bad, _ = Fake().limit_problems("c", "max_capacitance", None, 0.5)
+    claimed = sorted(tpl["sim"]["t_ns"])
+    assert (bad == []) == (failing is None) and all(f"T = {failing:g} ns" in p for p in bad)
+    assert ran == (claimed if failing is None else claimed[:claimed.index(failing) + 1])
+
+
+@pytest.mark.parametrize("garble", ["missing-key", "short-list", "not-a-number", "not-a-dict"])
+def test_garbled_last_figures_give_no_guess(tpl, garble):
+    """The last figures only guess where a search stops: garbled, there is
+    no guess (the search then walks from scratch as it always does)."""
+    fig = committed(tpl, NOMINAL["name"])[1][LOAD]
+    assert characterize.guesses(fig)[("max_capacitance", None)] == fig["max_extra_ff"]
+    bad = {"missing-key": {k: v for k, v in fig.items() if k != "hold_pulldown_t"},
+           "short-list": {**fig, "setup_shift_t": fig["setup_shift_t"][:1]},
+           "not-a-number": {**fig, "max_extra_ff": "wide"},
+           "not-a-dict": [fig]}[garble]
+    assert characterize.guesses(bad) == {}

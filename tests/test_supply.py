@@ -216,7 +216,7 @@ def _fake_run_one(tpl, p, corner, temp_c, t_ns, vphi, workroot, error_at=None):
 PARTS = {c: SimpleNamespace(cell=c) for c in THREE}
 
 
-def _decided(tpl, seq, made):
+def _decided(tpl, made):
     """Whether a sequence's runs settle its cell: a failure, or every run."""
     return supply.first_failure(made, tpl) is not None or len(made) == len(supply.runs_of(tpl))
 
@@ -240,7 +240,7 @@ def test_search_follows_the_rule(monkeypatch, tpl, slots):
         assert all((r["temp_c"], r["vphi_v"], r["cell"]) == (temp, vphi, cell) for r in made)
         legal = cell in LEGAL.get((temp, vphi), [])
         assert not legal or supply.first_failure(made, fake) is None, (temp, vphi, cell)
-        if not _decided(fake, (temp, vphi, cell), made):
+        if not _decided(fake, made):
             assert temp in claims and vphi != claims[temp], (temp, vphi, cell)
     found, edges = supply.settle(fake, seqs)
     assert found == CLAIMS
