@@ -128,8 +128,9 @@ def shared_dir(config, key):
 # ---------------------------------------------------------------- order
 
 # the tests (or fixtures) behind the long results, longest first: each flow
-# run of the block (10-30 min), then the results many tests read (each cell's
-# chains), then the widest benches; every other item is a few runs side by side
+# run of the block (3-5 min side by side in a clean-clone run), then the
+# results many tests read (each cell's chains, 9-10 min beside the flows),
+# then the widest benches; every other item is a few runs side by side
 LONG = ({"block", "first_block", "stripe_fixed", "stripe_unfixed"},
         {"chains"},
         {"test_isolation_gate_phase", "test_fanout_of_four", "test_cut_backward_gate_loses_recovery"})
