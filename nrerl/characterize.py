@@ -177,13 +177,14 @@ class Point:
     def run_dir(self, *names):
         return self.work / "_".join(str(n) for n in names)
 
-    def stage(self, cell, t_ns, loads=None, corner=None):
+    def stage(self, cell, t_ns, loads=None, corner=None, step_frac=None):
         """(stage_bench result, the cell's stage) at T, loads {rail: fF}."""
         tag = "_".join(f"{k}{v:g}" for k, v in sorted((loads or {}).items())) or "base"
         with self.slots:
             return simulate.stage_bench(self.parts[cell], self.load, corner or self.pvt["corner"],
                                         self.pvt["temp_c"], t_ns, self.vphi,
-                                        self.run_dir(cell, corner or "", t_ns, tag), self.tpl, loads=loads)
+                                        self.run_dir(cell, corner or "", t_ns, tag), self.tpl, loads=loads,
+                                        step_frac=step_frac)
 
     def reference(self, t_ns):
         """Whole-bench energy per cycle (fJ) of the chain without the cell."""
@@ -194,13 +195,15 @@ class Point:
     def limit_problems(self, cell, kind, t_ns, at):
         """(problems, result) of the limit's bench at knob `at`: empty
         problems means the cell meets its stated figures there. The load
-        limit holds at mos_ss for every claimed T (t_ns unused)."""
+        limit holds at mos_ss for every claimed T (t_ns unused). Limits judge
+        levels and times only: their benches run at sim.verdict_max_step_frac."""
         if kind == "max_capacitance":
             # every claimed T must keep the full swing; one after the other,
             # none after a failure, the fastest first: a step past each claimed
             # limit T = 50 ns fails and T = 100 ns passes (every cell, both points)
             for t in sorted(self.tpl["sim"]["t_ns"]):
-                res, k = self.stage(cell, t, {"Y": at, "YB": at}, corner="mos_ss")
+                res, k = self.stage(cell, t, {"Y": at, "YB": at}, corner="mos_ss",
+                                    step_frac=self.tpl["sim"]["verdict_max_step_frac"])
                 bad = simulate.stage_meets(res, k, self.vphi, self.tpl)
                 if bad:
                     return [f"T = {t:g} ns: {p}" for p in bad], None

@@ -564,11 +564,12 @@ def _decide(y, yb, vphi, sim):
 # 1. chain
 
 def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire=None, fanout=None,
-          temp_c=None, loads=None, tapped=(), driver=None):
+          temp_c=None, loads=None, tapped=(), driver=None, step_frac=None):
     """Chain of n_stages counted stages (+1 terminator), stage k = parts[k % len],
     fed with `bits` repeated, at `temp_c` (None: ngspice's default). rewire,
     fanout, loads and tapped as _stages; driver as _driver's shift_t and
-    pulldown_t.
+    pulldown_t; step_frac as _header's (sim.verdict_max_step_frac where only
+    levels and times are judged).
 
     Returns dict:
       seqs[k]      bits decided at stage k's outputs at the end of its charging
@@ -631,7 +632,7 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
     lets = _power_lets(parts, sorted(set(inner) | set(tapped)), clock.count, sources, rewire)
     lets += [f"let pt{k} = pw{k} + v(a{k})*i(via{k}) + v(ab{k})*i(viab{k})"
              f" - v(a{k + 1})*i(voy{k}) - v(ab{k + 1})*i(voyb{k})" for k in tapped]
-    deck = (_header(corner, tpl, clock, t_stop, temp_c=temp_c) + src_lines
+    deck = (_header(corner, tpl, clock, t_stop, step_frac, temp_c=temp_c) + src_lines
             + _stages(parts, ports, clock.count, n_stages + 1, tapped, rewire, fanout, loads)
             + _control(lets, vectors))
     w = _by_node(_run(workdir, deck, text, tpl))
@@ -758,13 +759,13 @@ def characterization_parts(tpl, dut, load):
     return [load] * k + [dut] + [load] * lib["after_stages"], k
 
 
-def stage_bench(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl, loads=None):
+def stage_bench(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl, loads=None, step_frac=None):
     """chain() of characterization_parts on views.liberty.bits with the cell
     under test and its load stage tapped; loads {"Y": fF, "YB": fF} on the
     cell under test's outputs. Returns (chain result, the dut's stage)."""
     parts, k = characterization_parts(tpl, dut, load)
     res = chain(parts, corner, t_ns, vphi_v, tpl["views"]["liberty"]["bits"], len(parts), workdir, tpl,
-                temp_c=temp_c, loads={k: loads} if loads else None, tapped=(k, k + 1))
+                temp_c=temp_c, loads={k: loads} if loads else None, tapped=(k, k + 1), step_frac=step_frac)
     return res, k
 
 
@@ -796,10 +797,11 @@ def token_bench(dut, load, corner, temp_c, t_ns, vphi_v, workdir, tpl, shift_t=0
     stages of `load` after it: the token's timing at its A/AB is the driver's.
     shift_t delays the driver; pulldown_t pulls A/AB down early (_driver).
     Returns (chain result, problems of stage 0: empty when it still gives the
-    right bits with full swing)."""
+    right bits with full swing). A verdict bench: sim.verdict_max_step_frac."""
     lib = tpl["views"]["liberty"]
     res = chain([dut, load, load], corner, t_ns, vphi_v, lib["bits"], 3, workdir, tpl, temp_c=temp_c,
-                tapped=(0,), driver={"shift_t": shift_t, "pulldown_t": pulldown_t})
+                tapped=(0,), driver={"shift_t": shift_t, "pulldown_t": pulldown_t},
+                step_frac=tpl["sim"]["verdict_max_step_frac"])
     return res, stage_meets(res, 0, vphi_v, tpl)
 
 

@@ -64,13 +64,14 @@ def runs_of(tpl):
 
 
 def run_one(tpl, p, corner, temp_c, t_ns, vphi, workroot):
-    """One chain of Part p; its result with cell, corner, temperature, T and
-    vphi (an error as {"error": ...}: `problems` names it, `edge_faults` refuses it)."""
+    """One chain of Part p, a verdict bench (sim.verdict_max_step_frac); its
+    result with cell, corner, temperature, T and vphi (an error as
+    {"error": ...}: `problems` names it, `edge_faults` refuses it)."""
     sim = tpl["sim"]
     try:
         res = simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
                              workroot / f"{p.cell}_{corner}_{temp_c:g}C_v{vphi:g}_t{t_ns:g}", tpl=tpl,
-                             temp_c=temp_c)
+                             temp_c=temp_c, step_frac=sim["verdict_max_step_frac"])
     except simulate.SimError as err:
         res = {"error": str(err)}
     return {"cell": p.cell, "corner": corner, "temp_c": temp_c, "t_ns": t_ns, "vphi_v": vphi, **res}

@@ -285,6 +285,7 @@ SCHEMA = {
         "driver_w_um": um,
         "vdd_rail_v": pos,
         "max_step_frac": frac,
+        "verdict_max_step_frac": frac,
         "max_step_retry_scales": listof(frac),
         "reltol": pos,
         "abstol_a": pos,

@@ -240,6 +240,26 @@ def test_bracket_knobs_at_the_step(tpl):
         assert passing == 0.5 and failing == pytest.approx(0.5 + sign * step)
 
 
+NOMINAL_LIMITS = [row for row in LIMITS if row[3] in (None, TPL["views"]["nominal_t_ns"])]
+
+
+@pytest.mark.parametrize("pvt_name, cell, kind, t_ns", NOMINAL_LIMITS, ids=ids(NOMINAL_LIMITS))
+def test_limit_within_a_step_at_the_energy_step(request, tpl, workdir, pvt_name, cell, kind, t_ns):
+    """Limits are searched at sim.verdict_max_step_frac; run at the energy
+    benches' sim.max_step_frac the committed limit is still within a search
+    step: a step toward the passing end meets every stated figure, a step
+    past it does not."""
+    fine = copy.deepcopy(tpl)
+    fine["sim"]["verdict_max_step_frac"] = tpl["sim"]["max_step_frac"]
+    at = knob(committed(tpl, pvt_name)[1][cell], kind, t_ns)
+    passing, failing = characterize.bracket_knobs(tpl, kind, at)
+    pt = point(request.config, fine, pvt_name, cell, workdir / f"fine_{pvt_name}_{cell}_{kind}_{t_ns}")
+    before, past = characterize.side_by_side(lambda x: pt.limit_problems(cell, kind, t_ns, x)[0],
+                                             (2 * passing - failing, failing))
+    assert not before, f"{cell} {kind} a step before {at:g}: {before}"
+    assert past, f"{cell} {kind} still meets every figure a step past {at:g}"
+
+
 def fake_point(tpl, verdicts):
     """A Point whose limit bench says `verdicts(knob)` (problems) and records the knobs run."""
     class Fake(characterize.Point):
@@ -403,7 +423,8 @@ def test_load_limit_checks_every_claimed_t(tpl, failing):
         def __init__(self):
             self.tpl, self.vphi = tpl, 1.0
 
-        def stage(self, cell, t_ns, loads=None, corner=None):
+        def stage(self, cell, t_ns, loads=None, corner=None, step_frac=None):
+            assert step_frac == tpl["sim"]["verdict_max_step_frac"]
             ran.append(t_ns)
             spec = tpl["sim"]["full_swing"]
             boost = spec["boosted_over_vphi_min"] * self.vphi - (1e-6 if t_ns == failing else 0.0)

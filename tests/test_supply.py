@@ -88,6 +88,24 @@ def test_edge_fails_as_recorded(request, tpl, workdir, edge):
     assert supply.edge_faults(tpl, [run]) == {}
 
 
+# the first edge of each temperature
+FIRST_EDGES = [next(e for e in EDGES if e["temp_c"] == temp) for temp in sorted({e["temp_c"] for e in EDGES})]
+
+
+@pytest.mark.parametrize("edge", FIRST_EDGES, ids=[supply.edge_id(e) for e in FIRST_EDGES])
+def test_edge_fails_alike_at_the_energy_step(request, tpl, workdir, edge):
+    """run_one is a verdict bench (sim.verdict_max_step_frac); at the energy
+    benches' max step the edge misses the same stated figures."""
+    fine = copy.deepcopy(tpl)
+    fine["sim"]["verdict_max_step_frac"] = tpl["sim"]["max_step_frac"]
+    kinds = []
+    for name, t in (("verdict", tpl), ("energy", fine)):
+        run = supply.run_one(t, part_of(request.config, tpl, edge["cell"]), edge["corner"], edge["temp_c"],
+                             edge["t_ns"], edge["vphi_v"], workdir / f"edge_step_{name}")
+        kinds.append(["VGS_MAX" if "VGS_MAX" in p else p.split()[0] for p in supply.problems(run, t)])
+    assert kinds[0] and kinds[0] == kinds[1], kinds
+
+
 def test_edges_are_those_the_claims_need(tpl):
     """supply.edges holds exactly the failures the claims stand on."""
     assert supply.check_edges(tpl, tpl["supply"]["claims"], EDGES) == []

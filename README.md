@@ -20,11 +20,10 @@ template entry and `views/<cell>.*`; the Liberty holds them all):
     make library     # venv, build every cell, choose the amplitudes, write views/ and docs/datasheets/
     make test        # venv, then the whole sign-off as pytest (what .ci/run calls)
 
-`make library` takes 21-23 min on 8 cores (`docs/reports/ci_time.md`): the
-supply search about 6 min (102 chain runs), the characterization of two PVT
-points 15-17 min (390 ngspice runs, every core busy throughout); the
-specification's 20 min is not met (`GAPS.md`). `make test` (what `.ci/run`
-calls) about 30 min.
+`make library` takes about 9 min on 8 cores (538 s, `docs/reports/ci_time.md`):
+the cells 8 s, the supply search 98 s (102 chain runs), the characterization
+of two PVT points 431 s (388 ngspice runs, every core busy throughout).
+`make test` (what `.ci/run` calls) about 25 min.
 
 Both create `.venv` (Python 3.11) from `requirements.txt`. The machine
 provides the rest: `$PDK_ROOT/ihp-sg13g2` (the kit), `$FLOW_HOME`
@@ -147,14 +146,16 @@ made (an ngspice error is no failure). With the claimed cells' own chains
 at every corner and T this proves the claims are still the rule's choice
 without searching again.
 
-Legal candidates found (V; "-" none; every sequence run out, `build/supply/runs.json` of
-`python -m nrerl.supply` on this commit's cells):
+Legal candidates found (V; "-" none; every sequence run out to its first
+failure at the verdict max step: `python -m nrerl.supply` with
+`supply.Board.beaten` replaced by one that never stops a sequence, in a copy
+of this commit, 314 chain runs in 256 s, its `build/supply/runs.json`):
 
 | temperature | buf_x1 | inv_x1 | buft_x1 | claimed |
 |---|---|---|---|---|
-| -40 C | - (mos_ss boost 1.169 V at 1.2 V) | - (1.172 V at 1.2 V) | - (undriven rail 0.187 V at 1.2 V) | nothing: no fast Liberty (`GAPS.md`) |
-| 25 C | 1.12-1.15 (1.18: A 1.602 V at mos_ff) | 1.12-1.18 | - (1.08: undriven 0.190 V at mos_ss; 1.10: G2 1.619 V at mos_ff) | **1.15 V**: buf_x1, inv_x1 |
-| 125 C | 0.95-1.12 | 0.95-1.15 | 0.95-1.0 (1.05: G2 1.621 V at mos_ff) | **1.0 V**: all three |
+| -40 C | - (mos_ss boost 1.169 V at 1.2 V) | - (1.172 V at 1.2 V) | - (undriven rail 0.184 V at 1.2 V) | nothing: no fast Liberty (`GAPS.md`) |
+| 25 C | 1.12-1.15 (1.18: A 1.602 V at mos_ff) | 1.12-1.18 | - (1.08: undriven 0.189 V at mos_ss; 1.10: G2 1.619 V at mos_ff) | **1.15 V**: buf_x1, inv_x1 |
+| 125 C | 0.95-1.12 | 0.95-1.15 | 0.95-1.0 (1.05: G2 1.622 V at mos_ff) | **1.0 V**: all three |
 
 So the typical Liberty (25 C, 1.15 V) holds buf_x1 and inv_x1, the slow one
 (125 C, 1.0 V) all three, and there is no fast one. buft_x1's window at 25 C
@@ -255,7 +256,17 @@ What the Liberty says (each file's header states it too):
   side by side instead of up to 14 in series (`tests/test_characterize.py`, every claimed PVT point and cell;
   each limit moved by a step plus one more, up and down, must fail; a run
   that cannot be made, a missing netlist or a waveform cut short, is an
-  error, never a side). (A bench that ngspice stops early, "Timestep too small" when a
+  error, never a side).
+- **Verdict benches.** A bench that judges only levels and times (the
+  limits' benches, and the supply's chains) runs at a max step of
+  `sim.verdict_max_step_frac` (0.02 T); one that measures energy (the
+  tables, leakage, the chains every other test reads) at `sim.max_step_frac`
+  (0.005 T), where the energy integral needs it. Between the two ngspice's
+  error control keeps the waveform: levels moved 0.3 mV, setup gaps 1-8 ps, and
+  `make library` found the same claims and edges and two limits one search
+  step on, in a third of the run time. CI runs every limit at the nominal T
+  and one edge a temperature again at the energy step: within a step, the
+  same failures. (A bench that ngspice stops early, "Timestep too small" when a
   shifted source's corner lands a rounding error from a step, is run again
   at a slightly smaller max step, `sim.max_step_retry_scales`; one that
   still stops is an error: a short waveform once read as a failing token.)

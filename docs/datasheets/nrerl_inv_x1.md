@@ -154,10 +154,10 @@ Setup and hold of the data token against the rise of PHI_FL: the latest arrival 
 
 | PVT | T (ns) | slew (ns) | setup A (ns) | hold A (ns) | setup AB (ns) | hold AB (ns) |
 |---|---|---|---|---|---|---|
-| typ | 50 | 30 | 8.232 | 10.23 | 8.232 | 10.23 |
-| typ | 100 | 60 | 7.254 | 14.96 | 7.254 | 14.96 |
+| typ | 50 | 30 | 8.23 | 10.23 | 8.23 | 10.23 |
+| typ | 100 | 60 | 7.253 | 14.96 | 7.253 | 14.96 |
 | slow | 50 | 30 | 15.21 | 27.46 | 15.21 | 27.46 |
-| slow | 100 | 60 | 15.04 | 31.4 | 15.04 | 31.4 |
+| slow | 100 | 60 | 14.45 | 31.4 | 14.45 | 31.4 |
 
 ## Leakage
 

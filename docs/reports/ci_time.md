@@ -70,9 +70,19 @@ runs side by side under a full machine; no item holds a search in series.
 | the stages side by side, every supply sequence run out, searches without a guess (the working tree before 1714cb6, not committed) | 10 s | 1,368 s, 295 runs | 1,180 s, 405 runs | 3 s | 2,561 s |
 | commit 1714cb6: supply run by run, stopped where beaten, the committed claims and edges first; searches from the last figures' guess | 10 s | 352 s, 102 runs | 893 s, 405 runs (116 core-min) | 3 s | 1,258 s |
 | commit fb05a30: the load limit's T one after the other | 8 s | 342 s, 102 runs | 1,038 s, 390 runs (135 core-min) | 2 s | 1,391 s |
+| commit aed52b9 again, in the session that made the next row, ngspice runs logged by a wrapper | 13 s | 442 s, 102 runs (57 core-min) | 854 s, 413 runs (111 core-min) | 2 s | 1,311 s |
+| the next commit: supply chains and limit benches at the verdict max step (`sim.verdict_max_step_frac`, 0.02 T instead of 0.005 T) | 8 s | 98 s, 102 runs (12 core-min) | 431 s, 388 runs (55 core-min) | 1 s | **538 s** |
 
 Every core ran an ngspice run from the characterization's first minute to
-its last but one in both later runs: the time is the runs' own (the same
-runs took 16 % longer on average in the last run). The 20 minutes of issue
-14 are not met (`GAPS.md` row 14). Every run wrote the same claims, edges,
-figures, Liberty files and datasheets as committed.
+its last but one in these runs: the time is the runs' own (the same runs
+took 16 % longer on average in the fb05a30 run than in the 1714cb6 one).
+Up to aed52b9 every run wrote the same claims, edges, figures, Liberty files
+and datasheets as committed (the aed52b9 run again: the same but for the
+last digits of a few values, at 1e-8 of them). The verdict max step ran the
+supply's chains 4.6 times and the characterization's runs 2 times faster in
+core time; it wrote the same claims and edges, and moved two limits by one
+search step (slow point: buft_x1's max_capacitance 0.8125 -> 0.84375 fF,
+inv_x1's setup at T = 100 ns knob 0.84375 -> 0.8496 T, 15.04 -> 14.45 ns),
+and with it buft_x1's slow tables (their loads are fractions of the limit);
+the other setup figures 1-8 ps shorter, the hold figures the same, the rest
+by their last digits.
