@@ -2,7 +2,7 @@
 #   make library   set up, build every cell, choose the phase amplitudes, characterize, write the views and datasheets
 #   make test      set up, then the whole sign-off as pytest (what .ci/run calls)
 SHELL     := /bin/bash
-PYTHON3   ?= python3
+PYTHON3   ?= python3.11  # by name: a machine's python3 may be another version
 VENV      := .venv
 PY        := $(VENV)/bin/python
 # pytest-xdist workers, one a core; tests go out one by one, the longest
