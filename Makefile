@@ -2,7 +2,8 @@
 #   make library   set up, build every cell, choose the phase amplitudes, characterize, write the views and datasheets
 #   make test      set up, then the whole sign-off as pytest (what .ci/run calls)
 SHELL     := /bin/bash
-PYTHON3   ?= python3.11  # by name: a machine's python3 may be another version
+# the project's Python by name: a machine's python3 may be another version
+PYTHON3   ?= python3.11
 VENV      := .venv
 PY        := $(VENV)/bin/python
 # pytest-xdist workers, one a core; tests go out one by one, the longest
