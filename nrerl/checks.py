@@ -146,10 +146,69 @@ def _assert_drc_finished(workdir, out):
 
 # ---------------------------------------------------------------- LVS
 
+def by_position_name(cell):
+    """The name the CDL's own subcircuit of `cell` takes in by_position_netlist."""
+    return f"{cell}_cdl"
+
+
+def by_position_netlist(cdl_path, cell, pins, out_path):
+    """Write a schematic of `cell` that wires its CDL by position, as SPICE
+    decks and write_cdl do: the CDL with its .SUBCKT `cell` renamed
+    by_position_name(cell), then a top .SUBCKT `cell` with the ports `pins`
+    holding one instance X0 of it, connected in the order of `pins`. The
+    kit deck's alignment flattens the renamed subcircuit (no layout cell
+    bears its name), so its devices reach the top's pins through their
+    positions: a .SUBCKT line listing the pins in another order wires them
+    to other pins. Returns out_path."""
+    cdl_path = Path(cdl_path)
+    if not cdl_path.is_file():
+        raise FileNotFoundError(f"netlist {cdl_path} not found")
+    text = cdl_path.read_text()
+    inner = by_position_name(cell)
+    joined = re.sub(r"\n[ \t]*\+", " ", text)   # SPICE continuation lines
+    heads = [line.split() for line in re.findall(r"(?im)^[ \t]*\.subckt[ \t]+(.*)$", joined)]
+    ports = [h[1:] for h in heads if h[0].lower() == cell.lower()]
+    if len(ports) != 1:
+        raise ValueError(f"{cdl_path}: {len(ports)} .SUBCKT {cell}, expected one")
+    if any(h[0].lower() == inner.lower() for h in heads):
+        raise ValueError(f"{cdl_path} already has a subcircuit {inner}")
+    # by position alone the CDL's port names would go unchecked: they must be the pins
+    if sorted(p.upper() for p in ports[0]) != sorted(p.upper() for p in pins):
+        raise ValueError(f"{cdl_path}: .SUBCKT {cell} ports {' '.join(ports[0])} "
+                         f"are not the pins {' '.join(pins)}")
+    for keyword in ("subckt", "ends"):
+        text = re.sub(rf"(?im)^([ \t]*\.{keyword}[ \t]+){re.escape(cell)}(?=\s|$)",
+                      lambda m: m.group(1) + inner, text)
+    out_path = Path(out_path)
+    out_path.write_text(
+        f"* {cell}: {cdl_path} wired by position in the order {' '.join(pins)}\n"
+        f"* (nrerl.checks.by_position_netlist)\n{text.rstrip()}\n\n"
+        f".SUBCKT {cell} {' '.join(pins)}\nX0 {' '.join(pins)} {inner}\n.ENDS\n")
+    return out_path
+
+
+def _assert_lvsdb_pins(lvsdb, top_cell):
+    """A match pairs every pin of top_cell with the pin of the same name."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    for cp in xref.each_circuit_pair():
+        if not cp.first() or cp.first().name != top_cell:
+            continue
+        for pp in xref.each_pin_pair(cp):
+            a, b = pp.first(), pp.second()
+            if not a or not b or a.name().upper() != b.name().upper():
+                raise CheckRunError(f"LVS log says match but {lvsdb} pairs pin "
+                                    f"{a.name() if a else '-'} with {b.name() if b else '-'}")
+
+
 def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
     """Kit LVS of top_cell against cdl_path: (netlists match, layout log path).
 
-    The verdict is the log's; the .lvsdb must agree when the log says match.
+    A template cell is compared against its CDL wired by position in the
+    library's pin order (by_position_netlist, views.pin_order); any other
+    top (a block) against cdl_path as it is. The verdict is the log's; the
+    .lvsdb must agree when the log says match.
     """
     tpl = tpl or template.load()
     run_mode = run_mode or tpl["checks"]["lvs_run_mode"]
@@ -158,14 +217,22 @@ def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
     deck = kit.klayout_tech() / "lvs" / "run_lvs.py"
     if not deck.is_file():
         raise kit.NoKit(f"nokit: {deck} not found")
-    _require_cell(gds_path, top_cell)
+    layout = _require_cell(gds_path, top_cell)
     if not Path(cdl_path).is_file():
         raise FileNotFoundError(f"netlist {cdl_path} not found")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     _clear_outputs(workdir, ("*.lvsdb", "*.log", "*_extracted.cir"))
+    by_position = top_cell in tpl["cells"]
+    schematic = Path(cdl_path)
+    if by_position:
+        # a layout cell of that name would keep the wrapped CDL from being flattened
+        if layout.has_cell(by_position_name(top_cell)):
+            raise ValueError(f"{gds_path} has a cell {by_position_name(top_cell)}")
+        schematic = by_position_netlist(cdl_path, top_cell, views.pin_order(tpl, top_cell),
+                                        workdir / f"{top_cell}_by_position.cdl")
     cmd = [kit.python_exe(), str(deck), f"--layout={Path(gds_path).resolve()}",
-           f"--netlist={Path(cdl_path).resolve()}", f"--topcell={top_cell}",
+           f"--netlist={schematic.resolve()}", f"--topcell={top_cell}",
            f"--run_dir={workdir}", f"--run_mode={run_mode}"]
     out = workdir / "run_lvs.out"
     with out.open("w") as stream:
@@ -182,6 +249,8 @@ def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
         raise CheckRunError(f"LVS of {top_cell} reached no verdict; see {log}")
     if match:
         _assert_lvsdb_match(workdir / f"{stem}.lvsdb", top_cell)
+        if by_position:
+            _assert_lvsdb_pins(workdir / f"{stem}.lvsdb", top_cell)
     return match, str(log)
 
 
@@ -350,6 +419,62 @@ def _fill_row(kit_cells, cfg, width_um, tpl):
     if abs(left) > dbu / 2:
         raise ValueError(f"kit fillers cannot close a row of {width_um:g} um ({left:g} um left)")
     return chosen
+
+
+def kit_cell_names(tpl):
+    """Every cell of the kit's standard-cell GDS that stands in a kit row
+    (a prBoundary one kit row high), by name."""
+    kit_gds = kit.path(tpl["kit"]["stdcell_gds"])
+    if not kit_gds.is_file():
+        raise kit.NoKit(f"nokit: {kit_gds} not found")
+    layout = kdb.Layout()
+    layout.read(str(kit_gds))
+    row_h = tpl["site"]["kit_row_height_um"]
+    boundary = layout.find_layer(*tpl["layers"][BOUNDARY])
+    if boundary is None:
+        raise ValueError(f"{kit_gds} has no {BOUNDARY} layer")
+    names = sorted(c.name for c in layout.each_cell()
+                   if abs(c.dbbox_per_layer(boundary).height() - row_h) < layout.dbu / 2)
+    if not names:
+        raise ValueError(f"{kit_gds} holds no cell {row_h} um high")
+    return names
+
+
+def kit_neighbours(cell_gds, cell_name, out_gds, tpl=None, neighbours=None):
+    """The cell beside every kit cell, no padding: per orientation of ours
+    (R0, MX, MY, R180) one double row ours, K1, ours, K2, ..., ours, each
+    neighbour K in both kit rows (R0 below, MX above), so both sides of every
+    K touch ours in both kit rows; the four double rows stacked on shared VSS
+    rails. neighbours: [(gds, cell name)] to stand there; by default every
+    kit_cell_names cell of the kit's GDS. Returns the top name."""
+    tpl = tpl or template.load()
+    if neighbours is None:
+        kit_gds = kit.path(tpl["kit"]["stdcell_gds"])
+        neighbours = [(kit_gds, name) for name in kit_cell_names(tpl)]
+    if not neighbours:
+        raise ValueError("kit_neighbours needs at least one neighbour")
+    layout = _new_layout(tpl)
+    cell = _import_cell(layout, cell_gds, cell_name)
+    box = _boundary(layout, cell, tpl)
+    _check_cell_size(box, tpl, cell_name)
+    others = []
+    for gds, name in neighbours:
+        kc = _import_cell(layout, gds, name)
+        others.append((kc, _boundary(layout, kc, tpl)))
+    row_h = tpl["site"]["kit_row_height_um"]
+    top = layout.create_cell(f"{cell_name}_kit_neighbours")
+    for k, flips in enumerate(sorted(_ORIENT)):
+        y = k * box.height()
+        x = 0.0
+        for kc, kbox in others:
+            _place(top, cell, box, *flips, x, y)
+            x += box.width()
+            for kit_r in (0, 1):
+                _place(top, kc, kbox, 0, kit_r, x, y + kit_r * row_h)
+            x += kbox.width()
+        _place(top, cell, box, *flips, x, y)
+    _write(layout, out_gds)
+    return top.name
 
 
 def mixed_rows(cell_gds, out_gds, tpl=None):

@@ -6,6 +6,7 @@ per layer. Nothing here decides where things go: that is place and route.
 import klayout.db as db
 
 from .place import col_x, row_y
+from .template import TemplateError
 
 
 def _box(x0, y0, x1, y1):
@@ -26,6 +27,9 @@ def rails(tpl, width_um):
 def taps(tpl, width_um):
     """pSD-PWell tie under every VSS rail, one Cont per site."""
     t, r, site = tpl["tap"], tpl["rules"], tpl["site"]["width_um"]
+    if t["psd_half_height_um"] > tpl["neighbour"]["n_activ_y_um"]:
+        raise TemplateError(f"tap.psd_half_height_um {t['psd_half_height_um']:g} passes neighbour.n_activ_y_um "
+                            f"{tpl['neighbour']['n_activ_y_um']:g}: pSD.d beside kit fill cells")
     out = {"Activ": [], "pSD": [], "Cont": []}
     for net, y in zip(tpl["rails"]["nets"], tpl["rails"]["y_um"]):
         if net != "VSS":
@@ -36,6 +40,16 @@ def taps(tpl, width_um):
         n_sites = round(width_um / site)
         out["Cont"] += [_centred(site * (k + 0.5), y, (r["Cnt.a"], r["Cnt.a"])) for k in range(n_sites)]
     return out
+
+
+def neighbour_keepout(tpl, width_um):
+    """Where our N+ Activ may not be: NW.d from the NWell a kit neighbour
+    draws past its side edge (neighbour.nwell_overhang_um) over its NWell
+    band, at both side edges (the cell may stand mirrored)."""
+    nb, r = tpl["neighbour"], tpl["rules"]
+    reach = nb["nwell_overhang_um"] + r["NW.d"]
+    y0, y1 = nb["nwell_band_y_um"][0] - r["NW.d"], nb["nwell_band_y_um"][1] + r["NW.d"]
+    return [_box(0, y0, reach, y1), _box(width_um - reach, y0, width_um, y1)]
 
 
 def _activ_span(tpl, gate):
@@ -127,7 +141,10 @@ def draw(tpl, placement, routing, layout=None):
 
     width = placement.width_um
     put("prBoundary", [_box(0, 0, width, placement.height_um)])
-    put("Activ", [_box(*a) for a in placement.activ])
+    # the devices' Activ notched where a kit neighbour's NWell may reach
+    devices = db.Region([_box(*a).to_itype(ly.dbu) for a in placement.activ])
+    keepout = db.Region([b.to_itype(ly.dbu) for b in neighbour_keepout(tpl, width)])
+    cell.shapes(layer["Activ"]).insert(devices - keepout)
     for part in (taps(tpl, width), gates(tpl, placement), diffusion_contacts(tpl, placement),
                  vias(tpl, routing)):
         for name, boxes in part.items():

@@ -221,6 +221,7 @@ SCHEMA = {
     "neighbour": {
         "nwell_band_y_um": listof(um0, n=2),
         "nwell_overhang_um": um0,
+        "n_activ_y_um": um0,
         "nwell_policy": one_of("none"),
     },
     "grid": {

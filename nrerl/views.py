@@ -14,7 +14,10 @@ energy as dissipation, leakage, limits, setup/hold (the conventions are
 written into each file, CONVENTION), from the JSON of figures beside it
 (nrerl.characterize; the datasheets read it too).
 Nothing is written until every view asked for has been made: a run that fails
-leaves the committed views as they were.
+leaves the committed views as they were. A view read from a GDS (LEF, the
+Liberty's area) first checks the cell's pins (read_cell): each labelled on
+one net, on its shapes, no two on one net; a fault stops the run with one
+line naming the cell and the pin.
 """
 import argparse
 import json
@@ -171,10 +174,7 @@ def _num(x, digits=6):
 
 def pin_shapes(tpl, gds_path, cell):
     """net -> {metal: Region} of the pin shapes under each label, and the cell."""
-    ly = kdb.Layout()
-    ly.read(str(gds_path))
-    if not ly.has_cell(cell):
-        raise ViewError(f"{gds_path} has no cell {cell!r}")
+    ly = read_cell(tpl, gds_path, cell)
     top = ly.cell(cell)
     layer = {name: ly.layer(*ld) for name, ld in tpl["layers"].items()}
     pins = {}
@@ -196,6 +196,21 @@ def layout_nets(layout, cell_name, tpl):
 
     Nets carry their pin label; unlabelled ones KLayout's '$n' names.
     """
+    l2n, lay = _extract(layout, cell_name, tpl)
+    out = {}
+    for net in l2n.netlist().circuit_by_name(cell_name).each_net():
+        # one label on two pieces (the outer VSS rails) is one net to its pins
+        mine = out.setdefault(net.expanded_name(), {})
+        for n in CONDUCTORS:
+            shapes = l2n.shapes_of_net(net, lay[n], True)
+            if not shapes.is_empty():
+                mine[n] = (mine.get(n, kdb.Region()) + shapes).merged()
+    return out
+
+
+def _extract(layout, cell_name, tpl):
+    """(LayoutToNetlist of the cell over CONDUCTORS with its labels, layer
+    name -> the Region it extracted)."""
     if not layout.has_cell(cell_name):
         raise ViewError(f"layout has no cell {cell_name!r}")
     cell = layout.cell(cell_name)
@@ -210,15 +225,7 @@ def layout_nets(layout, cell_name, tpl):
     for metal, text in LABELS:
         l2n.connect(lay[metal], l2n.make_text_layer(layout.layer(*tpl["layers"][text]), text))
     l2n.extract_netlist()
-    out = {}
-    for net in l2n.netlist().circuit_by_name(cell_name).each_net():
-        # one label on two pieces (the outer VSS rails) is one net to its pins
-        mine = out.setdefault(net.expanded_name(), {})
-        for n in CONDUCTORS:
-            shapes = l2n.shapes_of_net(net, lay[n], True)
-            if not shapes.is_empty():
-                mine[n] = (mine.get(n, kdb.Region()) + shapes).merged()
-    return out
+    return l2n, lay
 
 
 def antenna_areas(tpl, layout, cell_name):
@@ -242,6 +249,18 @@ def _rects(region, dbu):
     return sorted(out, key=lambda r: (r[1], r[0], r[3], r[2]))
 
 
+def pin_order(tpl, cell):
+    """The library's one pin order of a cell: the template's inputs, outputs
+    and phases as its cell entry lists them, then the rails, power before
+    ground as the kit's own cells list them. Every view that lists pins
+    (CDL, LEF, Verilog, Liberty, extracted netlist) and LVS's by-position
+    schematic use it."""
+    entry = tmpl.cell(tpl, cell)
+    use = tpl["rails"]["use"]
+    rails = sorted(use, key=lambda net: (use[net] != "POWER", net))
+    return [*entry["inputs"], *entry["outputs"], *entry["phases"], *rails]
+
+
 def _pin_roles(tpl, cell):
     entry = tmpl.cell(tpl, cell)
     roles = {p: ("INPUT", "SIGNAL") for p in entry["inputs"]}
@@ -249,6 +268,87 @@ def _pin_roles(tpl, cell):
     roles.update({p: ("INPUT", "CLOCK") for p in entry["phases"]})
     roles.update({n: ("INOUT", use) for n, use in tpl["rails"]["use"].items()})
     return roles
+
+
+def read_cell(tpl, gds_path, cell):
+    """The layout of a cell's GDS, refused (ViewError, one line naming the
+    cell and the pin) where its pins are not what a view can stand on."""
+    if not Path(gds_path).is_file():
+        raise ViewError(f"no layout {gds_path}: build the cell first (python -m nrerl.build {cell})")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds_path))
+    except RuntimeError as err:
+        raise ViewError(f"{cell}: {gds_path} is no layout KLayout reads: {str(err).splitlines()[0]}") from None
+    if not ly.has_cell(cell):
+        raise ViewError(f"{gds_path} has no cell {cell!r}")
+    problem = pin_problem(tpl, cell, ly)
+    if problem:
+        raise ViewError(f"{cell}: {problem}")
+    return ly
+
+
+def pin_problem(tpl, cell, layout):
+    """The first pin, in the library's pin order, that is wrong in the layout, as
+    "pin <PIN> <what>", or None. Each pin is labelled on one net (a rail on as
+    many as the template's rails draw it), each label on a drawn shape of its
+    metal and a .pin shape inside that net, no net holds two pins, and every
+    label is a pin of the cell."""
+    l2n, lay = _extract(layout, cell, tpl)
+    order = pin_order(tpl, cell)
+    places, strangers = {}, []
+    for name, metal, point in _pin_labels(tpl, layout, cell):
+        if name in order:
+            places.setdefault(name, []).append(_label_place(tpl, layout, cell, l2n, lay, metal, point))
+        else:
+            strangers.append(name)
+    pins_on = {}  # net -> the pins labelled on it
+    for name, found in places.items():
+        for _, net in found:
+            if net is not None:
+                pins_on.setdefault(net.cluster_id, set()).add(name)
+    for pin in order:
+        found = places.get(pin, [])
+        problems = [p for p, _ in found if p]
+        nets = {net.cluster_id for _, net in found if net is not None}
+        others = sorted(set().union(*(pins_on[n] for n in nets)) - {pin}, key=order.index)
+        # a rail is as many pieces as the template's rails name it (the outer VSS)
+        want = tpl["rails"]["nets"].count(pin) or 1
+        if not found:
+            return f"pin {pin} has no label"
+        if problems:
+            return f"pin {pin} {problems[0]}"
+        if others:
+            return f"pin {pin} is shorted to {', '.join(others)}"
+        if len(nets) != want:
+            return f"pin {pin} is labelled on {len(nets)} unjoined piece(s) of metal, not {want}"
+    if strangers:
+        return f"pin {sorted(strangers)[0]} is labelled but is no pin of {cell} in the template"
+    return None
+
+
+def _pin_labels(tpl, layout, cell):
+    """(text, metal, point in dbu) of every label on the cell's label layers."""
+    top = layout.cell(cell)
+    return [(s.text_string, metal, kdb.Point() + s.text.trans.disp) for metal, text in LABELS
+            for s in top.shapes(layout.layer(*tpl["layers"][text])).each() if s.is_text()]
+
+
+def _label_place(tpl, layout, cell, l2n, lay, metal, point):
+    """(what is wrong where a label stands, or None; the net under it, or None)."""
+    at = f"label at ({point.x * layout.dbu:g}, {point.y * layout.dbu:g}) um"
+    net = l2n.probe_net(lay[metal], point)
+    if net is None:
+        return f"{at} is on no {metal} shape", None
+    spot = kdb.Region(kdb.Box(point - kdb.Vector(1, 1), point + kdb.Vector(1, 1)))
+    pin_layer = layout.layer(*tpl["layers"][f"{metal}.pin"])
+    pin = kdb.Region(layout.cell(cell).shapes(pin_layer)).merged().interacting(spot)
+    if pin.is_empty():
+        return f"{at} has no {metal}.pin shape under it", net
+    off = pin - l2n.shapes_of_net(net, lay[metal], True)
+    if not off.is_empty():
+        return f"{metal}.pin shape under its {at} leaves its net's {metal}", net
+    return None, net
 
 
 def lef(tpl, cell, gds_path):
@@ -271,7 +371,7 @@ def lef(tpl, cell, gds_path):
              f"  SIZE {_num(box.width())} BY {_num(box.height())} ;",
              f"  SYMMETRY {lcfg['macro_symmetry']} ;", f"  SITE {site['name']} ;"]
     antenna = antenna_areas(tpl, ly, cell)
-    for name in sorted(pins):
+    for name in pin_order(tpl, cell):
         direction, use = roles[name]
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
@@ -463,12 +563,6 @@ def _liberty_cell(tpl, cell, fig, vphi_v, n, row):
                     f"        {table} ({CHECK_TEMPLATE}) {{", f"          values ({row(fig[f'{kind}_ns'])});",
                     "        }", "      }"]
         out.append("    }")
-    period = tpl["phases"]["count"] * min(sim["t_ns"])
-    for pin in entry["phases"]:
-        out += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
-                f"      capacitance : {n(cap_ff[pin] * PF_PER_FF)};",
-                f"      max_transition : {n(slews_ns(tpl, [max(sim['t_ns'])])[0])};",
-                f"      min_period : {n(period)};", "    }"]
     for rail in entry["outputs"]:
         tabs = fig["tables"][rail]
         loads = _loads_pf(fig, rail)
@@ -490,6 +584,13 @@ def _liberty_cell(tpl, cell, fig, vphi_v, n, row):
         out += ["      internal_power () {", f'        related_pin : "{simulate.related_pin("rise")}";']
         out += _table(table_template(cell, rail, "energy"), "rise_power", energy, row)
         out += ["      }", "    }"]
+    # phases after the outputs: pin groups in the library's pin order (pin_order)
+    period = tpl["phases"]["count"] * min(sim["t_ns"])
+    for pin in entry["phases"]:
+        out += [f"    pin ({pin}) {{", "      direction : input;", "      clock : true;",
+                f"      capacitance : {n(cap_ff[pin] * PF_PER_FF)};",
+                f"      max_transition : {n(slews_ns(tpl, [max(sim['t_ns'])])[0])};",
+                f"      min_period : {n(period)};", "    }"]
     out.append("  }")
     return out
 
@@ -507,8 +608,7 @@ def _table(template, name, rows, row):
 
 
 def _cell_area(tpl, cell):
-    ly = kdb.Layout()
-    ly.read(str(build.cell_gds(cell)))
+    ly = read_cell(tpl, build.cell_gds(cell), cell)
     box = kdb.Region(ly.cell(cell).shapes(ly.layer(*tpl["layers"]["prBoundary"]))).bbox().to_dtype(ly.dbu)
     return box.width() * box.height()
 
@@ -621,6 +721,12 @@ def verilog(tpl, cell, liberty_text):
     func = (tmpl.ROOT / entry["func_v"]).read_text()
     if func.count("endmodule") != 1:
         raise ViewError(f"{entry['func_v']}: expected exactly one module")
+    # ports in the library's pin order, without the rails (as the kit's models)
+    ports = [p for p in pin_order(tpl, cell) if p not in tpl["rails"]["use"]]
+    header = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\(([^)]*)\)\s*;", func)
+    if not header or sorted(p.strip() for p in header.group(1).split(",")) != sorted(ports):
+        raise ViewError(f"{entry['func_v']}: module {cell} must have the ports {', '.join(ports)}")
+    func = func[:header.start(1)] + ", ".join(ports) + func[header.end(1):]
     figs = read_liberty(liberty_text, cell)
     t_pos = tpl["views"]["liberty"]["t_ns"].index(tpl["views"]["nominal_t_ns"])
     lines = ["  // delays (ns): Liberty cell_rise/cell_fall at T = "

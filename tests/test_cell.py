@@ -2,7 +2,8 @@
 import klayout.db as kdb
 import pytest
 
-from nrerl import checks, netlist, place, route
+import neighbours
+from nrerl import checks, kit, netlist, place, route
 
 
 def _top(gds, cell):
@@ -57,6 +58,87 @@ def test_n_activ_keeps_clear_of_neighbour_nwell(tpl, cell, cell_gds):
     n_activ = _shapes(ly, top, tpl, "Activ") - _shapes(ly, top, tpl, "pSD")
     too_close = n_activ.separation_check(wells, round(tpl["rules"]["NW.d"] / ly.dbu))
     assert too_close.is_empty()
+
+
+def _kit_extremes(tpl):
+    """Read off every kit row cell (checks.kit_cell_names): the farthest its
+    NWell runs past a side edge, the NWell's y span over both kit rows of our
+    cell (row 1 mirrored), and the lowest N+ Activ in PWell within our tie
+    pSD's reach (psd_overhang_um + pSD.d) of a side edge (um)."""
+    ly = kdb.Layout()
+    ly.read(str(kit.path(tpl["kit"]["stdcell_gds"])))
+    layer = {n: ly.layer(*tpl["layers"][n]) for n in ("prBoundary", "NWell", "pSD", "Activ")}
+    reach = tpl["tap"]["psd_overhang_um"] + tpl["rules"]["pSD.d"]
+    over, lo, hi, n_low = 0.0, float("inf"), float("-inf"), float("inf")
+    for name in checks.kit_cell_names(tpl):
+        c = ly.cell(name)
+        box = c.dbbox_per_layer(layer["prBoundary"])
+        region = {n: kdb.Region(c.begin_shapes_rec(layer[n])).merged() for n in ("NWell", "pSD", "Activ")}
+        if not region["NWell"].is_empty():
+            nw = region["NWell"].bbox().to_dtype(ly.dbu)
+            over = max(over, box.left - nw.left, nw.right - box.right)
+            lo, hi = min(lo, nw.bottom - box.bottom), max(hi, nw.top - box.bottom)
+        for s in (region["Activ"] - region["pSD"] - region["NWell"]).each():
+            a = s.bbox().to_dtype(ly.dbu)
+            if a.left - box.left < reach or box.right - a.right < reach:
+                n_low = min(n_low, a.bottom - box.bottom)
+    row = tpl["site"]["kit_row_height_um"]
+    return over, [min(lo, 2 * row - hi), max(hi, 2 * row - lo)], n_low
+
+
+def test_neighbour_numbers_are_the_kits_extremes(tpl):
+    """neighbour.nwell_overhang_um, nwell_band_y_um and n_activ_y_um are the
+    kit's own extremes (not a chosen few cells): so the kit cell standing at
+    each limit is in the neighbour DRC test below, which is then also the
+    case at the limit that must pass."""
+    over, band, n_low = _kit_extremes(tpl)
+    nb, dbu = tpl["neighbour"], tpl["kit"]["dbu_um"]
+    assert over == pytest.approx(nb["nwell_overhang_um"], abs=dbu / 2)
+    assert band == pytest.approx(nb["nwell_band_y_um"], abs=dbu / 2)
+    assert n_low == pytest.approx(nb["n_activ_y_um"], abs=dbu / 2)
+
+
+def test_tie_psd_stops_where_kit_n_activ_starts(tpl, cell, cell_gds):
+    """Our tie's pSD edge is at most neighbour.n_activ_y_um from each VSS rail's centre."""
+    ly, top = _top(cell_gds, cell)
+    edge = tpl["neighbour"]["n_activ_y_um"]
+    width = _shapes(ly, top, tpl, "prBoundary").bbox().to_dtype(ly.dbu).width()
+    bands = kdb.Region([kdb.DBox(-width, y - edge, 2 * width, y + edge).to_itype(ly.dbu)
+                        for net, y in zip(tpl["rails"]["nets"], tpl["rails"]["y_um"]) if net == "VSS"])
+    past = _shapes(ly, top, tpl, "pSD") - bands
+    assert past.is_empty(), f"pSD past {edge} um of a VSS rail's centre: {past}"
+
+
+def test_drc_clean_beside_every_kit_cell(tpl, cell, cell_gds, workdir):
+    """Every kit row cell directly left and right of ours, in both kit rows,
+    ours in R0, MY, MX and R180, no padding (checks.kit_neighbours): kit DRC
+    --no_density finds nothing."""
+    run = workdir / f"drc_neighbours_{cell}"
+    top = checks.kit_neighbours(cell_gds, cell, run / "neighbours.gds", tpl=tpl)
+    assert checks.run_drc(run / "neighbours.gds", top, run / "drc", tpl=tpl) == {}
+
+
+PLANTED = {"at_limit": set(), "nwell_past": {"NW.d"}, "tie_past": {"pSD.d"}}
+
+
+@pytest.mark.parametrize("case", PLANTED)
+def test_planted_neighbour_at_and_past_the_limit(tpl, cell, cell_gds, workdir, case):
+    """Deliberate test bugs beside our cell (tests/neighbours.py): a kit-like
+    neighbour (sg13g2_inv_1 with its NWell carried further past its right
+    edge) and our tie's pSD raised, each at the template's limit (clean) and
+    one grid step past it (only the owner rule fires), beside a kit fill."""
+    step = tpl["kit"]["grid_um"]
+    nb, kit_gds = tpl["neighbour"], kit.path(tpl["kit"]["stdcell_gds"])
+    run = workdir / f"planted_{case}_{cell}"
+    run.mkdir(parents=True, exist_ok=True)
+    over = nb["nwell_overhang_um"] + (step if case == "nwell_past" else 0.0)
+    edge = nb["n_activ_y_um"] + (step if case == "tie_past" else 0.0)
+    kitlike = neighbours.kitlike_nwell(tpl, kit_gds, "sg13g2_inv_1", over, run / "kitlike.gds")
+    ours = neighbours.raised_tie(tpl, cell_gds, cell, edge, run / "ours.gds")
+    top = checks.kit_neighbours(run / "ours.gds", ours, run / "planted.gds", tpl=tpl,
+                                neighbours=[(run / "kitlike.gds", kitlike), (kit_gds, "sg13g2_fill_1")])
+    items = checks.run_drc(run / "planted.gds", top, run / "drc", tpl=tpl)
+    assert set(items) == PLANTED[case], items
 
 
 @pytest.mark.parametrize("context", ["alone", "abutment", "kit_row"])

@@ -5,11 +5,14 @@ applied, and written into its own folder under this worker's run folder; the
 built cell in build/cells is never touched. Targets come from the layout's
 nets and the hand CDL, not from coordinates.
 """
+import re
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
 from conftest import claim_of
-from nrerl import checks, extract, netlist, simulate
+from nrerl import checks, extract, netlist, simulate, views
 
 import damage
 
@@ -124,6 +127,141 @@ def test_damage_fails_lvs(tpl, cell, layout, cdl, cell_cdl, workdir, kind):
     run = workdir / "damage" / cell / kind
     match, log = checks.run_lvs(_write(out, cell, run), cell_cdl, cell, run / "lvs", tpl=tpl)
     assert not match, f"LVS matched a {kind} cell, see {log}"
+
+
+# ------------------------------------------------------------------ LVS: the .lvsdb
+
+def _lvsdb_pairs(log, cell):
+    """From the .lvsdb beside an LVS log: (status of the cell's circuit pair,
+    its device pairs that are not a plain Match, its pin pairs that pair two
+    names or leave one unpaired). A device pair is (status, layout device,
+    schematic device, layout {W, L}, schematic {W, L})."""
+    lvsdb = Path(log).with_suffix(".lvsdb")
+    assert lvsdb.is_file(), f"LVS left no {lvsdb}"
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    pairs = [cp for cp in xref.each_circuit_pair() if cp.first() and cp.first().name == cell]
+    assert len(pairs) == 1, f"{lvsdb} pairs {len(pairs)} layout circuits {cell}"
+    cp = pairs[0]
+
+    def sizes(dev):
+        return {p.name: dev.parameter(p.id()) for p in dev.device_class().parameter_definitions()
+                if p.name in ("W", "L")}
+
+    devices = [(dp.status(), dp.first(), dp.second(), sizes(dp.first()) if dp.first() else None,
+                sizes(dp.second()) if dp.second() else None)
+               for dp in xref.each_device_pair(cp) if dp.status() != kdb.NetlistCrossReference.Match]
+    pins = {(pp.first().name() if pp.first() else None, pp.second().name() if pp.second() else None)
+            for pp in xref.each_pin_pair(cp)}
+    return cp.status(), devices, {p for p in pins if p[0] != p[1]}
+
+
+# ------------------------------------------------------------------ LVS: a size step
+
+def _forward_switch(layout, cell, tpl, cdl):
+    """The channel of a forward logic switch (the CDL's devices drained by
+    PHI_FL, M1 and M2 in every cell: the widest, where one grid step is the
+    smallest relative change), the lower-left one first; and those CDL devices."""
+    on = [d for d in cdl.devices if "PHI_FL" in (d.d, d.s)]
+    gates = damage.gates_beside(layout, cell, tpl, "PHI_FL")
+    assert on and len(gates) == len(on), f"{len(gates)} channels beside PHI_FL, the CDL has {len(on)}"
+    return gates[0], on
+
+
+def _channels(ly, cell, tpl):
+    return damage.region(ly, cell, tpl, "GatPoly") & damage.region(ly, cell, tpl, "Activ")
+
+
+def _size_stepped(layout, cell, tpl, cdl, size):
+    """One forward switch's channel one manufacturing-grid step narrower (W)
+    or longer (L), every other channel as drawn: (copy, old channel, CDL devices)."""
+    gate, on = _forward_switch(layout, cell, tpl, cdl)
+    grid = tpl["kit"]["grid_um"]
+    change = {"W": damage.narrow_channel, "L": damage.lengthen_gate}[size]
+    out, _ = change(layout, cell, tpl, gate, grid)
+    before, after = _channels(layout, cell, tpl), _channels(out, cell, tpl)
+    new = after.interacting(gate)
+    assert new.count() == 1 and _same(after - new, before - gate), "another channel changed"
+    step = round(grid / layout.dbu)
+    old_box, new_box = gate.bbox(), new.bbox()
+    grown = sorted((new_box.width() - old_box.width(), new_box.height() - old_box.height()))
+    assert grown == ([-step, 0] if size == "W" else [0, step]), f"channel {old_box} became {new_box}"
+    return out, gate, on
+
+
+@pytest.mark.parametrize("size", ["W", "L"])
+def test_size_step_found_by_lvs_alone(tpl, cell, layout, cdl, cell_cdl, workdir, size):
+    """A forward logic switch drawn one grid step narrower (W) or longer (L):
+    kit DRC finds nothing, kit LVS says mismatch, and its .lvsdb holds
+    exactly one device pair off a plain match: that switch, its drawn
+    size one grid step from the CDL's, the other size equal. The kit deck
+    compares W and L at KLayout's default tolerance, far below a step."""
+    out, gate, on = _size_stepped(layout, cell, tpl, cdl, size)
+    run = workdir / "damage" / cell / f"size_{size}"
+    gds = _write(out, cell, run)
+    items = checks.run_drc(gds, cell, run / "drc", tpl=tpl)
+    assert items == {}, f"DRC items {items} on a {size} step alone"
+    match, log = checks.run_lvs(gds, cell_cdl, cell, run / "lvs", tpl=tpl)
+    assert not match, f"LVS matched a {size} one grid step off, see {log}"
+    status, devices, pins = _lvsdb_pairs(log, cell)
+    assert status == kdb.NetlistCrossReference.NoMatch and not pins, (status, pins)
+    assert len(devices) == 1, f"device pairs off a match: {devices}"
+    _, lay, sch, lay_size, sch_size = devices[0]
+    cdl_dev = {d.name[1:]: d for d in on}.get(sch.name.split(".")[-1])   # SPICE drops the M
+    assert cdl_dev, f"schematic device {sch.name} is not one of {[d.name for d in on]}"
+    where = kdb.DPoint(lay.trans.disp.x, lay.trans.disp.y)
+    assert gate.bbox().to_dtype(layout.dbu).contains(where), f"layout device {lay.expanded_name()} at {where}"
+    step = tpl["kit"]["grid_um"] * (-1 if size == "W" else 1)
+    want = {"W": cdl_dev.w_um, "L": cdl_dev.l_um}
+    assert sch_size == pytest.approx(want), (sch_size, want)
+    want[size] += step
+    assert lay_size == pytest.approx(want), f"layout {lay_size}, expected {want}"
+
+
+# ------------------------------------------------------------------ LVS: the port order
+
+def _ports_swapped(tpl, cdl_path, cell, a, b, run):
+    """A copy of the CDL in `run` with ports a and b exchanged on its .SUBCKT
+    line, the devices unchanged."""
+    text = Path(cdl_path).read_text()
+    head = re.compile(rf"(?im)^(\.SUBCKT[ \t]+{re.escape(cell)}[ \t])(.*)$")
+    swap = {a: b, b: a}
+    bad = head.sub(lambda m: m.group(1) + " ".join(swap.get(w, w) for w in m.group(2).split()), text)
+    run.mkdir(parents=True, exist_ok=True)
+    path = run / f"{cell}.cdl"
+    path.write_text(f"* deliberate test bug: ports {a} and {b} exchanged on the .SUBCKT line; "
+                    f"the devices are as in {Path(cdl_path).name}\n" + bad)
+    grid = tpl["kit"]["grid_um"]
+    good, damaged = netlist.read(cdl_path, cell, grid), netlist.read(path, cell, grid)
+    assert damaged.pins == tuple(swap.get(p, p) for p in good.pins) != good.pins
+    assert damaged.devices == good.devices
+    return path
+
+
+@pytest.mark.parametrize("swap", [None, ("Y", "YB"), ("PHI_FL", "PHI_BL")],
+                         ids=["library", "Y-YB", "PHI_FL-PHI_BL"])
+def test_port_order_found_by_lvs(tpl, cell, cell_gds, workdir, swap):
+    """LVS wires the cell's CDL by position in the library's pin order, as
+    every deck that instantiates it does: the library's own CDL (the view)
+    matches, and a copy with two ports exchanged on its .SUBCKT line alone
+    gives a mismatch that the .lvsdb shows: the two pins paired crosswise,
+    or the circuit not matched with devices off a match."""
+    run = workdir / "damage" / cell / f"ports_{'_'.join(swap or ['none'])}"
+    cdl = views.cdl_path(tpl, cell)
+    if swap:
+        cdl = _ports_swapped(tpl, cdl, cell, *swap, run)
+    match, log = checks.run_lvs(cell_gds, cdl, cell, run / "lvs", tpl=tpl)
+    status, devices, pins = _lvsdb_pairs(log, cell)
+    if not swap:
+        assert match and status == kdb.NetlistCrossReference.Match and not devices and not pins, \
+            f"the library's CDL: {status}, {devices}, {pins}; see {log}"
+        return
+    assert not match, f"LVS matched ports {swap} swapped, see {log}"
+    a, b = swap
+    crossed = pins == {(a, b), (b, a)}
+    unmatched = status == kdb.NetlistCrossReference.NoMatch and devices
+    assert crossed or unmatched, f"LVS says mismatch but its .lvsdb shows {status}, {devices}, {pins}"
 
 
 # ------------------------------------------------------------------ simulation

@@ -1,13 +1,15 @@
 """Views against the layout and fresh ngspice runs: LEF, Liberty, Verilog, for every cell."""
 import json
 import re
+import shutil
 
 import klayout.db as kdb
 import pytest
+import yaml
 
 import damage
-from conftest import chains_of
-from nrerl import characterize, checks, netlist, views
+from conftest import cell_gds_of, chains_of
+from nrerl import build, characterize, checks, netlist, views
 from nrerl import template as tmpl
 
 
@@ -289,3 +291,130 @@ def test_pattern_average_is_the_whole_chain_difference(tpl, committed_figures):
                 mean = sum(patterns.values()) / len(patterns)
                 assert mean == pytest.approx(fig["stage_fj"][t], rel=tpl["views"]["check"]["chain_rel_tol"]), \
                     (name, cell, t)
+
+
+# ---------------------------------------------------------------- pins of a damaged GDS
+
+@pytest.fixture
+def sandbox(request, tpl, tmp_path, monkeypatch):
+    """A template copy whose views.dir is a copy of the committed views in
+    tmp_path, and tmpl.BUILD moved into tmp_path holding every built cell's
+    GDS: nrerl.views run on it touches nothing in the repository."""
+    built = {name: cell_gds_of(request.config, tpl, name) for name in tpl["cells"]}  # before BUILD moves
+    out = tmp_path / "views"
+    shutil.copytree(views.views_dir(tpl), out)
+    data = yaml.safe_load(tmpl.DEFAULT.read_text())
+    data["views"]["dir"] = str(out)
+    variant = tmp_path / "template.yaml"
+    variant.write_text(yaml.safe_dump(data, sort_keys=False))
+    monkeypatch.setattr(tmpl, "BUILD", tmp_path / "build")
+    for name, path in built.items():
+        build.cell_gds(name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, build.cell_gds(name))
+    return variant, out
+
+
+def _files(folder):
+    """relative path -> bytes of every file under folder."""
+    return {p.relative_to(folder): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+def _run_views(capfd, variant, cell, only):
+    """(exit code, stdout, stderr) of nrerl.views on one cell; only=None: every view."""
+    capfd.readouterr()
+    code = views.main([cell, "--template", str(variant), *(["--only", only] if only else [])])
+    out = capfd.readouterr()
+    return code, out.out, out.err
+
+
+def _gds_views(tpl, cell):
+    """The --only choices whose writer reads the cell's GDS (None: all views)."""
+    claimed = any(cell in cells for _, _, cells in tmpl.claimed_pvts(tpl))
+    return ["lef", *(["liberty"] if claimed else []), None]
+
+
+def _short(tpl, cell, layout, a, b):
+    out, _, _ = damage.short_pins(layout, cell, tpl, a, b)
+    first, second = sorted((a, b), key=views.pin_order(tpl, cell).index)  # named in pin order
+    return out, f"pin {first} is shorted to {second}"
+
+
+def _no_label(tpl, cell, layout, pin):
+    return damage.remove_label(layout, cell, tpl, pin)[0], f"pin {pin} has no label"
+
+
+def _label_off(tpl, cell, layout, pin):
+    out, at, metal = damage.move_label_off(layout, cell, tpl, pin)
+    return out, f"pin {pin} label at ({at.x * layout.dbu:g}, {at.y * layout.dbu:g}) um is on no {metal} shape"
+
+
+PIN_FAULTS = {
+    "Y shorted to VSS": lambda tpl, cell, layout: _short(tpl, cell, layout, "Y", "VSS"),
+    "Y label missing": lambda tpl, cell, layout: _no_label(tpl, cell, layout, "Y"),
+    "Y label off its shape": lambda tpl, cell, layout: _label_off(tpl, cell, layout, "Y"),
+    "Y shorted to YB": lambda tpl, cell, layout: _short(tpl, cell, layout, "Y", "YB"),
+}
+
+
+@pytest.mark.parametrize("fault", list(PIN_FAULTS))
+def test_damaged_pins_stop_every_gds_view_in_one_line(tpl, cell, cell_gds, sandbox, capfd, tmp_path, fault):
+    """A GDS with a planted pin fault: each run of nrerl.views whose writer
+    reads it (LEF, Liberty, every view) exits 2 with one line on stderr
+    naming the cell and the pin, and leaves every file as it was."""
+    variant, _ = sandbox
+    layout = kdb.Layout()
+    layout.read(str(cell_gds))
+    damaged, want = PIN_FAULTS[fault](tpl, cell, layout)
+    damaged.write(str(build.cell_gds(cell)))
+    before = _files(tmp_path)
+    for only in _gds_views(tpl, cell):
+        assert _run_views(capfd, variant, cell, only) == (2, "", f"error: {cell}: {want}\n"), only
+        assert _files(tmp_path) == before, only
+
+
+def test_unreadable_gds_stops_in_one_line(tpl, cell, cell_gds, tmp_path):
+    """A GDS cut short (a deliberate test bug on a copy) is refused naming the cell, no traceback."""
+    cut = tmp_path / f"{cell}.gds"
+    cut.write_bytes(cell_gds.read_bytes()[: cell_gds.stat().st_size // 2])
+    with pytest.raises(views.ViewError, match=rf"^{cell}: .* is no layout KLayout reads"):
+        views.read_cell(tpl, cut, cell)
+
+
+def test_built_pins_pass_the_check(tpl, cell, cell_gds, sandbox, capfd, tmp_path):
+    """The undamaged GDS passes the same check: each run of nrerl.views that
+    reads it exits 0 without a word on stderr, writing only in the sandbox.
+    (That the LEF written is the committed one is test_lef_equals_regenerated's.)"""
+    layout = kdb.Layout()
+    layout.read(str(cell_gds))
+    assert views.pin_problem(tpl, cell, layout) is None
+    variant, out = sandbox
+    for only in _gds_views(tpl, cell):
+        code, stdout, err = _run_views(capfd, variant, cell, only)
+        assert (code, err) == (0, ""), only
+        assert stdout and all(line.startswith(f"{out}/") for line in stdout.splitlines()), only
+
+
+def test_pin_check_names_each_fault_of_every_pin(tpl, cell, cell_gds):
+    """Each pin of the cell in turn: no label, a label off its shape, no pin
+    shape under the label, a pin shape past its metal, a second unjoined
+    piece; and a label that is no pin. pin_problem names the pin and the fault."""
+    layout = kdb.Layout()
+    layout.read(str(cell_gds))
+    dbu = layout.dbu
+
+    def at(point):
+        return f"label at ({point.x * dbu:g}, {point.y * dbu:g}) um"
+
+    for pin in views.pin_order(tpl, cell):
+        pieces = tpl["rails"]["nets"].count(pin) or 1
+        no_pin = damage.remove_pin_shape(layout, cell, tpl, pin)
+        grown = damage.grow_pin_shape(layout, cell, tpl, pin)
+        cases = [_no_label(tpl, cell, layout, pin), _label_off(tpl, cell, layout, pin),
+                 (no_pin[0], f"pin {pin} {at(no_pin[1])} has no {no_pin[2]}.pin shape under it"),
+                 (grown[0], f"pin {pin} {grown[2]}.pin shape under its {at(grown[1])} leaves its net's {grown[2]}"),
+                 (damage.label_open(layout, cell, tpl, pin)[0],
+                  f"pin {pin} is labelled on {pieces + 1} unjoined piece(s) of metal, not {pieces}"),
+                 (damage.label_beside(layout, cell, tpl, pin, "Z")[0],
+                  f"pin Z is labelled but is no pin of {cell} in the template")]
+        for damaged, want in cases:
+            assert views.pin_problem(tpl, cell, damaged) == want

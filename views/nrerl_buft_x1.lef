@@ -36,63 +36,6 @@ MACRO nrerl_buft_x1
         RECT 4.46 5.735 4.66 6.865 ;
     END
   END AB
-  PIN PHI_BI
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.078 LAYER Metal2 ;
-    PORT
-      LAYER Metal2 ;
-        RECT 2.06 1.115 2.26 6.445 ;
-    END
-  END PHI_BI
-  PIN PHI_BL
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNADIFFAREA 1.66 LAYER Metal2 ;
-    PORT
-      LAYER Metal2 ;
-        RECT 3.02 1.115 3.22 6.865 ;
-    END
-  END PHI_BL
-  PIN PHI_FI
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.156 LAYER Metal2 ;
-    PORT
-      LAYER Metal2 ;
-        RECT 3.98 1.115 4.18 6.445 ;
-    END
-  END PHI_FI
-  PIN PHI_FL
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNADIFFAREA 2.26 LAYER Metal2 ;
-    PORT
-      LAYER Metal2 ;
-        RECT 4.94 0.695 5.14 6.445 ;
-    END
-  END PHI_FL
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 6.24 4 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
-        RECT 0 7.34 6.24 7.78 ;
-    END
-  END VSS
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -115,6 +58,63 @@ MACRO nrerl_buft_x1
         RECT 3.5 1.955 3.7 4.765 ;
     END
   END YB
+  PIN PHI_FI
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.156 LAYER Metal2 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.98 1.115 4.18 6.445 ;
+    END
+  END PHI_FI
+  PIN PHI_FL
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNADIFFAREA 2.148 LAYER Metal2 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.94 0.695 5.14 6.445 ;
+    END
+  END PHI_FL
+  PIN PHI_BL
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNADIFFAREA 1.66 LAYER Metal2 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.02 1.115 3.22 6.865 ;
+    END
+  END PHI_BL
+  PIN PHI_BI
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal2 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.06 1.115 2.26 6.445 ;
+    END
+  END PHI_BI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.24 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0 7.34 6.24 7.78 ;
+    END
+  END VSS
   OBS
     LAYER Metal1 ;
       RECT 3.04 0.22 3.2 0.76 ;

@@ -7,7 +7,7 @@
 //   rising  PHI_FL : the forward path charges Y/YB from A/AB (one of them goes to 1)
 //   falling PHI_BI : Y/YB return to null (through the next stage's backward path)
 // PHI_FI and PHI_BL gate isolation/backward switches only; they do not move Y.
-module nrerl_buft_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
+module nrerl_buft_x1 (A, AB, Y, YB, PHI_FI, PHI_FL, PHI_BL, PHI_BI);
   input A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI;
   output Y, YB;
   reg Y, YB;
@@ -36,8 +36,8 @@ module nrerl_buft_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
   // path delays for event simulators; Verilator keeps none and says only that (SPECIFYIGN)
   // verilator lint_off SPECIFYIGN
   specify
-    (posedge PHI_FL => (Y +: A)) = 2.857;
-    (negedge PHI_BI => (Y +: 1'b0)) = 5.304;
+    (posedge PHI_FL => (Y +: A)) = 2.858;
+    (negedge PHI_BI => (Y +: 1'b0)) = 5.303;
     (posedge PHI_FL => (YB +: AB)) = 2.343;
     (negedge PHI_BI => (YB +: 1'b0)) = 8.469;
   endspecify

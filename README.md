@@ -72,8 +72,23 @@ One module a stage, data one way; every number is in
   the kit's). The middle rail at 3.78 is **VDD**, the kit rows' own rail,
   carried through unbroken so kit rows left and right of a double-height cell
   stay joined and the flow's follow-pins land on it; no device of ours uses it.
-- **NWell**: none; the cells are nMOS only. Kit neighbours' NWell reaches
-  0.24 um into our cell around the VDD rail; our N+ Activ stays `NW.d` from it.
+- **NWell**: none; the cells are nMOS only.
+- **Side keep-outs** (`neighbour` in the template, read off every cell of
+  the kit's GDS by `tests/test_cell.py`): a kit neighbour's NWell runs up to
+  0.30 um past its side edge (`sg13g2_slgcp_1`, both sides; `sg13g2_dlhq_1`,
+  `o21ai_1`, `nor2b_1/_2` 0.27-0.30 on one) over y = 1.595-5.965 um of our
+  cell (`sg13g2_dlhq_1` lowest), so our cells keep N+ Activ 0.61 um (that
+  reach plus `NW.d` 0.31) from each side edge over y = 1.285-6.275 um: the
+  outermost diffusions are notched by 0.04 um there, the cell no wider
+  (13 sites each, as before). Their N+ Activ beside our tie starts 0.18 um
+  above the VSS rail's centre (`sg13g2_fill_1`, 0.16 um from its edge), so our
+  tie's pSD stops at 0.18 um: a grid step higher is a `pSD.d` beside every
+  fill cell, and the tie's Activ (0.15 um) with `pSD.c1` (0.03) needs the
+  same 0.18, so there is no slack either way. With these every cell is kit
+  DRC clean with each of the kit's 84 row cells directly left and right, in
+  both kit rows, ours in all four orientations, no padding (before: 72
+  `NW.d` items a cell, three a side beside each of those five kit cells'
+  wide sides).
 - **Taps (LU.b)**: every cell is self-tapped: a pSD-PWell tie (Activ + pSD +
   one Cont per site) under each VSS rail over the whole cell width, so every
   N+ Activ of ours is within 4 um of a tie whatever stands beside it. Kit cells
@@ -177,6 +192,17 @@ operating conditions. The block hands them to ORFS as
 empty (no fast point). Beside each Liberty a JSON holds the figures it cannot
 (per-neighbourhood energy, where the searches stopped); the datasheets in
 `docs/datasheets/` are made from both.
+
+Every view lists a cell's pins in the library's one order
+(`views.pin_order`): the template entry's inputs, outputs and phases, then
+VDD and VSS where the view has rails (CDL, LEF, extracted netlist; the
+Verilog models and the Liberty carry none, as the kit's). Kit LVS of a cell
+(`checks.run_lvs`) compares the layout against a schematic that instantiates
+the cell's CDL by position in that order, as a SPICE deck or `write_cdl`
+does, so a `.SUBCKT` line with two ports swapped is a mismatch; the kit deck
+compares every device's W and L at KLayout's default tolerance, so a gate
+drawn one manufacturing-grid step (`kit.grid_um`) narrower or longer is a
+mismatch too (`tests/test_damage.py`, `tests/test_pin_order.py`).
 
 What the Liberty says (each file's header states it too):
 
@@ -490,7 +516,9 @@ of a few runs each: the fresh Liberty per (cell, T) column and per limit
 the supply per edge.
 
 Every sign-off step is a test, per cell: kit DRC (main and extra rules,
-`--no_density`) alone, in an abutment array and between kit cells; kit LVS
+`--no_density`) alone, in an abutment array, between kit cells and beside
+every one of the kit's row cells on either side (planted neighbours one grid
+step past each side keep-out must fail); kit LVS
 against the hand CDL; kit XOR; the extracted chain at every run of its supply
 claim (five process corners, both T, each claimed temperature) against the
 Verilog model, full swing over the whole token, peak bootstrapped node,
@@ -508,7 +536,11 @@ the datasheets against the Liberty (`tests/test_datasheet.py`); energy per bit
 of delay against the kit flop (`tests/test_per_bit.py`); the wrong-phase
 energy step; and the five damages (Metal1 space under M1.b, M3's gate contact
 removed, A and AB swapped or M3's gate cut, a LEF pin moved, a Liberty delay
-halved), each caught by its owner check. Across cells: mixed rows, a mixed
+halved), each caught by its owner check; LVS alone (the copy DRC clean) on
+one gate drawn a grid step narrower, one a grid step longer, and on a CDL
+with Y and YB or PHI_FL and PHI_BL swapped in its `.SUBCKT` line; every view
+writer on a GDS with a pin shorted, unlabelled or labelled off its shape
+(one line naming the cell and the pin, nothing written). Across cells: mixed rows, a mixed
 chain, M_T's phase, fan-out 4, the supply claims (the claimed cells' chains
 at every corner and T; every edge of `supply.edges` fails again).
 The flow (`tests/test_block.py`, both runs): the one command passes; placed
