@@ -386,11 +386,10 @@ def corner_of(tpl, op_cond):
     raise tmpl.TemplateError(f"template views.pvt has no entry {op_cond!r} (give --corner)")
 
 
-def check(tpl, lib_path, cell_name, workroot, corner=None, keys=None, only=None):
+def check(tpl, lib_path, cell_name, workroot, corner=None, only=None):
     """Every gate of one cell of one Liberty, bench2 measuring anew, the
-    parts side by side (only: the names of the parts to run, default all);
-    keys: the template's views.bench2 unless given."""
-    keys = keys or tpl["views"]["bench2"]
+    parts side by side (only: the names of the parts to run, default all)."""
+    keys = tpl["views"]["bench2"]
     h, lib = liberty.read(lib_path)
     cell = liberty.cell(lib, cell_name, h, str(lib_path))
     decks.stage_of(tpl, cell_name)

@@ -17,7 +17,8 @@ from nrerl import build, kit
 
 from . import decks
 
-RESULT = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I | re.M)
+# a whole number: one changed character leaves the line unread, not a wrong value
+RESULT = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9]+(?:\.[0-9]*)?(?:e[-+]?\d+)?)(?=\s|$)", re.I | re.M)
 
 
 class MeasureError(RuntimeError):

@@ -1,7 +1,7 @@
 # The test block (tests/cases/block/, a user's design with views/nrerl.mk):
 # netlist -> ORFS (ihp-sg13g2, placed by the flow) -> checks -> kit DRC and
 # LVS -> sign-off STA (timing and power) at every claimed PVT point.
-#   make -f block/Makefile NRERL_WORK=<run dir> NRERL_RUN=<run> [NRERL_SIGNOFF=..] [NRERL_CDL_FILES=..] all
+#   make -f block/Makefile NRERL_WORK=<run dir> NRERL_RUN=<run> all
 # <run> names a block run of the template (block.runs, block.stripe_run).
 # Other VAR=value words reach ORFS (a test's PRE_DETAIL_PLACE_TCL).
 # Every step appends "<step> <seconds>" to <signoff dir>/times.txt. `all`
@@ -44,11 +44,7 @@ include $(WORK_HOME)/flow_vars.mk
 
 TOP       := $(FLOW_DESIGN_NAME)
 RESULTS   := $(WORK_HOME)/results/$(FLOW_PLATFORM)/$(TOP)/base
-NRERL_SIGNOFF ?= $(WORK_HOME)/signoff
-SIGNOFF   := $(abspath $(NRERL_SIGNOFF))
-# the CDL masters of LVS: the flow's CDL_FILE (the kit's and ours); a test
-# hands a damaged copy of ours here
-NRERL_CDL_FILES ?= $(FLOW_CDL_FILE)
+SIGNOFF   := $(WORK_HOME)/signoff
 FINAL     := $(RESULTS)/6_final
 TIMES     := $(SIGNOFF)/times.txt
 timed = mkdir -p $(SIGNOFF); t0=$$(date +%s.%N); $(2); t1=$$(date +%s.%N); \
@@ -99,9 +95,10 @@ $(SIGNOFF)/drc_count.txt: $(SIGNOFF)/$(TOP).gds $(BLOCK_DIR)/signoff.py
 	$(call timed,drc,$(NRERL_PYTHON) $(BLOCK_DIR)/signoff.py drc $< $(TOP) $(SIGNOFF)/drc $(NUM_CORES) $@)
 drc: $(SIGNOFF)/drc_count.txt
 
-# the routed netlist, fill cells included, with the CDL masters appended
+# the routed netlist, fill cells included, with the CDL masters of the
+# flow's CDL_FILE (the kit's and ours) appended
 $(SIGNOFF)/$(TOP).cdl: $(FINAL).gds $(BLOCK_DIR)/write_cdl.tcl
-	$(call timed,cdl,ODB=$(FINAL).odb CDL_OUT=$@ CDL_FILES="$(NRERL_CDL_FILES)" \
+	$(call timed,cdl,ODB=$(FINAL).odb CDL_OUT=$@ CDL_FILES="$(FLOW_CDL_FILE)" \
 	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/write_cdl.tcl > $@.log 2>&1)
 
 # kit LVS (the log's verdict; the .lvsdb must agree)
@@ -130,6 +127,7 @@ STA_SDCS := $(FINAL).sdc $(REPO)/views/nrerl_signoff.sdc $(CASE_DIR)/signoff.sdc
 define sta_rule
 $(SIGNOFF)/sta_$(1).log: $(FINAL).gds $(BLOCK_DIR)/sta.tcl $(STA_SDCS) $(SIGNOFF)/block.vcd
 	$$(call timed,sta_$(1),$(CHECK_ENV) SPEF=$(FINAL).spef CORNER=$(1) VCD=$(SIGNOFF)/block.vcd VCD_SCOPE=block_tb/dut \
+	  VCD_END_NS=$(NRERL_VCD_END_NS) \
 	  LIBS="$$(FLOW_$(shell echo $(1) | tr a-z A-Z)_LIB_FILES)" SDCS="$(STA_SDCS)" \
 	  STA_ARC="$(NRERL_STA_ARC)" SDC_OUT=$(SIGNOFF)/signoff_$(1).sdc \
 	  $(OPENROAD) -no_init -exit $(BLOCK_DIR)/sta.tcl > $$@.tmp 2>&1 && mv $$@.tmp $$@)
@@ -137,27 +135,33 @@ $(SIGNOFF)/sta_arc_$(1).txt: $(SIGNOFF)/sta_$(1).log $(BLOCK_DIR)/sta_arc.py
 	$(NRERL_PYTHON) $(BLOCK_DIR)/sta_arc.py $$< \
 	  "$$(filter $(REPO)/views/%,$$(FLOW_$(shell echo $(1) | tr a-z A-Z)_LIB_FILES))" \
 	  $(NRERL_PHASE_SLEW_NS) $(NRERL_STA_REL_TOL) $$@ > /dev/null
+$(SIGNOFF)/sta_pairs_$(1).txt: $(SIGNOFF)/sta_$(1).log $(BLOCK_DIR)/sta_pairs.py $(TEMPLATE)
+	$(NRERL_PYTHON) $(BLOCK_DIR)/sta_pairs.py $$< $(1) $(NRERL_STAGES) $$@
 $(SIGNOFF)/spec_$(1).txt: $(SIGNOFF)/sta_$(1).log $(BLOCK_DIR)/spec.py $(WORK_HOME)/flow_vars.mk
 	$(NRERL_PYTHON) $(BLOCK_DIR)/spec.py $(SIGNOFF)/signoff_$(1).sdc $$< \
 	  $(WORK_HOME)/logs/$(FLOW_PLATFORM)/$(TOP)/base/6_report.log $(1) $(WORK_HOME)/flow_vars.mk $$@
 endef
 $(foreach p,$(NRERL_SIGNOFF_PVTS),$(eval $(call sta_rule,$(p))))
-sta: $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_$(p).log $(SIGNOFF)/sta_arc_$(p).txt $(SIGNOFF)/spec_$(p).txt)
+sta: $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_$(p).log $(SIGNOFF)/sta_pairs_$(p).txt \
+       $(SIGNOFF)/sta_arc_$(p).txt $(SIGNOFF)/spec_$(p).txt)
 
 summary: checks drc lvs sta
 	@echo "== $(TOP) run $(NRERL_RUN) in $(WORK_HOME)"
 	@cat $(SIGNOFF)/place_check.txt $(SIGNOFF)/net_check.txt
 	@echo "DRC items: $$(tail -1 $(SIGNOFF)/drc_count.txt)"; head -1 $(SIGNOFF)/lvs_result.txt
-	@cat $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_arc_$(p).txt $(SIGNOFF)/spec_$(p).txt)
+	@cat $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_pairs_$(p).txt $(SIGNOFF)/sta_arc_$(p).txt \
+	  $(SIGNOFF)/spec_$(p).txt)
 	@grep -h "^NRERL_STA_SUMMARY" $(foreach p,$(NRERL_SIGNOFF_PVTS),$(SIGNOFF)/sta_$(p).log)
 	@cat $(TIMES)
-	@grep -q "^NRERL_PLACE_CHECK .* violations=0$$" $(SIGNOFF)/place_check.txt
-	@grep -q "^NRERL_NET_CHECK .* violations=0$$" $(SIGNOFF)/net_check.txt
+	@# every stage checked: a count of 0 (nothing read) fails
+	@grep -qx "NRERL_PLACE_CHECK insts=$(NRERL_STAGES) violations=0" $(SIGNOFF)/place_check.txt
+	@grep -qx "NRERL_PLACE_CHECK insts=$(NRERL_STAGES) violations=0" $(SIGNOFF)/place_check_dp.txt
+	@grep -qx "NRERL_NET_CHECK nets=$$(( $(NRERL_PHASES) + 2 * ($(NRERL_STAGES) + 1) )) phases=$(NRERL_PHASES)\
+	 violations=0" $(SIGNOFF)/net_check.txt
 	@test "$$(tail -1 $(SIGNOFF)/drc_count.txt)" = "total 0"
 	@grep -qx "LVS match" $(SIGNOFF)/lvs_result.txt
 	@for p in $(NRERL_SIGNOFF_PVTS); do grep -qx "STA arc match" $(SIGNOFF)/sta_arc_$$p.txt; \
-	  grep -qx "SPEC match" $(SIGNOFF)/spec_$$p.txt; \
-	  grep -q "^NRERL_STA_SUMMARY .* violated=0 " $(SIGNOFF)/sta_$$p.log; done
+	  grep -qx "SPEC match" $(SIGNOFF)/spec_$$p.txt; grep -qx "STA met" $(SIGNOFF)/sta_pairs_$$p.txt; done
 
 clean:
 	rm -rf $(WORK_HOME)/logs $(WORK_HOME)/objects $(WORK_HOME)/reports $(WORK_HOME)/results \

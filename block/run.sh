@@ -2,7 +2,7 @@
 # Run the test block end to end: block/run.sh <workdir> <run> [VAR=value ...]
 # <run> names a block run of the template (block.runs, block.stripe_run).
 # The design is tests/cases/block/ with views/nrerl.mk (views/, build/cells/);
-# extra arguments go to make (e.g. NRERL_CDL_FILES=<files>).
+# extra arguments go to make, and through it to ORFS (e.g. PRE_DETAIL_PLACE_TCL=<hook>).
 # Exit 0 only when the placement and net checks, kit DRC (0 items), kit LVS
 # (match) and sign-off STA (slacks, the arc, the constraints) all pass.
 set -euo pipefail

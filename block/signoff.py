@@ -47,9 +47,8 @@ def lvs_pairs(lvsdb, top):
 def lvs(gds, cdl, top, run_dir, run_mode, out):
     match, log = checks.run_lvs(gds, cdl, top, run_dir, run_mode=run_mode)
     lvsdb = Path(log).with_suffix(".lvsdb")
-    lines = ["LVS match" if match else "LVS mismatch"]
-    if lvsdb.is_file():
-        lines += lvs_pairs(lvsdb, top)
+    # run_lvs read the .lvsdb for its verdict: a missing one has raised already
+    lines = ["LVS match" if match else "LVS mismatch"] + lvs_pairs(lvsdb, top)
     Path(out).write_text("\n".join(lines) + "\n")
 
 

@@ -9,12 +9,14 @@
 #   NRERL_UNCONSTRAINED <pin>                 an endpoint of ours left untimed
 #   NRERL_NET_BEGIN <pin> .. NRERL_NET_END    report_net of each stage output
 #   NRERL_MAX_CAP_BEGIN .. _END               STA's max_capacitance violators
-#   NRERL_POWER_BEGIN <json> NRERL_POWER_END  report_power of our instances (VCD given)
+#   NRERL_POWER_BEGIN <json> NRERL_POWER_END  report_power of our instances (VCD given; a VCD
+#                                             that ends before VCD_END_NS or leaves a pin without
+#                                             activity stops it)
 #   NRERL_STA_SUMMARY corner=.. pairs=.. timed=.. violated=.. worst_setup=.. worst_hold=.. unconstrained=..
 # then report_dcalc of one arc (block/sta_arc.py checks it against our table)
 # and writes the constraints as STA holds them to SDC_OUT.
 # Usage: ODB=.. SPEF=.. CORNER=.. LIBS=".." SDCS=".." STA_ARC="<inst> <from> <to>" SDC_OUT=..
-#        NRERL_CELLS=.. NRERL_PHASE_NETS=.. [VCD=.. VCD_SCOPE=..] openroad -no_init -exit sta.tcl
+#        NRERL_CELLS=.. NRERL_PHASE_NETS=.. [VCD=.. VCD_SCOPE=.. VCD_END_NS=..] openroad -no_init -exit sta.tcl
 foreach lib $::env(LIBS) {
   read_liberty $lib
   puts "NRERL_READ liberty $lib"
@@ -93,9 +95,35 @@ foreach name $stages {
 puts "NRERL_MAX_CAP_BEGIN"
 report_check_types -max_capacitance -violators -digits 6
 puts "NRERL_MAX_CAP_END"
+# the last time stamp of a VCD, ns: a VCD cut short still annotates every
+# pin its header declares, with less activity
+proc vcd_end_ns { path } {
+  set f [open $path]
+  set text [read $f]
+  close $f
+  set scale [dict create fs 1e-6 ps 1e-3 ns 1 us 1e3]
+  if { ![regexp {\$timescale\s+(\d+)\s*(fs|ps|ns|us)\s+\$end} $text -> n unit] } {
+    error "sta.tcl: $path has no \$timescale"
+  }
+  set stamps [regexp -all -inline -line {^#(\d+)$} $text]
+  if { $stamps eq "" } { error "sta.tcl: $path has no time stamp" }
+  return [expr { [lindex $stamps end] * $n * [dict get $scale $unit] }]
+}
 if { [info exists ::env(VCD)] && $::env(VCD) ne "" } {
+  set end [vcd_end_ns $::env(VCD)]
+  if { abs($end - $::env(VCD_END_NS)) > 1e-6 * $::env(VCD_END_NS) } {
+    error "sta.tcl: $::env(VCD) ends at $end ns, not at $::env(VCD_END_NS) ns"
+  }
   read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
+  # every pin's activity from the VCD: none left to STA's default activity
+  sta::redirect_string_begin
   report_activity_annotation
+  set annotation [sta::redirect_string_end]
+  puts -nonewline $annotation
+  if { ![regexp -line {^unannotated\s+(\d+)$} $annotation -> left] } {
+    error "sta.tcl: report_activity_annotation printed no unannotated count ($::env(VCD))"
+  }
+  if { $left != 0 } { error "sta.tcl: $left pins without activity from $::env(VCD)" }
   set ours [lmap name $stages {
     expr { [llength [get_lib_cells -quiet */[[[$block findInst $name] getMaster] getName]]] ? $name : [continue] } }]
   puts "NRERL_POWER_BEGIN"

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nrerl import views  # noqa: E402
 
 BEGIN, END = "NRERL_STA_ARC_BEGIN", "NRERL_STA_ARC_END"
+NUM = r"([-+]?[0-9]+\.[0-9]+(?:[eE][-+]?[0-9]+)?)"
 # report_dcalc's edge marks: output rise -> cell_rise, fall -> cell_fall
 TABLE_OF_EDGE = {"^": "cell_rise", "v": "cell_fall"}
 
@@ -25,10 +26,11 @@ class StaArcError(RuntimeError):
 
 
 def _float(pattern, text, what):
-    m = re.search(pattern, text)
-    if not m:
-        raise StaArcError(f"STA log: no {what}")
-    return float(m.group(1))
+    """The number of the one whole line of text matching pattern."""
+    found = re.findall(rf"^{pattern}$", text, re.M)
+    if len(found) != 1:
+        raise StaArcError(f"report_dcalc: {len(found)} {what} lines, not 1")
+    return float(found[0])
 
 
 def parse_dcalc(text):
@@ -42,16 +44,23 @@ def parse_dcalc(text):
     if not arc or not cell:
         raise StaArcError("STA log: report_dcalc printed no arc")
     # the delay table comes first, then the slew table
-    delay_part = body.split("Delay =", 1)[0] + "Delay =" + body.split("Delay =", 1)[1].split("\n", 1)[0]
-    corners = re.findall(r"^\s*([-+0-9.eE]+) \|\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)$", delay_part, re.M)
+    head, sep, tail = body.partition("\nDelay =")
+    if not sep:
+        raise StaArcError("report_dcalc printed no 'Delay =' line")
+    delay_part = head + sep + tail.split("\n", 1)[0]
+    # the table's two rows around the slew: index_1 | the two values around the load
+    rows = [line for line in delay_part.splitlines() if " | " in line]
+    corners = [re.fullmatch(rf"{NUM} \| {NUM}\s+{NUM}", row.strip()) for row in rows]
+    if len(corners) != 2 or not all(corners):
+        raise StaArcError(f"report_dcalc: delay table rows {rows} are not two rows of three numbers")
     return {
         "cell": cell.group(1),
         "from": arc.group(1), "from_edge": arc.group(2),
         "to": arc.group(3), "to_edge": arc.group(4),
-        "slew_ns": _float(r"input_net_transition = ([-+0-9.eE]+)", delay_part, "slew index"),
-        "load_pf": _float(r"total_output_net_capacitance = ([-+0-9.eE]+)", delay_part, "load index"),
-        "corners": [tuple(map(float, row)) for row in corners],
-        "delay_ns": _float(r"Delay = ([-+0-9.eE]+)", delay_part, "delay"),
+        "slew_ns": _float(rf"-+ input_net_transition = {NUM}", delay_part, "slew index"),
+        "load_pf": _float(rf"\|\s+total_output_net_capacitance = {NUM}", delay_part, "load index"),
+        "corners": [tuple(map(float, m.groups())) for m in corners],
+        "delay_ns": _float(rf"Delay = {NUM}", delay_part, "delay"),
     }
 
 

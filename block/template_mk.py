@@ -74,6 +74,8 @@ def variables(tpl, name):
         "NRERL_BITS": sum(b << i for i, b in enumerate(tpl["sim"]["bits"])),
         "NRERL_NBITS": len(tpl["sim"]["bits"]),
         "NRERL_WARMUP": tpl["sim"]["warmup_cycles"],
+        # block_tb.v dumps the VCD until warm-up and one cycle a bit are over
+        "NRERL_VCD_END_NS": um((tpl["sim"]["warmup_cycles"] + len(tpl["sim"]["bits"])) * period),
         "DIE_AREA": die,
         "CORE_AREA": core,
         "PLACE_DENSITY": um(run["place_density"]),

@@ -86,13 +86,17 @@ def knob_step(tpl, kind):
     return abs(end - start) / lib["search_coarse"] / 2 ** lib["search_steps"]
 
 
+class Undecided(CharacterizeError):
+    """A search met no failure up to the failing end of its range: no limit."""
+
+
 def walk(passes, start, end, coarse, steps):
     """The last passing knob walking from `start` (must pass) toward `end`:
     the first of `coarse` even strides that fails, then `steps` halvings
     between it and the stride before: the limit is the first failure met
     from the passing side, where a bisection of the whole range could jump
-    past a failing stretch. Returns (value, its result); `end` when nothing
-    fails."""
+    past a failing stretch. Returns (value, its result). A walk that meets
+    no failure up to `end` found no limit: Undecided, never `end`."""
     ok, res_good = passes(start)
     if not ok:
         raise CharacterizeError(f"search: the passing end {start:g} fails: {res_good}")
@@ -105,7 +109,8 @@ def walk(passes, start, end, coarse, steps):
             break
         good, res_good = x, res
     else:
-        return good, res_good
+        raise Undecided(f"search from {start:g} to {end:g}: every knob passes, even the failing end "
+                        f"{end:g}; no limit found")
     for _ in range(steps):
         mid = 0.5 * (good + bad)
         ok, res = passes(mid)
@@ -116,12 +121,13 @@ def walk(passes, start, end, coarse, steps):
     return good, res_good
 
 
-def search(passes, start, end, coarse, steps, guess=None):
+def search(passes, start, end, coarse, steps, guess=None, name="search"):
     """walk() from scratch. With a guess of the limit (where the last search
     stopped) every knob the walk would try if the guess held runs first,
     side by side; the walk then reads those results and runs, one after the
     other, only what they did not foresee. The answer is the walk's
-    whatever the guess: a guess saves the series, not a run."""
+    whatever the guess: a guess saves the series, not a run. `name` names
+    the search in its errors."""
     known = {}
 
     def ask(x):
@@ -134,9 +140,15 @@ def search(passes, start, end, coarse, steps, guess=None):
         def foresee(x):
             path.append(x)
             return abs(x - start) <= abs(guess - start), None
-        walk(foresee, start, end, coarse, steps)
+        try:
+            walk(foresee, start, end, coarse, steps)
+        except Undecided:
+            pass   # a guess at or past the failing end: the path to it runs first all the same
         known.update(zip(path, side_by_side(passes, path)))
-    return walk(ask, start, end, coarse, steps)
+    try:
+        return walk(ask, start, end, coarse, steps)
+    except CharacterizeError as err:
+        raise type(err)(f"{name}: {err}") from None
 
 
 def bracket_knobs(tpl, kind, at):
@@ -224,6 +236,8 @@ class Point:
         fl50 = [clock.rise_start(clock.offsets["PHI_FL"], warm + i) + 0.5 * clock.rise
                 for i in range(len(tap["token"]))]
         edge = tap["a_rise_50"] if kind == "setup" else tap["a_fall_50"]
+        if not edge:
+            raise CharacterizeError(f"{cell}: {kind} bench at T={t_ns} ns: no input token in the window")
         if None in edge:
             raise CharacterizeError(f"{cell}: {kind} bench at T={t_ns} ns: the input token has no 50 % crossing")
         gaps = [(f - e) if kind == "setup" else (e - f) for f, e in zip(fl50, edge)]
@@ -244,7 +258,8 @@ class Point:
         def passes(x):
             bad, res = self.limit_problems(cell, kind, t_ns, x)
             return not bad, res
-        return search(passes, *knob_range(self.tpl, kind), lib["search_coarse"], lib["search_steps"], guess)
+        return search(passes, *knob_range(self.tpl, kind), lib["search_coarse"], lib["search_steps"], guess,
+                      name=f"{cell} {kind} at {self.pvt['name']}" + (f" T={t_ns:g} ns" if t_ns is not None else ""))
 
     def table_column(self, cell, t_ns, x_max, ref_fj):
         """Everything the cell's tables hold at one T: the base run and the
@@ -281,9 +296,17 @@ class Point:
         return {"tables": tables, "stage_fj": stage_fj,
                 "pattern_fj": {key: float(np.mean([tap["energy_fj"][i] for i in idx]))
                                for key, idx in sorted(neighbourhoods(tap["token"]).items())},
-                "cap_ff": {pin: float(np.mean(v)) for pin, v in tap["cap_ff"].items()},
-                "load_ff": {"Y": float(np.mean(load_tap["cap_ff"]["A"])),
-                            "YB": float(np.mean(load_tap["cap_ff"]["AB"]))}}
+                "cap_ff": {pin: _mean(v, f"{where}: {pin} capacitance") for pin, v in tap["cap_ff"].items()},
+                "load_ff": {"Y": _mean(load_tap["cap_ff"]["A"], f"{where}: the load's A capacitance"),
+                            "YB": _mean(load_tap["cap_ff"]["AB"], f"{where}: the load's AB capacitance")}}
+
+
+def _mean(values, what):
+    """The mean of a figure's samples; no sample (no token took that pin in
+    the window) is no figure, never NaN."""
+    if not len(values):
+        raise CharacterizeError(f"{what}: no token measured it")
+    return float(np.mean(values))
 
 
 def _mean_arc(tap, pin, edge, key, where):

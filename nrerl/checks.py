@@ -4,9 +4,11 @@ phase bars in the views.
 Everything is judged from what the kit's tools write (result databases and
 logs), never from their exit codes; a run that produced no verdict is an error.
 """
+import ast
 import random
 import re
 import subprocess
+import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
@@ -17,10 +19,15 @@ from nrerl import kit, template, views
 
 LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "ERROR : Netlists don't match"
+LVS_DONE = "LVS Total Run time"            # last line of the kit LVS deck's log, either verdict
 DRC_DECK_DONE = "completed in"             # last line of each rule deck's log
 DRC_RUN_DONE = "Total DRC Run time"        # last line of run_drc.py's own log
 DRC_PART_FAILED = "generated an exception"  # run_drc.py --mp: a deck crashed
+DRC_MERGE_SKIPPED = "Skipping."            # run_drc.py's merge dropped a deck's database
+DRC_CLEAN = "No DRC violations detected"   # run_drc.py's verdict: no item
+DRC_VIOLATED = re.compile(r"Violated rules are : (.*)$", re.M)   # its verdict: the rules with items
 DRC_EXTRA_DECK = "sg13g2_maximal"
+LYRDB_SECTIONS = ("categories", "cells", "items")
 BOUNDARY = "prBoundary"
 
 # Orientations by (flip in x, flip in y): MY mirrors x, MX mirrors y.
@@ -36,13 +43,35 @@ class CheckRunError(RuntimeError):
 
 # ---------------------------------------------------------------- results
 
-def count_lyrdb(path):
-    """Rule name -> number of items of one KLayout result database."""
+def _load_lyrdb(path, top_cell=None):
+    """A whole KLayout result database: its XML complete, with rules, cells
+    and items sections and at least one rule; of top_cell when given."""
     path = Path(path)
     if not path.is_file():
         raise CheckRunError(f"no result database {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as err:
+        raise CheckRunError(f"result database {path} is not whole: {err}") from None
+    missing = [name for name in LYRDB_SECTIONS if root.find(name) is None]
+    if root.tag != "report-database" or missing:
+        raise CheckRunError(f"result database {path} lacks its {', '.join(missing) or 'report-database'} section")
+    if not len(root.find("categories")):
+        raise CheckRunError(f"result database {path} lists no rule")
     db = krdb.ReportDatabase("")
-    db.load(str(path))
+    try:
+        db.load(str(path))
+    except RuntimeError as err:
+        raise CheckRunError(f"result database {path} cannot be read: {err}") from None
+    if top_cell is not None and db.top_cell_name != top_cell:
+        raise CheckRunError(f"result database {path} is of cell {db.top_cell_name!r}, not {top_cell!r}")
+    return db
+
+
+def count_lyrdb(path, top_cell=None):
+    """Rule name -> number of items of one KLayout result database (of
+    top_cell when given); CheckRunError when it is missing or not whole."""
+    db = _load_lyrdb(path, top_cell)
     counts = Counter(db.category_by_id(item.category_id()).name()
                      for item in db.each_item())
     return dict(counts)
@@ -50,8 +79,7 @@ def count_lyrdb(path):
 
 def lyrdb_markers(path):
     """(rule, bounding box in um) of every item, to say where a rule fails."""
-    db = krdb.ReportDatabase("")
-    db.load(str(path))
+    db = _load_lyrdb(path)
     markers = []
     for item in db.each_item():
         rule = db.category_by_id(item.category_id()).name()
@@ -92,8 +120,8 @@ def _clear_outputs(workdir, patterns):
 def run_drc(gds_path, top_cell, workdir, mp=None, tpl=None):
     """Kit DRC, main and extra (maximal) rules, no density: rule -> item count.
 
-    An empty dict means clean. Raises CheckRunError when the run left no
-    result database or any rule deck did not finish.
+    An empty dict means clean. Raises CheckRunError when the run cannot be
+    judged (read_drc).
     """
     tpl = tpl or template.load()
     cfg = tpl["checks"]
@@ -111,29 +139,48 @@ def run_drc(gds_path, top_cell, workdir, mp=None, tpl=None):
     with out.open("w") as stream:
         proc = subprocess.run(cmd, stdout=stream, stderr=subprocess.STDOUT,
                               cwd=workdir, check=False)
+    return read_drc(workdir, top_cell, proc.returncode)
+
+
+def read_drc(workdir, top_cell, returncode):
+    """Rule -> item count of the kit DRC run of top_cell in workdir, exit code
+    `returncode`: what its one result database holds, judged against
+    run_drc.py's own log (finished, no deck crashed or dropped, its verdict
+    naming exactly the rules that have items), each rule deck's log
+    (finished) and the exit code (1 exactly when items exist). Raises
+    CheckRunError, naming the run, when any of them is missing, cut short
+    or disagrees: such a run has no verdict.
+    """
+    workdir = Path(workdir)
+    out = workdir / "run_drc.out"
     dbs = sorted(workdir.glob("*.lyrdb"))
     if not dbs:
         raise CheckRunError(f"DRC of {top_cell} produced no .lyrdb "
-                            f"(exit {proc.returncode}); see {out}")
-    _assert_drc_finished(workdir, out)
-    counts = Counter()
-    for db in dbs:
-        counts.update(count_lyrdb(db))
+                            f"(exit {returncode}); see {out}")
+    if len(dbs) != 1:
+        raise CheckRunError(f"DRC of {top_cell} left {len(dbs)} result databases, not one merged; see {out}")
+    violated = _assert_drc_finished(workdir, out)
+    counts = count_lyrdb(dbs[0], top_cell)
+    if set(counts) != violated:
+        raise CheckRunError(f"DRC of {top_cell}: {dbs[0].name} has items of {sorted(counts)}, "
+                            f"its run log names {sorted(violated)}; see {workdir}")
     # run_drc.py exits 1 exactly when items exist; disagreement means a
     # crash that left a partial database behind.
-    if proc.returncode not in (0, 1) or (proc.returncode == 1) != bool(counts):
-        raise CheckRunError(f"DRC of {top_cell}: exit {proc.returncode} with "
+    if returncode not in (0, 1) or (returncode == 1) != bool(counts):
+        raise CheckRunError(f"DRC of {top_cell}: exit {returncode} with "
                             f"{sum(counts.values())} items; see {out}")
-    return dict(counts)
+    return counts
 
 
 def _assert_drc_finished(workdir, out):
+    """Every log of the run finished; the run log's verdict: the set of rules
+    it says have items (empty: it says clean)."""
     run_logs = list(workdir.glob("drc_run_*.log"))
     deck_logs = [p for p in workdir.glob("*.log") if p not in run_logs]
     if len(run_logs) != 1:
         raise CheckRunError(f"DRC left {len(run_logs)} run logs in {workdir}")
     run_text = run_logs[0].read_text(errors="replace")
-    if DRC_RUN_DONE not in run_text or DRC_PART_FAILED in run_text:
+    if DRC_RUN_DONE not in run_text or DRC_PART_FAILED in run_text or DRC_MERGE_SKIPPED in run_text:
         raise CheckRunError(f"DRC run did not finish cleanly; see {run_logs[0]}")
     if not any(p.stem.endswith(DRC_EXTRA_DECK) for p in deck_logs):
         raise CheckRunError(f"DRC extra rules ({DRC_EXTRA_DECK}) did not run; see {out}")
@@ -142,6 +189,24 @@ def _assert_drc_finished(workdir, out):
     for log in deck_logs:
         if DRC_DECK_DONE not in log.read_text(errors="replace"):
             raise CheckRunError(f"DRC deck did not finish; see {log}")
+    return _drc_verdict(run_text, run_logs[0])
+
+
+def _drc_verdict(text, log):
+    """The rules run_drc.py's log says have items: its one verdict line read."""
+    named = DRC_VIOLATED.findall(text)
+    clean = text.count(DRC_CLEAN)
+    if len(named) + clean != 1:
+        raise CheckRunError(f"DRC run log {log} states {len(named) + clean} verdicts, not one")
+    if clean:
+        return set()
+    try:
+        rules = ast.literal_eval(named[0].strip())
+    except (ValueError, SyntaxError):
+        rules = None
+    if not isinstance(rules, set) or not rules or not all(isinstance(r, str) for r in rules):
+        raise CheckRunError(f"DRC run log {log}: cannot read the violated rules {named[0].strip()!r}")
+    return rules
 
 
 # ---------------------------------------------------------------- LVS
@@ -187,28 +252,13 @@ def by_position_netlist(cdl_path, cell, pins, out_path):
     return out_path
 
 
-def _assert_lvsdb_pins(lvsdb, top_cell):
-    """A match pairs every pin of top_cell with the pin of the same name."""
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
-    xref = lvs.xref()
-    for cp in xref.each_circuit_pair():
-        if not cp.first() or cp.first().name != top_cell:
-            continue
-        for pp in xref.each_pin_pair(cp):
-            a, b = pp.first(), pp.second()
-            if not a or not b or a.name().upper() != b.name().upper():
-                raise CheckRunError(f"LVS log says match but {lvsdb} pairs pin "
-                                    f"{a.name() if a else '-'} with {b.name() if b else '-'}")
-
-
 def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
     """Kit LVS of top_cell against cdl_path: (netlists match, layout log path).
 
     A template cell is compared against its CDL wired by position in the
     library's pin order (by_position_netlist, views.pin_order); any other
     top (a block) against cdl_path as it is. The verdict is the log's; the
-    .lvsdb must agree when the log says match.
+    .lvsdb must agree with it (read_lvs).
     """
     tpl = tpl or template.load()
     run_mode = run_mode or tpl["checks"]["lvs_run_mode"]
@@ -239,33 +289,90 @@ def run_lvs(gds_path, cdl_path, top_cell, workdir, run_mode=None, tpl=None):
         subprocess.run(cmd, stdout=stream, stderr=subprocess.STDOUT,
                        cwd=workdir, check=False)
     # run_lvs.py names its outputs after the layout file's stem.
-    stem = Path(gds_path).name.split(".")[0]
+    return read_lvs(workdir, Path(gds_path).name.split(".")[0], top_cell, by_position)
+
+
+def read_lvs(workdir, stem, top_cell, by_position):
+    """(netlists match, log path) of the kit LVS run of top_cell in workdir,
+    its log and .lvsdb named after the layout file's `stem`. The verdict is
+    the log's: finished (its last line written) with one verdict. The .lvsdb
+    must agree: a match pairs top_cell with a matching circuit (by_position:
+    and every pin with the pin of its name, every net and device with a
+    matching one); a mismatch shows something not paired so
+    (_lvsdb_unpaired). Raises CheckRunError, naming the run, when either is
+    missing, cut short or unreadable, or they disagree: such a run has no
+    verdict."""
+    workdir = Path(workdir)
+    out = workdir / "run_lvs.out"
     log = workdir / f"{stem}.log"
     if not log.is_file():
         raise CheckRunError(f"LVS of {top_cell} wrote no log; see {out}")
     text = log.read_text(errors="replace")
-    match = LVS_MATCH in text
-    if not match and LVS_MISMATCH not in text:
+    match, mismatch = LVS_MATCH in text, LVS_MISMATCH in text
+    if not match and not mismatch:
         raise CheckRunError(f"LVS of {top_cell} reached no verdict; see {log}")
-    if match:
-        _assert_lvsdb_match(workdir / f"{stem}.lvsdb", top_cell)
-        if by_position:
-            _assert_lvsdb_pins(workdir / f"{stem}.lvsdb", top_cell)
+    if match and mismatch:
+        raise CheckRunError(f"LVS of {top_cell} states both verdicts; see {log}")
+    if LVS_DONE not in text.split(LVS_MATCH if match else LVS_MISMATCH, 1)[1]:
+        raise CheckRunError(f"LVS log {log} is cut short: no '{LVS_DONE}' after its verdict")
+    lvsdb = workdir / f"{stem}.lvsdb"
+    if not lvsdb.is_file():
+        raise CheckRunError(f"LVS log says {'match' if match else 'mismatch'} but {lvsdb} is missing")
+    unpaired = _lvsdb_unpaired(lvsdb, top_cell, by_position)
+    # a block's match is judged on its top circuit alone, as it always was
+    against = unpaired["circuit"] + (unpaired["pin"] + unpaired["element"] if by_position else [])
+    if match and against:
+        raise CheckRunError(f"LVS log says match but {lvsdb} pairs {against[0]}")
+    if mismatch and not any(unpaired.values()):
+        raise CheckRunError(f"LVS log says mismatch but {lvsdb} pairs {top_cell}, its pins "
+                            f"{'and every net and device ' if by_position else ''}alike; see {log}")
     return match, str(log)
 
 
-def _assert_lvsdb_match(lvsdb, top_cell):
-    if not lvsdb.is_file():
-        raise CheckRunError(f"LVS log says match but {lvsdb} is missing")
+def _lvsdb_unpaired(lvsdb, top_cell, by_position):
+    """What an .lvsdb does not pair as a match would, one line each, by
+    kind: "circuit" top_cell with a circuit not matching it; "pin" a pin of
+    top_cell with none or another name's; "element" (by_position: a
+    template cell, flat, where every pair of a real match is a match) a
+    pin, net, device or subcircuit pair of top_cell not matching.
+    CheckRunError when it cannot be read, holds no pairing of top_cell, or
+    a pair of it with no status (by_position: of any of its elements)."""
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as err:
+        raise CheckRunError(f"{lvsdb} cannot be read: {err}") from None
     xref = lvs.xref()
+    if xref is None:
+        raise CheckRunError(f"{lvsdb} holds no cross-reference")
     good = (kdb.NetlistCrossReference.Match,
             kdb.NetlistCrossReference.MatchWithWarning)
     pairs = [cp for cp in xref.each_circuit_pair()
              if cp.first() and cp.first().name == top_cell]
-    if not pairs or any(cp.status() not in good for cp in pairs):
-        raise CheckRunError(f"LVS log says match but {lvsdb} does not pair {top_cell}")
+    if not pairs:
+        raise CheckRunError(f"{lvsdb} holds no pairing of {top_cell}")
+    # KLayout reads a status it does not know as None_, which no compare writes
+    unread = kdb.NetlistCrossReference.None_
+    out = {"circuit": [], "pin": [], "element": []}
+    for cp in pairs:
+        if cp.status() == unread:
+            raise CheckRunError(f"{lvsdb}: the pairing of {top_cell} has no status it can read")
+        if cp.status() not in good:
+            out["circuit"].append(f"{top_cell} with {cp.second().name if cp.second() else '-'} as {cp.status()}")
+        for pp in xref.each_pin_pair(cp):
+            a, b = pp.first(), pp.second()
+            if not a or not b or a.name().upper() != b.name().upper():
+                out["pin"].append(f"pin {a.name() if a else '-'} with {b.name() if b else '-'}")
+        if by_position:
+            for kind, each in (("pin", xref.each_pin_pair), ("net", xref.each_net_pair),
+                               ("device", xref.each_device_pair), ("subcircuit", xref.each_subcircuit_pair)):
+                pairs_of = list(each(cp))
+                if any(p.status() == unread for p in pairs_of):
+                    raise CheckRunError(f"{lvsdb}: a {kind} pair of {top_cell} has no status it can read")
+                bad = [p for p in pairs_of if p.status() not in good]
+                if bad:
+                    out["element"].append(f"{len(bad)} {kind}s of {top_cell} as {bad[0].status()}")
+    return out
 
 
 def deviceless_pins(cdl_path, top_cell):

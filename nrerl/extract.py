@@ -44,25 +44,80 @@ def _run_magic(args_tcl, workdir):
     except FileNotFoundError as err:
         raise kit.NoKit("nokit: magic not on PATH") from err
     (workdir / "magic.log").write_text(proc.stdout + proc.stderr)
-    errors = re.findall(r"EXTRACT_ERROR: (.*)", proc.stderr + proc.stdout)
+    return _read_magic_log(workdir, proc.returncode)
+
+
+def _read_magic_log(workdir, returncode):
+    """Magic's log (magic.log: its output) of the run in workdir, exit code
+    `returncode`: ExtractError when the log is missing, names an error of
+    extract.tcl's or lacks its last word (EXTRACT_DONE), or Magic exited
+    other than 0."""
+    log = Path(workdir) / "magic.log"
+    if not log.is_file():
+        raise ExtractError(f"magic left no log {log}")
+    text = log.read_text(errors="replace")
+    errors = re.findall(r"EXTRACT_ERROR: (.*)", text)
     if errors:
-        raise ExtractError("; ".join(errors))
-    if "EXTRACT_DONE" not in proc.stdout:
-        raise ExtractError(f"magic did not finish (rc {proc.returncode}); see {workdir / 'magic.log'}")
-    return proc.stdout
+        raise ExtractError(f"magic in {workdir}: " + "; ".join(errors))
+    if "EXTRACT_DONE" not in text or returncode != 0:
+        raise ExtractError(f"magic did not finish (rc {returncode}); see {log}")
+    return text
+
+
+def _read_ext(ext_path):
+    """(substrate node's name, device records) of the top cell's .ext:
+    ExtractError when the file is missing, holds no one substrate record
+    or no device."""
+    ext_path = Path(ext_path)
+    if not ext_path.is_file():
+        raise ExtractError(f"magic wrote no {ext_path}")
+    lines = ext_path.read_text(errors="replace").splitlines()
+    subs = [line.split() for line in lines if line.startswith("substrate ")]
+    if len(subs) != 1 or len(subs[0]) < 2:
+        raise ExtractError(f"{ext_path} has {len(subs)} substrate records, not one")
+    devices = sum(line.startswith("device ") for line in lines)
+    if not devices:
+        raise ExtractError(f"{ext_path} has no device record")
+    return subs[0][1].strip('"'), devices
 
 
 def _substrate_net(ext_path):
     """Name Magic gave the substrate node in the top cell's .ext."""
-    for line in ext_path.read_text().splitlines():
-        if line.startswith("substrate "):
-            return line.split()[1].strip('"')
-    raise ExtractError(f"{ext_path} has no substrate record")
+    return _read_ext(ext_path)[0]
+
+
+# a SPICE value: a number, a scale letter (meg before m) and a unit letter or none
+_VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[afpnumkgt])?[a-z]?", re.I)
+
+
+def _element_problem(line):
+    """Why one element line of an extracted subckt cannot be taken ('' when
+    it can): a device X with four nodes, a model and w= and l=; R and C with
+    two nodes and a value."""
+    words = line.split()
+    kind = words[0][:1].upper()
+    if kind == "X":
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        if len(nodes) != 5 or not {"w", "l"} <= set(params):
+            return "not a device with four nodes, a model, w and l"
+        bad = [k for k, v in params.items() if not _VALUE.fullmatch(v)]
+        return f"device parameter {bad[0]} is not a value" if bad else ""
+    if kind in "RC":
+        if len(words) != 4 or not _VALUE.fullmatch(words[3]):
+            return f"not {'a resistor' if kind == 'R' else 'a capacitor'} with two nodes and a value"
+        return ""
+    return "not a device, resistor or capacitor"
 
 
 def _read_subckt(path, cell_name):
-    """Ports and element lines of one subckt ('+' joined, comments dropped)."""
-    lines = netlist._lines(Path(path).read_text())
+    """Ports and element lines of one subckt ('+' joined, comments dropped).
+    ExtractError when the file is missing, holds no .subckt cell_name up to
+    its .ends, no device, or a line that is not a device, R or C."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"no netlist {path}")
+    lines = netlist._lines(path.read_text(errors="replace"))
     start = next((i for i, l in enumerate(lines)
                   if l.split()[:2] == [".subckt", cell_name]), None)
     if start is None:
@@ -70,7 +125,14 @@ def _read_subckt(path, cell_name):
     end = next((i for i in range(start, len(lines)) if lines[i].split()[0] == ".ends"), None)
     if end is None:
         raise ExtractError(f"{path}: .subckt {cell_name} has no .ends")
-    return lines[start].split()[2:], lines[start + 1:end]
+    body = lines[start + 1:end]
+    for line in body:
+        why = _element_problem(line)
+        if why:
+            raise ExtractError(f"{path}: line {line!r} is {why}")
+    if not any(l[0] in "Xx" for l in body):
+        raise ExtractError(f"{path}: .subckt {cell_name} holds no device")
+    return lines[start].split()[2:], body
 
 
 def _check_ports(found, port_order, cell_name):
@@ -175,7 +237,8 @@ def extract(gds_path, cell_name, port_order, workdir, substrate_net="VSS", tpl=N
     workdir.mkdir(parents=True, exist_ok=True)
     spice_path = workdir / f"{cell_name}.spice"
     lumped, rc = workdir / f"{cell_name}.lumped.spice", workdir / f"{cell_name}.rc.spice"
-    for old in (spice_path, lumped, rc):
+    # an earlier run's outputs must not be read as this run's
+    for old in (spice_path, lumped, rc, workdir / f"{cell_name}.ext", workdir / "magic.log"):
         old.unlink(missing_ok=True)
     args = workdir / "args.tcl"
     args.write_text(_tcl_args(gds_path=gds_path, cell_name=cell_name, workdir=workdir,
@@ -185,15 +248,30 @@ def extract(gds_path, cell_name, port_order, workdir, substrate_net="VSS", tpl=N
     t0 = time.monotonic()
     _run_magic(args, workdir)
     (workdir / "runtime_s.txt").write_text(f"{time.monotonic() - t0:.2f}\n")
-    sub = _substrate_net(workdir / f"{cell_name}.ext")
+    spice_path.write_text(_read_outputs(workdir, cell_name, port_order, substrate_net))
+    return spice_path
+
+
+def _read_outputs(workdir, cell_name, port_order, substrate_net):
+    """The joined subckt (_join) of what Magic wrote in workdir: the top
+    cell's .ext (its substrate on substrate_net, as many device records as
+    the netlists have devices), the lumped and the RC netlist
+    (_read_subckt). ExtractError when any is missing, cut short or
+    garbled so that it cannot be read, or they disagree."""
+    workdir = Path(workdir)
+    sub, ext_devices = _read_ext(workdir / f"{cell_name}.ext")
     if sub != substrate_net:
         raise ExtractError(f"{cell_name}: substrate came out as {sub!r}, not tied to "
                            f"{substrate_net!r} by a substrate contact")
+    lumped, rc = workdir / f"{cell_name}.lumped.spice", workdir / f"{cell_name}.rc.spice"
     for out in (lumped, rc):
         if not out.is_file():
             raise ExtractError(f"magic wrote no {out}")
-    spice_path.write_text(_join(lumped, rc, cell_name, list(port_order)))
-    return spice_path
+    devices = sum(l[0] in "Xx" for l in _read_subckt(lumped, cell_name)[1])
+    if devices != ext_devices:
+        raise ExtractError(f"{cell_name}: {lumped.name} has {devices} devices, "
+                           f"{cell_name}.ext {ext_devices} device records")
+    return _join(lumped, rc, cell_name, list(port_order))
 
 
 def _orientations(cdl_dev, ext_dev, net):
@@ -268,24 +346,3 @@ def _lay_onto(spice_path, cell_name, cdl_path, tpl):
 def internal_nets(spice_path, cell_name, cdl_path, tpl=None):
     """The hand CDL's internal nets -> nodes of the extracted subckt (_lay_onto)."""
     return _lay_onto(spice_path, cell_name, cdl_path, tpl)[0]
-
-
-def with_gate_port(spice_path, cell_name, cdl_path, devices, port, out_path, tpl=None):
-    """A copy of the extracted subckt in which the CDL's `devices` take their
-    gate from a new port `port` (their gate node keeps its wires and C), so a
-    bench can drive those gates apart from the pin they share with others."""
-    mapped = _lay_onto(spice_path, cell_name, cdl_path, tpl)[1]
-    missing = sorted(set(devices) - set(mapped))
-    if missing:
-        raise ExtractError(f"{cell_name}: no devices {missing} in the CDL")
-    ext_names = {mapped[d] for d in devices}
-    out = []
-    for line in netlist._lines(Path(spice_path).read_text()):
-        words = line.split()
-        if words[0] == ".subckt" and words[1] == cell_name:
-            words.append(port)
-        elif words[0] in ext_names:
-            words[2] = port
-        out.append(" ".join(words))
-    Path(out_path).write_text("\n".join(out) + "\n")
-    return Path(out_path)

@@ -29,7 +29,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -218,21 +218,22 @@ def _instance(name, ports, cell, nets):
 
 
 def _load(parts):
-    """(netlist text of every cell of the chain, cell -> port list)."""
+    """(netlist text of every cell of the chain, cell -> port list). The deck
+    holds one subckt of a name: parts of one cell may differ only in the
+    phases their pins take (phase_pins), each checked against the ports."""
     texts, ports, seen = [], {}, {}
     for p in parts:
-        if p.cell in seen:
-            if seen[p.cell] != p:
-                raise SimError(f"two different parts of cell {p.cell} in one chain")
-            continue
-        path = Path(p.netlist)
-        if not path.is_file():
-            raise SimError(f"netlist {path} not found")
-        text = path.read_text()
-        ports[p.cell] = subckt_ports(text, p.cell)
+        unwired = replace(p, phase_pins=())
+        if seen.setdefault(p.cell, unwired) != unwired:
+            raise SimError(f"two parts of cell {p.cell} in one chain differ in more than their phase pins")
+        if p.cell not in ports:
+            path = Path(p.netlist)
+            if not path.is_file():
+                raise SimError(f"netlist {path} not found")
+            text = path.read_text()
+            ports[p.cell] = subckt_ports(text, p.cell)
+            texts.append(text)
         _check_ports(ports[p.cell], p)
-        texts.append(text)
-        seen[p.cell] = p
     return "\n".join(texts), ports
 
 
@@ -341,23 +342,17 @@ def _bench_sources(clock, bits, t_stop, tpl, parts, n_inst, fanout=None, driver=
     return lines, sources
 
 
-def stage_phases(p, k, count, rewire=None):
-    """pin -> phase index of stage k; `rewire` {pin: offset} overrides the part's offsets."""
-    offsets = dict(p.phase_pins)
-    unknown = set(rewire or {}) - set(offsets)
-    if unknown:
-        raise SimError(f"{p.cell}: rewire names pins it has not as phases: {sorted(unknown)}")
-    offsets.update(rewire or {})
-    return {pin: (k + off) % count for pin, off in offsets.items()}
+def stage_phases(p, k, count):
+    """pin -> phase index of stage k (the part's offsets from phase k)."""
+    return {pin: (k + off) % count for pin, off in p.phase_pins}
 
 
-def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None, loads=None):
+def _stages(parts, ports, count, n_inst, tapped=(), fanout=None, loads=None):
     """Instances XS0..XS{n_inst-1}; each phase pin behind its own ammeter, and
     the A/AB/Y/YB pins of the `tapped` stages behind ammeters VIA{k}/VIAB{k}
-    (into the stage) and VOY{k}/VOYB{k} (out of it). rewire {k: {pin: offset}}
-    wires stage k's pins to other phases; fanout {k: n} puts n more inputs of
-    stage k's cell on its A/AB, each with one stage of load behind it, powered
-    straight from the phases; loads {k: {"Y": fF, "YB": fF}} puts capacitors
+    (into the stage) and VOY{k}/VOYB{k} (out of it). fanout {k: n} puts n more
+    inputs of stage k's cell on its A/AB, each with one stage of load behind it,
+    powered straight from the phases; loads {k: {"Y": fF, "YB": fF}} puts capacitors
     to ground on stage k's output nets."""
     lines = []
     for k in range(n_inst):
@@ -371,7 +366,7 @@ def _stages(parts, ports, count, n_inst, tapped=(), rewire=None, fanout=None, lo
             for pin, net in (("Y", f"a{k + 1}"), ("YB", f"ab{k + 1}")):
                 nets[pin] = f"{net}_o"
                 lines.append(f"VO{pin}{k} {net}_o {net} 0")
-        for pin, j in stage_phases(p, k, count, (rewire or {}).get(k)).items():
+        for pin, j in stage_phases(p, k, count).items():
             nets[pin] = f"s{k}_{pin.lower()}"
             lines.append(f"VM{k}_{pin.lower()} p{j} {nets[pin]} 0")
         lines.append(_instance(f"XS{k}", ports[p.cell], p.cell, nets))
@@ -392,13 +387,13 @@ def _unmetered(p, k, ins, outs, ports, count, name):
     return _instance(name, ports[p.cell], p.cell, nets)
 
 
-def _power_lets(parts, stages, count, sources, rewire=None):
+def _power_lets(parts, stages, count, sources):
     """pw{k}: the power stage k takes from its phase pins; pall: what every
     source of the bench delivers."""
     out = []
     for k in stages:
         terms = [f"v(p{j})*i(vm{k}_{pin.lower()})"
-                 for pin, j in stage_phases(_part(parts, k), k, count, (rewire or {}).get(k)).items()]
+                 for pin, j in stage_phases(_part(parts, k), k, count).items()]
         out.append(f"let pw{k} = " + " + ".join(terms))
     out.append("let pall = " + " + ".join(f"-v({node})*i({name.lower()})" for name, node in sources))
     return out
@@ -412,6 +407,9 @@ def _control(lets, vectors):
 
 ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
+WRDATA = re.compile(r"^wrdata out\.txt (.*)$", re.M)
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.M)   # the log: points the run wrote
+DONE = re.compile(r"^ngspice-\S+ done$")                          # the log's last line after quit
 
 
 def _scaled_step(deck, scale):
@@ -427,8 +425,8 @@ def _run(workdir, deck_lines, netlist_text, tpl=None):
     early (ngspice exits 0 with the data up to there when a breakpoint lands a
     rounding error from a step: "Timestep too small") is run again at each
     max step of sim.max_step_retry_scales, the last log kept; still stopped,
-    it is an error, never a short waveform, and so is a waveform that ends
-    before the deck's stop time, whatever the log says."""
+    it is an error, never a short waveform, and so is every output
+    _read_output cannot take whatever the log says."""
     workdir = Path(workdir)
     env = kit.spice_env(workdir)
     (workdir / "cell.sp").write_text(kit_netlist(netlist_text))
@@ -446,18 +444,71 @@ def _run(workdir, deck_lines, netlist_text, tpl=None):
         text = (workdir / "ngspice.log").read_text(errors="replace")
         if not ABORTED.search(text):
             break
+    return _read_output(workdir, deck, rc)
+
+
+def _ends_a_line(path):
+    """Whether the file's last byte ends a line."""
+    with open(path, "rb") as fh:
+        if fh.seek(0, os.SEEK_END) == 0:
+            return False
+        fh.seek(-1, os.SEEK_END)
+        return fh.read(1) == b"\n"
+
+
+def _read_output(workdir, deck, rc):
+    """The wrdata vectors {name: values} of the ngspice run of `deck` in
+    workdir that exited with `rc`, from its log (ngspice.log) and its data
+    (out.txt). SimError, naming the run, unless the log is whole (its last
+    line ngspice's 'done', no error, no abort, one count of data rows) and
+    the data is exactly the deck's: its vectors in its order under `time`,
+    every line read, every value finite, time from 0 never going back and
+    reaching the deck's stop time, as many rows as the log counts. Past the
+    end of a short waveform every read would be its last value."""
+    workdir = Path(workdir)
+    log, out = workdir / "ngspice.log", workdir / "out.txt"
+    if not log.is_file():
+        raise SimError(f"ngspice in {workdir} left no log")
+    text = log.read_text(errors="replace")
     if rc != 0 or not out.exists() or re.search(r"^\s*Error", text, re.M) or ABORTED.search(text):
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"ngspice failed in {workdir} (rc={rc}):\n{tail}")
+    lines = text.rstrip().splitlines()
+    if not lines or not DONE.match(lines[-1].strip()):
+        raise SimError(f"ngspice log {log} is cut short: its last line is not ngspice's 'done'")
+    rows = DATA_ROWS.findall(text)
+    if len(rows) != 1:
+        raise SimError(f"ngspice log {log} counts data rows {len(rows)} times, not once")
+    vectors = WRDATA.findall(deck)
+    if len(vectors) != 1:
+        raise SimError(f"deck of {workdir} writes out.txt {len(vectors)} times, not once")
+    if not _ends_a_line(out):   # wrdata ends every row
+        raise SimError(f"{out} is cut short inside its last line")
     with open(out) as fh:
-        names = fh.readline().split()
-    data = np.loadtxt(out, skiprows=1, ndmin=2)
-    w = {name.lower(): data[:, i] for i, name in enumerate(names)}
+        names = [n.lower() for n in fh.readline().split()]
+    want = ["time"] + vectors[0].lower().split()
+    if names != want:
+        i = next(i for i in range(max(len(names), len(want))) if names[i:i + 1] != want[i:i + 1])
+        raise SimError(f"{out}: its header's column {i} is {(names[i:i + 1] or ['missing'])[0]}, "
+                       f"the deck's {(want[i:i + 1] or ['none'])[0]}")
+    try:
+        data = np.loadtxt(out, skiprows=1, ndmin=2)
+    except ValueError as err:
+        raise SimError(f"{out}: a line cannot be read ({err})") from None
+    if data.shape[1] != len(names) or not len(data):
+        raise SimError(f"{out}: {data.shape[0]} rows of {data.shape[1]} values, not rows of {len(names)}")
+    if not np.isfinite(data).all():
+        raise SimError(f"{out}: {int((~np.isfinite(data)).sum())} values are not finite numbers")
+    w = {name: data[:, i] for i, name in enumerate(names)}
+    t = w["time"]
+    if t[0] != 0.0 or (np.diff(t) < 0).any():
+        raise SimError(f"{out}: time does not run forward from 0 (starts at {t[0]:g} s)")
     # a waveform cut short is never read: past its end every read is its last value
     t_stop = float(TRAN.search(deck).group(2))
-    ends = float(w["time"][-1]) if "time" in w and len(w["time"]) else -1.0
-    if ends < t_stop * (1 - 1e-6):
-        raise SimError(f"ngspice in {workdir}: the waveform ends at {ends:g} s, the deck stops at {t_stop:g} s")
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise SimError(f"ngspice in {workdir}: the waveform ends at {t[-1]:g} s, the deck stops at {t_stop:g} s")
+    if len(t) != int(rows[0]):
+        raise SimError(f"{out} holds {len(t)} rows, its log {log} counts {rows[0]}")
     return w
 
 
@@ -563,11 +614,11 @@ def _decide(y, yb, vphi, sim):
 # --------------------------------------------------------------------------
 # 1. chain
 
-def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire=None, fanout=None,
+def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, fanout=None,
           temp_c=None, loads=None, tapped=(), driver=None, step_frac=None):
     """Chain of n_stages counted stages (+1 terminator), stage k = parts[k % len],
-    fed with `bits` repeated, at `temp_c` (None: ngspice's default). rewire,
-    fanout, loads and tapped as _stages; driver as _driver's shift_t and
+    fed with `bits` repeated, at `temp_c` (None: ngspice's default). fanout,
+    loads and tapped as _stages; driver as _driver's shift_t and
     pulldown_t; step_frac as _header's (sim.verdict_max_step_frac where only
     levels and times are judged).
 
@@ -629,11 +680,11 @@ def chain(parts, corner, t_ns, vphi_v, bits, n_stages, workdir, tpl=None, rewire
                + [f"pw{k}" for k in inner] + [f"pt{k}" for k in tapped] + ["pall"]
                + [f"v(p{j})" for j in range(clock.count)] + amps)
     src_lines, sources = _bench_sources(clock, bits, t_stop, tpl, parts, n_stages + 1, fanout, driver)
-    lets = _power_lets(parts, sorted(set(inner) | set(tapped)), clock.count, sources, rewire)
+    lets = _power_lets(parts, sorted(set(inner) | set(tapped)), clock.count, sources)
     lets += [f"let pt{k} = pw{k} + v(a{k})*i(via{k}) + v(ab{k})*i(viab{k})"
              f" - v(a{k + 1})*i(voy{k}) - v(ab{k + 1})*i(voyb{k})" for k in tapped]
     deck = (_header(corner, tpl, clock, t_stop, step_frac, temp_c=temp_c) + src_lines
-            + _stages(parts, ports, clock.count, n_stages + 1, tapped, rewire, fanout, loads)
+            + _stages(parts, ports, clock.count, n_stages + 1, tapped, fanout, loads)
             + _control(lets, vectors))
     w = _by_node(_run(workdir, deck, text, tpl))
 
@@ -919,12 +970,28 @@ def verilog_bits(models, cells, bits, n_stages, t_ns, workdir, tpl=None):
     (workdir / "vvp.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise SimError(f"vvp failed in {workdir}:\n{run.stderr}")
-    seqs = [[None] * len(bits) for _ in range(n_stages)]
-    for line in run.stdout.splitlines():
-        tok = line.split()
-        if tok[:1] == ["S"]:
-            k, n, y, yb = int(tok[1]), int(tok[2]), tok[3], tok[4]
-            seqs[k][n] = {("1", "0"): 1, ("0", "1"): 0}.get((y, yb))
+    return _read_samples(run.stdout, n_stages, len(bits), workdir)
+
+
+def _read_samples(text, n_stages, n_bits, workdir):
+    """Per-stage bits of vvp's "S k n y yb" lines: every sample printed once,
+    every other line vvp's own $finish notice (a garbled or missing line is
+    an error, never a bit); a rail pair that is not 1/0 or 0/1 is None."""
+    seqs = [[None] * n_bits for _ in range(n_stages)]
+    seen = set()
+    for line in text.splitlines():
+        m = re.fullmatch(r"S (\d+) (\d+) ([01xz]) ([01xz])", line.strip())
+        if not m:
+            if re.search(r"\$finish called at \d+", line):
+                continue
+            raise SimError(f"vvp in {workdir}: unparsed line {line!r}")
+        k, n = int(m[1]), int(m[2])
+        if k >= n_stages or n >= n_bits or (k, n) in seen:
+            raise SimError(f"vvp in {workdir}: sample {k} {n} out of place or twice")
+        seen.add((k, n))
+        seqs[k][n] = {("1", "0"): 1, ("0", "1"): 0}.get((m[3], m[4]))
+    if len(seen) != n_stages * n_bits:
+        raise SimError(f"vvp in {workdir}: {len(seen)} samples of {n_stages * n_bits}")
     return seqs
 
 

@@ -16,9 +16,10 @@ gives (as the old scan stopped below an all-legal candidate: the result is
 the same as running every sequence out). simulate.cores() runs go at once,
 the runs the committed claims and edges stand on first (`hints`: they only
 order the runs, the search decides), then the likeliest claim. A run that
-could not be made (an ngspice error) is no verdict: nothing is written then. The edges (`needed`)
-are the failing runs that show the claims are the rule's choice; CI runs each
-again and it must fail (`edge_faults`).
+could not be made (an ngspice error) is no verdict, neither legal nor
+failing: no run starts after it and nothing is written. The edges
+(`needed`) are the failing runs that show the claims are the rule's choice;
+CI runs each again and it must fail, an error being no failure (`edge_faults`).
 """
 import argparse
 import json
@@ -37,9 +38,12 @@ class SupplyError(RuntimeError):
 
 
 def problems(run, tpl):
-    """Stated figures a chain result misses (empty: legal)."""
+    """Stated figures a chain result misses (empty: legal). A run that could
+    not be made (run_one's {"error": ...}) misses nothing and meets nothing:
+    SupplyError, never a failure."""
     if "error" in run:
-        return [run["error"]]
+        where = edge_id(run) if all(k in run for k in EDGE_KEYS) else "a chain run"
+        raise SupplyError(f"{where} could not be made, no verdict: {run['error']}")
     spec, vphi = tpl["sim"]["full_swing"], run["vphi_v"]
     out = []
     if not run["logic_ok"]:
@@ -66,7 +70,8 @@ def runs_of(tpl):
 def run_one(tpl, p, corner, temp_c, t_ns, vphi, workroot):
     """One chain of Part p, a verdict bench (sim.verdict_max_step_frac); its
     result with cell, corner, temperature, T and vphi (an error as
-    {"error": ...}: `problems` names it, `edge_faults` refuses it)."""
+    {"error": ...}: no verdict; `problems` raises on it, `edge_faults` and
+    `settle` name it)."""
     sim = tpl["sim"]
     try:
         res = simulate.chain([p], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
@@ -78,7 +83,8 @@ def run_one(tpl, p, corner, temp_c, t_ns, vphi, workroot):
 
 
 def first_failure(runs, tpl):
-    """The first run of a sequence that misses a figure, or None."""
+    """The first run of a sequence that misses a figure, or None (an error
+    in the sequence raises: problems)."""
     return next((r for r in runs if problems(r, tpl)), None)
 
 
@@ -131,11 +137,12 @@ def search(tpl, parts, workroot, first=frozenset()):
     highest of those, the likeliest failure of its sequences (runs_of order).
     A sequence stops at a failure, or when its candidate is beaten: as the
     old scan stopped below an all-legal candidate, every run left out could
-    not change the claims."""
+    not change the claims. A run that could not be made is recorded as
+    made but settles nothing: no run starts after it (settle names it)."""
     sim, order = tpl["sim"], runs_of(tpl)
     todo = {(t, v, c, i) for t in sim["temperatures_c"] for v in sim["sweep"]["vphi_v"] for c in sorted(parts)
             for i in range(len(order))}
-    board, made, running = Board(tpl), defaultdict(dict), {}
+    board, made, running, broken = Board(tpl), defaultdict(dict), {}, []
 
     def rank(task):
         t, v, c, i = task
@@ -143,7 +150,7 @@ def search(tpl, parts, workroot, first=frozenset()):
 
     with ThreadPoolExecutor(max_workers=simulate.cores()) as pool:
         while True:
-            ready = sorted((k for k in todo if board.open(k[:3])), key=rank)
+            ready = [] if broken else sorted((k for k in todo if board.open(k[:3])), key=rank)
             for task in ready[:simulate.cores() - len(running)]:
                 todo.discard(task)
                 t, v, c, i = task
@@ -156,7 +163,9 @@ def search(tpl, parts, workroot, first=frozenset()):
                 task = running.pop(future)
                 seq = task[:3]
                 made[seq][task[3]] = future.result()
-                if board.open(seq) and problems(made[seq][task[3]], tpl):
+                if "error" in made[seq][task[3]]:
+                    broken.append(task)   # no verdict: neither legal nor failed
+                elif board.open(seq) and problems(made[seq][task[3]], tpl):
                     board.record(seq, False)
                 elif board.open(seq) and len(made[seq]) == len(order):
                     board.record(seq, True)
@@ -252,7 +261,8 @@ def edge_faults(tpl, runs):
 
 
 def settle(tpl, seqs):
-    """(claims, edges) of a search; SupplyError if any run could not be made."""
+    """(claims, edges) of a search; SupplyError naming every run that could
+    not be made, if any (no claim rests on a search that met one)."""
     errors = [r for made in seqs.values() for r in made if "error" in r]
     if errors:
         raise SupplyError("; ".join(f"{edge_id(r)}: {r['error']}" for r in errors))
@@ -276,7 +286,8 @@ def main(argv=None):
         runs = [r for made in seqs.values() for r in made]
         (work / "runs.json").write_text(json.dumps(runs, indent=1, default=str))
         for r in runs:
-            print(edge_id(r), r.get("peak_boot_v"), "; ".join(problems(r, tpl)) or "ok")
+            verdict = f"could not run: {r['error']}" if "error" in r else "; ".join(problems(r, tpl)) or "ok"
+            print(edge_id(r), r.get("peak_boot_v"), verdict)
         found, edges = settle(tpl, seqs)
     except kit.NoKit as err:
         print(err, file=sys.stderr)

@@ -304,6 +304,10 @@ SCHEMA = {
             "boosted_over_vphi_min": pos,
             "low_max_v": pos,
         },
+        "targets": {
+            "n_high_over_vphi_min": pos,
+            "low_max_v": pos,
+        },
         "t_ns": listof(pos),
         "kit_reference": {
             "cell": text,
@@ -321,7 +325,6 @@ SCHEMA = {
         },
         "wrong_phase": {
             "stage": nonneg_int,
-            "rewire": mapping_of(nonneg_int),
         },
         "fanout": {
             "stage": nonneg_int,

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import pytest
 
+import gaps
 import timing
 from nrerl import build, kit, per_bit, simulate
 from nrerl.characterize import side_by_side
@@ -38,6 +39,8 @@ def pytest_configure(config):
             config.option.testrunuid = config.nrerl_run
     config.nrerl_niced = False
     config.nrerl_t0 = time.time()
+    config.nrerl_misses = []
+    config.addinivalue_line("markers", "gap(row): a listed miss of GAPS.md row `row` (tests/gaps.py)")
     _CONFIG[:] = [config]
     timing.install_shim(run_root(config))
 
@@ -63,6 +66,17 @@ def pytest_runtest_setup(item):
         item.config.nrerl_niced = True
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    report = (yield).get_result()
+    mark = item.get_closest_marker("gap")
+    if mark is None or report.when != "call":
+        return
+    miss = gaps.judge(report, mark.args[0], gaps.GAPS.read_text())
+    if miss:
+        report.user_properties.append(("listed_miss", miss))
+
+
 _CONFIG = []
 
 
@@ -71,6 +85,14 @@ def pytest_runtest_logreport(report):
     config = _CONFIG[0]
     if not getattr(config, "workerinput", None):
         timing.record_test(run_root(config), report)
+        config.nrerl_misses += [v for k, v in report.user_properties if k == "listed_miss"]
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    misses = sorted(config.nrerl_misses)
+    terminalreporter.write_sep("=", f"{len(misses)} listed misses (GAPS.md; not failing CI)")
+    for line in misses:
+        terminalreporter.write_line(line)
 
 
 def pytest_sessionfinish(session):

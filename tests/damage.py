@@ -1,4 +1,5 @@
-"""Damaged copies of a cell layout, so tests can show each check catches what it owns.
+"""Deliberate test bugs: damaged copies of a cell layout, so tests can show
+each check catches what it owns.
 
 Targets are found from the layout's own nets (kit layer names from the
 template, nets named by their pin labels), never from coordinates. Every
@@ -34,7 +35,8 @@ def region(layout, cell_name, tpl, name):
 
 
 def remove_overlapping(layout, cell_name, tpl, layer_name, where):
-    """Copy without the shapes of layer_name that overlap Region `where`: (copy, count removed)."""
+    """Deliberate test bug: a copy without the shapes of layer_name that
+    overlap Region `where`: (copy, count removed)."""
     out, cell = _copy(layout, cell_name)
     shapes = cell.shapes(_layer(out, tpl, layer_name))
     hit = [s for s in shapes.each() if not (kdb.Region(s.polygon) & where).is_empty()]
@@ -44,9 +46,9 @@ def remove_overlapping(layout, cell_name, tpl, layer_name, where):
 
 
 def replace_under_label(layout, cell_name, tpl, metal, label, box):
-    """Copy where the shapes of `metal` under its text `label` are one box
-    (dbu) instead, the label moved to the box's centre so it stays on it:
-    (copy, count removed)."""
+    """Deliberate test bug: a copy where the shapes of `metal` under its text
+    `label` are one box (dbu) instead, the label moved to the box's centre so
+    it stays on it: (copy, count removed)."""
     def only_label(ly):
         texts = [s for s in _cell(ly, cell_name).shapes(_layer(ly, tpl, f"{metal}.text")).each()
                  if s.is_text() and s.text_string == label]
@@ -62,7 +64,8 @@ def replace_under_label(layout, cell_name, tpl, metal, label, box):
 
 
 def swap_labels(layout, cell_name, tpl, a, b):
-    """Copy with the pin labels a and b exchanged on every label layer: (copy, count changed)."""
+    """Deliberate test bug: a copy with the pin labels a and b exchanged on
+    every label layer: (copy, count changed)."""
     out, cell = _copy(layout, cell_name)
     other = {a: b, b: a}
     changed = 0
@@ -114,7 +117,8 @@ def closest_pair(layout, cell_name, tpl, layer_name):
 
 
 def squeeze(layout, cell_name, tpl, layer_name, gap_um):
-    """Copy where the closest two nets on layer_name are left gap_um apart.
+    """Deliberate test bug: a copy where the closest two nets on layer_name
+    are left gap_um apart.
 
     A box is added to the first net's shape, grown across the space towards
     the second. Returns (copy, net a, net b, added box in dbu).

@@ -739,6 +739,50 @@ def test_bracket_run_that_cannot_be_made_raises_on_the_bench(request, tpl, tmp_p
         compare.cap_bracket(tpl, keys, runs, 0.7, 0.1, "broken")
 
 
+FAKE_NGSPICE_COPY = """#!/bin/sh
+# DELIBERATE TEST BUG (tests/test_bench2.py): an ngspice that makes no run.
+# It copies a saved log, garbled by the test, to the log named after -o
+# (none when the test removed it) and exits 0.
+{copy}
+exit 0
+"""
+# a saved log of the bench (its tables run at the nominal T) as ngspice.log
+NGSPICE_LOG_GARBLES = {
+    "the log removed": None,
+    "the log cut short": lambda text: text[:len(text) // 2],
+    "a measurement's value changed": lambda text: re.sub(r"^(e_bench\s+=\s+\d\.\d\d\d)\d", r"\1X", text, count=1,
+                                                         flags=re.M),
+}
+
+
+@pytest.mark.parametrize("garble", NGSPICE_LOG_GARBLES)
+def test_ngspice_log_garbled_raises(request, tpl, load_tables, tmp_path, monkeypatch, garble):
+    """measure.run on a real ngspice log of this run: whole, every measurement
+    reads; removed, cut short or with one value changed, a measurement the
+    bench asks for raises (a changed value is unread, never another number)."""
+    cell, t_ns = tpl["views"]["liberty"]["load_cell"], tpl["views"]["nominal_t_ns"]
+    saved = shared_dir(request.config, "bench2-tables") / cell / f"D_{measure._tag(t_ns, {})}" / "ngspice.log"
+    text = saved.read_text()
+    clean = measure.parse_log(text)
+    assert "e_bench" in clean
+    edit = NGSPICE_LOG_GARBLES[garble]
+    copy = ""
+    if edit:
+        bad = edit(text)
+        assert bad != text
+        (tmp_path / "saved.log").write_text(bad)
+        copy = f'cp "{tmp_path / "saved.log"}" "$4"'
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(FAKE_NGSPICE_COPY.format(copy=copy))
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    (tmp_path / "run").mkdir()
+    with pytest.raises(measure.MeasureError):
+        res = measure.run("* bench2 deck\n", tmp_path / "run", {})
+        [res[name] for name in clean]
+
+
 def test_bracket_run_without_its_netlist_raises(request, tpl):
     cell = tpl["views"]["liberty"]["load_cell"]
     pt = copy.copy(nominal_point(request, tpl, "no-netlist"))

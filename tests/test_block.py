@@ -18,13 +18,15 @@ import os
 import re
 import subprocess
 
+import klayout.db as kdb
 import pytest
 
 from bench2 import chain as bench2_chain
 from nrerl import template as tmpl
 from nrerl import views
 
-from conftest import RUNS, block_make, block_run, shared, shared_dir
+import patches
+from conftest import RUNS, block_run, shared, shared_dir
 
 TPL = tmpl.load()
 BLOCK = tmpl.ROOT / "block"
@@ -45,6 +47,8 @@ def _block_module(name):
 
 sta_arc = _block_module("sta_arc")
 spec = _block_module("spec")
+sta_pairs = _block_module("sta_pairs")
+signoff = _block_module("signoff")
 
 
 def chain_cells(stages):
@@ -228,6 +232,8 @@ def test_sta_times_every_claimed_stage_pair(block, tpl, pvt):
                   if cells[k] in CLAIMED[pvt] and cells[k - 1] not in CLAIMED[pvt] for pin in ("A", "AB"))
     assert sorted(loose) == want
     assert _field(log, "NRERL_STA_SUMMARY", "violated") == 0
+    assert sta_pairs.problems(tpl, log, pvt, len(cells)) == []
+    assert _signoff(block, f"sta_pairs_{pvt}.txt").splitlines()[-1] == "STA met"
 
 
 @pytest.mark.parametrize("pvt", PVTS)
@@ -269,8 +275,8 @@ def test_signoff_constraints_are_the_template(block, tpl, pvt):
 
 
 def _one_digit_more(sdc, pattern):
-    """The SDC with the first number the pattern's group 1 holds one printed
-    digit (1e-4) larger: just past what the template says."""
+    """Deliberate test bug: the SDC with the first number the pattern's group
+    1 holds one printed digit (1e-4) larger: just past what the template says."""
     m = re.search(pattern, sdc, re.M)
     assert m, pattern
     value = float(m[1]) + 1e-4
@@ -315,19 +321,44 @@ def test_spec_catches_a_wrong_corner_rc_pair(block, tpl):
 
 # ---------------------------------------------------------------- power
 
-def sta_energies_fj(log, t_ns):
-    """{stage: report_power total x the phase period (fJ per cycle)} of our stages."""
-    body = log.split("NRERL_POWER_BEGIN", 1)[1].split("NRERL_POWER_END", 1)[0]
+def sta_energies_fj(log, t_ns, stages):
+    """{stage: report_power total x the phase period (fJ per cycle)} of the
+    given stages; a missing section, JSON STA did not print whole or a
+    stage it left out raises."""
+    m = re.search(r"^NRERL_POWER_BEGIN\n(.*?)^NRERL_POWER_END$", log, re.M | re.S)
+    if not m:
+        raise sta_pairs.StaLogError("STA log: no NRERL_POWER section")
+    try:
+        got = {int(p["name"].removeprefix("u_nrerl")): float(p["total"]) for p in json.loads(m[1])}
+    except (ValueError, KeyError, TypeError) as err:
+        raise sta_pairs.StaLogError(f"STA log: report_power JSON not read: {err}") from None
+    missing = sorted(set(stages) - set(got))
+    if missing:
+        raise sta_pairs.StaLogError(f"STA log: report_power lacks stages {missing}")
     period_ns = t_ns * sum(TPL["phases"][k] for k in ("rise_t", "high_t", "fall_t", "low_t"))
-    return {int(p["name"].removeprefix("u_nrerl")): p["total"] * period_ns * 1e6 for p in json.loads(body)}
+    return {k: got[k] * period_ns * 1e6 for k in stages}
 
 
-def wire_loads_ff(log):
-    """{stage: {"Y": fF, "YB": fF}}: the routed wire capacitance STA read (SPEF) on each output."""
+NET = re.compile(r"^NRERL_NET_BEGIN u_nrerl(\d+)/(\w+)\n(.*?)^NRERL_NET_END$", re.M | re.S)
+WIRE_CAP = re.compile(r"^ Wire capacitance: ([0-9]+\.[0-9]+(?:e[-+]?[0-9]+)?)$", re.M)
+
+
+def wire_loads_ff(log, cells):
+    """{stage: {"Y": fF, "YB": fF}}: the routed wire capacitance STA read
+    (SPEF) on every output of every stage of cells; one missing, or a
+    section without exactly one number on its Wire capacitance line, raises."""
     out = {}
-    for m in re.finditer(r"^NRERL_NET_BEGIN u_nrerl(\d+)/(\w+)\n.*?^ Wire capacitance: ([0-9.eE+-]+)$", log,
-                         re.M | re.S):
-        out.setdefault(int(m[1]), {})[m[2]] = float(m[3]) * 1e3
+    for m in NET.finditer(log):
+        wire = WIRE_CAP.findall(m[3])
+        if len(wire) != 1:
+            raise sta_pairs.StaLogError(f"STA log: report_net of u_nrerl{m[1]}/{m[2]}: {len(wire)} wire capacitances")
+        if m[2] in out.get(int(m[1]), {}):
+            raise sta_pairs.StaLogError(f"STA log: two report_net sections of u_nrerl{m[1]}/{m[2]}")
+        out.setdefault(int(m[1]), {})[m[2]] = float(wire[0]) * 1e3
+    missing = [f"u_nrerl{k}/{pin}" for k, cell in enumerate(cells) for pin in TPL["cells"][cell]["outputs"]
+               if pin not in out.get(k, {})]
+    if missing:
+        raise sta_pairs.StaLogError(f"STA log: no wire capacitance of {', '.join(missing)}")
     return out
 
 
@@ -352,14 +383,14 @@ def test_block_power_against_the_chain(request, block, tpl, pvt):
     key = f"block-chain-{block[3]}-{pvt}"
 
     def run():
-        return bench2_chain.stage_energies(tpl, cells, wire_loads_ff(log), pvt_entry["corner"], pvt_entry["temp_c"],
-                                           t_ns, vphi, tpl["sim"]["bits"], shared_dir(request.config, key))
+        return bench2_chain.stage_energies(tpl, cells, wire_loads_ff(log, cells[:stages]), pvt_entry["corner"],
+                                           pvt_entry["temp_c"], t_ns, vphi, tpl["sim"]["bits"],
+                                           shared_dir(request.config, key))
     bench = shared(request.config, key, run)
     assert bench["logic_ok"]
-    sta = sta_energies_fj(log, t_ns)
     edge = tpl["sim"]["edge_stages"]
     inner = range(edge, stages - edge)
-    assert set(inner) <= set(sta)
+    sta = sta_energies_fj(log, t_ns, inner)
     got, want = sum(sta[k] for k in inner), sum(bench["stage_fj"][k] for k in inner)
     assert power_miss(got, want, tpl["block"]["power_rel_tol"]) is None, (got, want)
 
@@ -372,6 +403,233 @@ def test_power_gate_bites(tpl):
     assert power_miss(e * (1 + tol), e, tol) is None and power_miss(e * (1 - tol), e, tol) is None
     assert power_miss(e * (1 + tol + step), e, tol) and power_miss(e * (1 - tol - step), e, tol)
     assert power_miss(2 * e, e, tol) and power_miss(e / 2, e, tol)
+
+
+# ---------------------------------------------------------------- tool output garbled
+
+# Each reader of the sign-off on the tool output the first run made, with the
+# part it reads removed, cut short, or one line of it changed: each raises,
+# never a verdict. Every edit below is a deliberate test bug on a copy.
+
+def cut_in(text, marker):
+    """The text cut short halfway into the first occurrence of marker."""
+    at = text.index(marker)
+    return text[:at + len(marker) // 2]
+
+
+def without(text, pattern):
+    """The text without the (multi-line) matches of pattern."""
+    out, n = re.subn(pattern, "", text, flags=re.M | re.S)
+    assert n, pattern
+    return out
+
+
+def changed(text, pattern, new):
+    """The text with the first match of pattern's group 1 replaced by new."""
+    m = re.search(pattern, text, re.M)
+    assert m, pattern
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+def _timed_nothing(log):
+    """The log as a run that found no path would print it: every slack NONE, the summary's counts 0."""
+    log = re.sub(r"^(NRERL_PAIR .*) setup=\S+ hold=\S+$", r"\1 setup=NONE hold=NONE", log, flags=re.M)
+    return re.sub(r"^(NRERL_STA_SUMMARY .*) timed=\d+ violated=\d+ worst_setup=\S* worst_hold=\S*",
+                  r"\1 timed=0 violated=0 worst_setup= worst_hold=", log, flags=re.M)
+
+
+STA_LOG_GARBLES = {
+    "summary removed": lambda log: without(log, r"^NRERL_STA_SUMMARY .*?\n"),
+    "cut short in the summary": lambda log: cut_in(log, "NRERL_STA_SUMMARY"),
+    "a pair's slack changed": lambda log: changed(log, r"^NRERL_PAIR .* setup=-?(\d)", "O"),
+    "a pair line removed": lambda log: without(log, r"^NRERL_PAIR 0 .*?\n"),
+    "the summary's count changed": lambda log: changed(log, r"^NRERL_STA_SUMMARY .* timed=(\d+)", "0"),
+    "nothing timed (timed=0 violated=0)": _timed_nothing,
+}
+
+
+@pytest.mark.parametrize("garble", STA_LOG_GARBLES)
+def test_sta_pairs_garbled_log_raises(first_block, tpl, garble):
+    log = _sta(first_block, PVTS[0])
+    assert sta_pairs.problems(tpl, log, PVTS[0], tpl["block"]["stages"]) == []
+    with pytest.raises(sta_pairs.StaLogError):
+        sta_pairs.problems(tpl, STA_LOG_GARBLES[garble](log), PVTS[0], tpl["block"]["stages"])
+
+
+def test_sta_pairs_tells_a_violation_from_an_error(first_block, tpl):
+    """One claimed pair's setup slack made negative, the summary counting it:
+    a problem (the gate fails), not an error."""
+    log = _sta(first_block, PVTS[0])
+    log = changed(log, r"^NRERL_PAIR \d+ .* setup=(\d[0-9.]*) ", "-0.0010")
+    log = changed(log, r"^NRERL_STA_SUMMARY .* violated=(0) ", "1")
+    found = sta_pairs.problems(tpl, log, PVTS[0], tpl["block"]["stages"])
+    assert len(found) == 1 and "setup slack -0.001 ns" in found[0], found
+
+
+WIRE_GARBLES = {
+    "a stage's report_net removed": lambda log: without(log, r"^NRERL_NET_BEGIN u_nrerl5/YB\n.*?^NRERL_NET_END\n"),
+    "cut short in the report_net sections": lambda log: cut_in(log, "NRERL_NET_BEGIN u_nrerl6/Y\n"),
+    "a wire capacitance changed": lambda log: changed(log, r"^ Wire capacitance: \d+\.\d(\d)", "x"),
+}
+
+
+@pytest.mark.parametrize("garble", WIRE_GARBLES)
+def test_wire_loads_garbled_log_raises(first_block, tpl, garble):
+    cells = chain_cells(tpl["block"]["stages"])
+    log = _sta(first_block, PVTS[0])
+    assert len(wire_loads_ff(log, cells)) == len(cells)
+    with pytest.raises(sta_pairs.StaLogError):
+        wire_loads_ff(WIRE_GARBLES[garble](log), cells)
+
+
+POWER_GARBLES = {
+    "the report_power section removed": lambda log: without(log, r"^NRERL_POWER_BEGIN\n.*?^NRERL_POWER_END\n"),
+    "cut short in the JSON": lambda log: cut_in(log, '"total"'),
+    "a total changed": lambda log: changed(log, r'^  "total": \d(\.)', ","),
+}
+
+
+@pytest.mark.parametrize("garble", POWER_GARBLES)
+def test_sta_energies_garbled_log_raises(first_block, tpl, garble):
+    pvt, stages = POWER_PVTS[0], range(tpl["block"]["stages"])
+    log = _sta(first_block, pvt)
+    assert len(sta_energies_fj(log, min(tpl["sim"]["t_ns"]), stages)) == len(stages)
+    with pytest.raises(sta_pairs.StaLogError):
+        sta_energies_fj(POWER_GARBLES[garble](log), min(tpl["sim"]["t_ns"]), stages)
+
+
+DCALC_GARBLES = {
+    "the report_dcalc section removed": lambda log: without(log, r"^NRERL_STA_ARC_BEGIN .*?^NRERL_STA_ARC_END\n"),
+    "cut short in the delay table": lambda log: cut_in(log, "Delay ="),
+    "a table row changed": lambda log: changed(log, r"^\S+ \| \S+\s+\d+\.\d+(\d)$", "O"),
+    "the delay's last digit changed": lambda log: changed(log, r"^Delay = \S*(\d)$", "?"),
+}
+
+
+@pytest.mark.parametrize("garble", DCALC_GARBLES)
+def test_sta_arc_garbled_log_raises(first_block, garble):
+    log = _sta(first_block, PVTS[0])
+    assert sta_arc.parse_dcalc(log)["delay_ns"] > 0
+    with pytest.raises(sta_arc.StaArcError):
+        sta_arc.parse_dcalc(DCALC_GARBLES[garble](log))
+
+
+# spec.problems' inputs: (which of sdc, STA log, the flow's report log, flow_vars.mk, its garble)
+SPEC_GARBLES = {
+    "SDC removed": (0, lambda sdc: ""),
+    "SDC cut short": (0, lambda sdc: cut_in(sdc, "set_timing_derate -late")),
+    "an SDC line changed": (0, lambda sdc: changed(sdc, r"^create_clock -name nrerl_phi3 (-period)", "-perod")),
+    "STA log's reads removed": (1, lambda log: without(log, r"^NRERL_READ .*?\n")),
+    "STA log cut short in its reads": (1, lambda log: cut_in(log, "NRERL_READ spef")),
+    "an STA log read changed": (1, lambda log: changed(log, r"^NRERL_READ (spef)", "sp3f")),
+    "the report log's RC line removed": (2, lambda rep: without(rep, r"^[^\n]*Reading extraction model file[^\n]*\n")),
+    "the report log cut short": (2, lambda rep: cut_in(rep, "Reading extraction model file")),
+    "the report log's RC line changed": (2, lambda rep: changed(rep, r"extraction (model) file", "modle")),
+    "flow_vars.mk removed": (3, lambda fv: ""),
+    "flow_vars.mk cut short": (3, lambda fv: cut_in(fv, "FLOW_TYP_LIB_FILES")),
+    "a flow_vars.mk line changed": (3, lambda fv: changed(fv, r"^FLOW_NRERL_PHASE_NETS (:=)", "=")),
+}
+
+
+@pytest.mark.parametrize("garble", SPEC_GARBLES)
+def test_spec_garbled_input_raises(first_block, tpl, garble):
+    pvt = PVTS[0]
+    work = first_block[0]
+    texts = [_signoff(first_block, f"signoff_{pvt}.sdc"), _sta(first_block, pvt),
+             (work / "logs" / "ihp-sg13g2" / "nrerl_block" / "base" / "6_report.log").read_text(),
+             (work / "flow_vars.mk").read_text()]
+
+    def check(sdc, log, report, flow_vars):
+        return spec.problems(tpl, sdc, log, report, pvt, spec.read_flow_vars(flow_vars))
+    assert check(*texts) == []
+    which, edit = SPEC_GARBLES[garble]
+    texts[which] = edit(texts[which])
+    with pytest.raises(spec.SpecError):
+        check(*texts)
+
+
+KIT_PIN_DT = TPL["layers"]["Metal1.pin"][1]
+
+
+def _gds_pins(src, out):
+    """(exit code, output) of block/gds_pins.py as the Makefile runs it."""
+    res = subprocess.run(["klayout", "-zz", "-r", str(BLOCK / "gds_pins.py"), "-rd", f"in_gds={src}",
+                          "-rd", f"out_gds={out}", "-rd", f"flow_dt={TPL['block']['flow_pin_datatype']}",
+                          "-rd", f"kit_dt={KIT_PIN_DT}"], capture_output=True, text=True, check=False)
+    return res.returncode, res.stdout + res.stderr
+
+
+def _without_pins(src, dst, datatypes):
+    """Deliberate test bug: a copy of the GDS with its top cell's shapes on these datatypes removed."""
+    layout = kdb.Layout()
+    layout.read(str(src))
+    for i in layout.layer_indexes():
+        if layout.get_info(i).datatype in datatypes:
+            layout.top_cell().shapes(i).clear()
+    layout.write(str(dst))
+
+
+GDS_GARBLES = {
+    "the GDS removed": lambda src, dst: None,
+    "the GDS cut short": lambda src, dst: dst.write_bytes(src.read_bytes()[:src.stat().st_size // 2]),
+    "its pins removed": lambda src, dst: _without_pins(src, dst, {KIT_PIN_DT, TPL["block"]["flow_pin_datatype"]}),
+}
+
+
+@pytest.mark.parametrize("garble", GDS_GARBLES)
+def test_gds_pins_garbled_gds_fails(first_block, tmp_path, garble):
+    """The routed GDS as the kit's LVS reads it: pins there, or the step fails."""
+    src = _results(first_block) / "6_final.gds"
+    code, out = _gds_pins(src, tmp_path / "good.gds")
+    assert code == 0 and re.search(r"^NRERL_GDS_PINS copied=\d+ top_pins=[1-9]\d*$", out, re.M), out
+    bad = tmp_path / "bad_in.gds"
+    GDS_GARBLES[garble](src, bad)
+    code, out = _gds_pins(bad, tmp_path / "bad.gds")
+    assert code != 0 and not (tmp_path / "bad.gds").exists(), out
+
+
+def _sta_run(run, pvt, vcd, folder):
+    """(exit code, output) of block/sta.tcl at pvt on the run's routed block
+    with the VCD given: the run's template.mk exports, the files the log
+    says it read, the flow's variables, as block/Makefile hands them."""
+    reads = spec.reads_of(_sta(run, pvt))
+    flow = spec.read_flow_vars((run[0] / "flow_vars.mk").read_text())
+    exports = dict(re.findall(r"^export (\w+) = (.*)$", (run[0] / "template.mk").read_text(), re.M))
+    env = dict(os.environ, **exports, ODB=str(_results(run) / "6_final.odb"), CORNER=pvt,
+               LIBS=" ".join(f for k, f in reads if k == "liberty"), SPEF=next(f for k, f in reads if k == "spef"),
+               SDCS=" ".join(f for k, f in reads if k == "sdc"), VCD=str(vcd), VCD_SCOPE="block_tb/dut",
+               VCD_END_NS=exports["NRERL_VCD_END_NS"], SDC_OUT=str(folder / "out.sdc"),
+               STA_ARC=exports["NRERL_STA_ARC"], NRERL_CELLS=" ".join(flow["NRERL_CELLS"]),
+               NRERL_PHASE_NETS=" ".join(flow["NRERL_PHASE_NETS"]), NRERL_SITE=flow["NRERL_SITE"][0])
+    res = subprocess.run(["openroad", "-no_init", "-exit", str(BLOCK / "sta.tcl")], env=env,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
+    return res.returncode, res.stdout
+
+
+VCD_GARBLES = {
+    "the VCD removed": (lambda text: None, "couldn't open"),
+    "the VCD cut short": (lambda text: text[:len(text) // 2], "ends at"),
+    "a $var line changed": (lambda text: changed(text, r"^\$var wire 1 \S+ (y) \$end$", "y_nokit"),
+                            "pins without activity"),
+}
+
+
+@pytest.mark.parametrize("garble", VCD_GARBLES)
+def test_sta_garbled_vcd_stops(first_block, tmp_path, garble):
+    """report_power's activity: the VCD the run wrote is read whole (every
+    pin annotated, up to its end); removed, cut short or with a signal
+    renamed, the STA step stops."""
+    pvt = PVTS[0]
+    vcd = first_block[0] / "signoff" / "block.vcd"
+    code, out = _sta_run(first_block, pvt, vcd, tmp_path)
+    assert code == 0 and re.search(r"^unannotated\s+0$", out, re.M) and "NRERL_POWER_BEGIN" in out, out
+    edit, message = VCD_GARBLES[garble]
+    text = edit(vcd.read_text())
+    bad = tmp_path / "bad.vcd"
+    if text is not None:
+        bad.write_text(text)
+    code, out = _sta_run(first_block, pvt, bad, tmp_path)
+    assert code != 0 and message in out and "NRERL_POWER_BEGIN" not in out, out
 
 
 # ---------------------------------------------------------------- odd rows
@@ -446,42 +704,28 @@ def test_stripe_cell_shorts_without_the_fix(stripe_unfixed, tpl):
 
 # ---------------------------------------------------------------- damage
 
-def _swap_pins_in_devices(cdl_text, a, b):
-    """The hand CDL with pins a and b exchanged on every device line of the
-    cell (its .SUBCKT line unchanged): two pins wired the wrong way round."""
-    out = []
-    for line in cdl_text.splitlines():
-        if re.match(r"^M\w*\s", line):
-            line = re.sub(rf"\b({a}|{b})\b", lambda m: b if m.group(1) == a else a, line)
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def test_lvs_catches_swapped_pins(block, tpl):
-    """Damage: PHI_FL and PHI_BL swapped in one cell's CDL -> the block's LVS
-    says mismatch on that cell's stages. (Swapping them on the .SUBCKT line
-    alone is no damage: write_cdl takes the pin order from the same CDL.)
-    Reuses the routed block; the flow must not rerun."""
+    """Damage (a deliberate test bug, patches.swap_device_pins): PHI_FL and
+    PHI_BL swapped on the device lines of one cell in a copy of the block's
+    own LVS schematic (the CDL the lvs step wrote) -> the lvs step's own
+    command (signoff.py lvs, the run's LVS_RUN_MODE) on the routed GDS and
+    that copy says mismatch on that cell's stages."""
     work = block[0]
-    final_gds = _results(block) / "6_final.gds"
-    assert final_gds.is_file(), "the block run left no routed GDS"
-    stamp = final_gds.stat().st_mtime_ns
+    top = spec.read_flow_vars((work / "flow_vars.mk").read_text())["DESIGN_NAME"][0]
+    gds, cdl = work / "signoff" / f"{top}.gds", work / "signoff" / f"{top}.cdl"
+    for path in (gds, cdl):
+        assert path.is_file(), f"{path.name} missing: the run stopped before it (exit {block[1]}):\n{block[2]}"
+    run_mode = re.search(r"^export LVS_RUN_MODE = (\S+)$", (work / "template.mk").read_text(), re.M)
+    assert run_mode, "template.mk sets no LVS_RUN_MODE"
     cell = tpl["block"]["cells"][0]
-    good = views.cdl_path(tpl, cell).read_text()
-    bad = _swap_pins_in_devices(good, "PHI_FL", "PHI_BL")
-    assert bad != good and bad.count("PHI_FL") == good.count("PHI_FL")
-    damaged = work / "damage" / f"{cell}.cdl"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
-    damaged.write_text(bad)
-    flow = spec.read_flow_vars((work / "flow_vars.mk").read_text())
-    masters = [str(damaged) if os.path.basename(f) == damaged.name else f for f in flow["CDL_FILE"]]
-    assert str(damaged) in masters
-    signoff = work / "damage" / "signoff"
-    run = block_make(work, f"NRERL_RUN={block[3]}", f"NRERL_CDL_FILES={' '.join(masters)}",
-                f"NRERL_SIGNOFF={signoff}", "lvs")
-    assert final_gds.stat().st_mtime_ns == stamp, "the damage run rebuilt the block"
-    result = signoff / "lvs_result.txt"
-    assert result.is_file(), run.stdout[-3000:]
+    good = cdl.read_text()
+    bad = patches.swap_device_pins(good, cell, "PHI_FL", "PHI_BL")
+    assert bad.startswith("* DELIBERATE TEST BUG") and "hand-written" not in bad.lower()
+    damage = work / "damage"
+    damage.mkdir(parents=True, exist_ok=True)
+    (damage / f"{top}.cdl").write_text(bad)
+    result = damage / "lvs_result.txt"
+    signoff.lvs(gds, damage / f"{top}.cdl", top, damage / "lvs", run_mode[1], result)
     lines = result.read_text().splitlines()
     assert lines[0] == "LVS mismatch", "\n".join(lines)
     assert f"instances {cell} Mismatch {chain_cells(tpl['block']['stages']).count(cell)}" in lines

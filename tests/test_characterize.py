@@ -382,7 +382,35 @@ def test_walk_stops_at_the_first_failure_from_the_passing_side(start, end):
 
 
 @pytest.mark.parametrize("start, end", RANGES)
-@pytest.mark.parametrize("off", [0.0, +0.2, -0.2], ids=["right", "too-far", "too-near"])
+def test_walk_that_meets_no_failure_is_undecided(start, end):
+    """A bench that passes at every knob, the failing end too: the walk
+    found no limit and raises (Undecided), never returning the end as one;
+    a bench that first fails exactly at the end is a limit within a step."""
+    passes, asked = _bench(end + (end - start), start, end)
+    with pytest.raises(characterize.Undecided, match=f"every knob passes, even the failing end {end:g}"):
+        characterize.walk(passes, start, end, 8, 5)
+    assert asked[-1] == end
+    step = abs(end - start) / 8 / 2 ** 5
+    passes, _ = _bench(end - 0.1 * step * (1 if end > start else -1), start, end)
+    got, _ = characterize.walk(passes, start, end, 8, 5)
+    assert abs(got - end) <= step
+
+
+@pytest.mark.parametrize("start, end", RANGES)
+@pytest.mark.parametrize("guess", [None, "at-the-end", "past-the-end"])
+def test_search_that_meets_no_failure_is_undecided(start, end, guess):
+    """The search over a bench that passes everywhere raises, naming the
+    search, whatever the guess (a guess at or past the failing end still
+    only orders the runs)."""
+    at = {None: None, "at-the-end": end, "past-the-end": end + (end - start)}[guess]
+    passes, asked = _bench(end + (end - start), start, end)
+    with pytest.raises(characterize.Undecided, match="^cell max_capacitance: search from"):
+        characterize.search(passes, start, end, 8, 5, at, name="cell max_capacitance")
+    assert end in asked
+
+
+@pytest.mark.parametrize("start, end", RANGES)
+@pytest.mark.parametrize("off", [0.0, +0.2, -0.2, +2.0], ids=["right", "too-far", "too-near", "past-the-end"])
 def test_search_with_a_guess_is_the_walk(start, end, off):
     """The search's answer is the walk's whatever the guess; a right guess
     makes no run the walk would not."""
@@ -434,6 +462,20 @@ def test_load_limit_checks_every_claimed_t(tpl, failing):
     claimed = sorted(tpl["sim"]["t_ns"])
     assert (bad == []) == (failing is None) and all(f"T = {failing:g} ns" in p for p in bad)
     assert ran == (claimed if failing is None else claimed[:claimed.index(failing) + 1])
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_figure_no_token_measured_is_an_error(tpl, kind):
+    """Deliberate test bug: a bench whose window held no token: no sample
+    of a capacitance, no input edge of a check. Each is an error, never
+    NaN (np.mean of nothing) nor a bare ValueError (max of nothing)."""
+    with pytest.raises(characterize.CharacterizeError, match="A capacitance: no token measured it"):
+        characterize._mean([], "c T=50 A capacitance")
+    pt = characterize.Point.__new__(characterize.Point)
+    pt.tpl, pt.vphi = tpl, 1.0
+    res = {"tap": {0: {"token": [], "a_rise_50": [], "a_fall_50": []}}}
+    with pytest.raises(characterize.CharacterizeError, match=f"{kind} bench at T=50 ns: no input token"):
+        pt.gap_ns("c", 50, kind, res)
 
 
 @pytest.mark.parametrize("garble", ["missing-key", "short-list", "not-a-number", "not-a-dict"])

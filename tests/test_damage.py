@@ -1,4 +1,5 @@
-"""Damaged copies of every template cell: each check catches the damage it owns.
+"""Deliberate test bugs: damaged copies of every template cell, each check
+catching the damage it owns.
 
 Every damage is made on a copy (tests/damage.py), checked to have really been
 applied, and written into its own folder under this worker's run folder; the
@@ -222,9 +223,10 @@ def test_size_step_found_by_lvs_alone(tpl, cell, layout, cdl, cell_cdl, workdir,
 # ------------------------------------------------------------------ LVS: the port order
 
 def _ports_swapped(tpl, cdl_path, cell, a, b, run):
-    """A copy of the CDL in `run` with ports a and b exchanged on its .SUBCKT
-    line, the devices unchanged."""
-    text = Path(cdl_path).read_text()
+    """Deliberate test bug: a copy of the CDL in `run` with ports a and b
+    exchanged on its .SUBCKT line, the devices unchanged; the original's
+    comments dropped (they describe the undamaged schematic)."""
+    text = "".join(l for l in Path(cdl_path).read_text().splitlines(keepends=True) if not l.startswith("*"))
     head = re.compile(rf"(?im)^(\.SUBCKT[ \t]+{re.escape(cell)}[ \t])(.*)$")
     swap = {a: b, b: a}
     bad = head.sub(lambda m: m.group(1) + " ".join(swap.get(w, w) for w in m.group(2).split()), text)

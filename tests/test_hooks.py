@@ -139,6 +139,15 @@ def test_cut_rows_gate(cut_rows, case):
         assert (site in got) == kept, (case, site)
 
 
+def test_cut_rows_without_a_power_grid_stops(first_block, tmp_path):
+    """No power-grid shape to cut by (tests/cases/hooks/cut_rows_no_grid.tcl
+    destroys them): the hook stops with one error, never cuts nothing."""
+    env = hook_env(first_block, ODB=odb_copy(first_block, "2_4_floorplan_pdn.odb", tmp_path),
+                   NRERL_HOOK=str(HOOKS / "cut_rows.tcl"))
+    tag, message = hook_error(*openroad(CASES / "cut_rows_no_grid.tcl", env))
+    assert tag == "NRL-0033" and "no power-grid shape" in message, message
+
+
 # ---------------------------------------------------------------- phase_lines.tcl
 
 PHASES = TPL["phases"]

@@ -4,8 +4,9 @@ import json
 
 import pytest
 
+import patches
 from conftest import CELLS, chains_of, claim_of, extracted_of, kit_runs_of, part_of
-from nrerl import build, extract, simulate, supply, views
+from nrerl import build, simulate, supply, views
 from nrerl.characterize import side_by_side
 from nrerl import template as tmpl
 
@@ -124,19 +125,25 @@ def energy_step(correct, wrong, n_inst):
     return wrong["energy_fj_bench"] - correct["energy_fj_bench"], n_inst * spread
 
 
-@pytest.mark.parametrize("pin", sorted(TPL["sim"]["wrong_phase"]["rewire"]))
+# the phase a test puts an isolation pin on (offset from its stage's phase):
+# one after the pin's own (phases.pin_offsets)
+WRONG_OFFSETS = {"PHI_FI": 1, "PHI_BI": 4}
+
+
+@pytest.mark.parametrize("pin", sorted(WRONG_OFFSETS))
 def test_wrong_isolation_phase_shows_non_adiabatic_step(tpl, cell, part, chains, workdir, pin):
-    """The mission's acceptance test: one inner stage's isolation gate on the
-    wrong phase. The logic may still be right; the whole bench's energy per
-    cycle (every source) must step up by more than the correct chain's spread."""
-    sim, wp = tpl["sim"], tpl["sim"]["wrong_phase"]
+    """The library's acceptance bench: one inner stage's isolation gate on the
+    wrong phase (a deliberate test bug, patches.wrong_phase_stage). The logic
+    may still be right; the whole bench's energy per cycle (every source)
+    must step up by more than the correct chain's spread."""
+    sim, stage = tpl["sim"], tpl["sim"]["wrong_phase"]["stage"]
     pvt, vphi = claim_of(tpl, [cell])
     corner, temp, t_ns = pvt["corner"], pvt["temp_c"], tpl["views"]["nominal_t_ns"]
-    assert wp["stage"] in simulate.inner_stages(sim, sim["n_stages"]), "not an inner stage"
+    assert stage in simulate.inner_stages(sim, sim["n_stages"]), "not an inner stage"
     correct = chains[corner, temp, t_ns]
-    wrong = simulate.chain([part], corner, t_ns, vphi, sim["bits"], sim["n_stages"],
-                           workdir / f"wrong_{cell}_{pin}", tpl=tpl, rewire={wp["stage"]: {pin: wp["rewire"][pin]}},
-                           temp_c=temp)
+    parts = patches.wrong_phase_stage(part, stage, pin, WRONG_OFFSETS[pin], sim["n_stages"] + 1)
+    wrong = simulate.chain(parts, corner, t_ns, vphi, sim["bits"], sim["n_stages"],
+                           workdir / f"wrong_{cell}_{pin}", tpl=tpl, temp_c=temp)
     step, threshold = energy_step(correct, wrong, sim["n_stages"] + 1)
     report = tmpl.BUILD / "reports" / f"wrong_phase_{cell}_{pin}.json"
     report.write_text(json.dumps({"correct_fj_cycles": correct["energy_fj_bench_cycles"],
@@ -166,11 +173,12 @@ def test_energy_step_gate_bites():
 
 @pytest.mark.parametrize("cell_t", ISOLATED)
 def test_isolation_gate_phase(request, tpl, workdir, cell_t):
-    """M_T's gate on each of the six phases in turn: the extracted cell with
-    M_T's gate split onto a pin of its own, in the chain at the first claimed
-    corner and both T. The phase the hand CDL gives it meets every stated
-    figure (supply.problems, and energy falls as T slows); every other phase
-    breaks one, or costs more energy per cycle (whole bench, nominal T)."""
+    """M_T's gate on each of the six phases in turn: a copy of the extracted
+    cell with M_T's gate split onto a pin of its own (a deliberate test bug,
+    patches.gate_on_own_port), in the chain at the first claimed corner and
+    both T. The phase the hand CDL gives it meets every stated figure
+    (supply.problems, and energy falls as T slows); every other phase breaks
+    one, or costs more energy per cycle (whole bench, nominal T)."""
     sim, count = tpl["sim"], tpl["phases"]["count"]
     pvt, vphi = claim_of(tpl, [cell_t])
     corner, temp, fast, slow = pvt["corner"], pvt["temp_c"], min(sim["t_ns"]), max(sim["t_ns"])
@@ -180,7 +188,7 @@ def test_isolation_gate_phase(request, tpl, workdir, cell_t):
     assert len(gate_pins) == 1, gate_pins
     chosen = tpl["phases"]["pin_offsets"][gate_pins.pop()]
     spice, internal = extracted_of(request.config, tpl, cell_t)
-    split = extract.with_gate_port(spice, cell_t, cdl, devices, "PHI_T", workdir / f"{cell_t}_split.spice", tpl)
+    split = patches.gate_on_own_port(spice, cell_t, cdl, devices, "PHI_T", workdir / f"{cell_t}_split.spice", tpl)
     base = simulate.part(tpl, cell_t, split, internal)
     jobs = [(o, t) for o in range(count) for t in (fast, slow)]
 

@@ -275,32 +275,52 @@ def damaged_energy(run, point, cell, t_ns, fn):
 
 # ---------------------------------------------------------------- checks
 
-ROW = re.compile(r"^(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \((VIOLATED|MET)\)$")
+KINDS = ("max slew", "max capacitance", "min period")
+ROW = re.compile(r"(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \((VIOLATED|MET)\)")
+# report_check_types' other lines: blank, rules, column heads
+HEAD = re.compile(r"|-+|Min|Pin\s+Limit\s+(?:Slew|Cap)\s+Slack")
+
+
+class StaOutputError(RuntimeError):
+    """report_check_types printed what checks() cannot read."""
 
 
 def checks(out):
-    """{(check, pin): met} of report_check_types, check = max slew | max capacitance | min period."""
+    """{(check, pin): met} of report_check_types, check = max slew | max
+    capacitance | min period; a line of another form, a row before any
+    header or a check with no row raises."""
     kind, got = None, {}
     for line in out.splitlines():
         s = line.strip()
-        if s in ("max slew", "max capacitance"):
+        if s in KINDS[:2]:
             kind = s
         elif re.fullmatch(r"Pin\s+Period\s+Period\s+Slack", s):
-            kind = "min period"
-        elif m := ROW.match(s):
-            assert kind, f"check row before any header: {s}"
+            kind = KINDS[2]
+        elif m := ROW.fullmatch(s):
+            if not kind:
+                raise StaOutputError(f"report_check_types: row before any header: {s!r}")
             got[(kind, m[1])] = m[5] == "MET"
+        elif not HEAD.fullmatch(s):
+            raise StaOutputError(f"report_check_types: unread line {s!r}")
+    missing = [k for k in KINDS if k not in {kind for kind, _ in got}]
+    if missing:
+        raise StaOutputError(f"report_check_types: no {', '.join(missing)} row")
     return got
 
 
-def run_checks(libs, netlist_text, top, t_ns, work, **env):
+def check_output(libs, netlist_text, top, t_ns, work, **env):
+    """What STA printed for tests/cases/sta/checks.tcl, with no Warning or Error."""
     work.mkdir(parents=True, exist_ok=True)
     netlist = work / f"{top}.v"
     netlist.write_text(netlist_text)
     out = sta("checks.tcl", work, {"NRERL_LIBS": " ".join(map(str, libs)), "NRERL_NETLIST": str(netlist),
                                    "NRERL_TOP": top, **phase_env(t_ns), **env})
     assert sta_problems(out) == []
-    return checks(out)
+    return out
+
+
+def run_checks(libs, netlist_text, top, t_ns, work, **env):
+    return checks(check_output(libs, netlist_text, top, t_ns, work, **env))
 
 
 def violated(got):
@@ -444,6 +464,29 @@ def test_our_output_on_a_kit_input_violates_its_max_transition(point, cell, tmp_
     assert ("max slew", f"k1/{KIT_LOAD['input']}") in violated(got)
     assert {key for key in violated(got) if key[1].startswith("u")} == set()
     assert got[("max slew", "u2/AB")]
+
+
+# report_check_types' output as STA printed it, garbled on a copy (deliberate test bugs)
+CHECK_GARBLES = {
+    "removed": lambda out: "",
+    "cut short": lambda out: out[:len(out) // 2],
+    "a row changed": lambda out: out.replace(" (MET)", " (MET", 1),
+    "a title changed": lambda out: out.replace("max capacitance\n", "max capacitence\n", 1),
+}
+
+
+@pytest.mark.parametrize("garble", CHECK_GARBLES)
+def test_checks_of_garbled_output_raise(tmp_path, garble):
+    """The load cell's chain at the nominal point and T: its output read
+    whole gives every check; garbled it raises, never fewer checks."""
+    cells, _ = bench_cells(TPL["views"]["liberty"]["load_cell"])
+    out = check_output([views.liberty_path(TPL, POINTS[0])], chain_netlist(cells), "nrerl_chain",
+                       TPL["views"]["nominal_t_ns"], tmp_path)
+    assert {kind for kind, _ in checks(out)} == set(KINDS)
+    bad = CHECK_GARBLES[garble](out)
+    assert bad != out
+    with pytest.raises(StaOutputError):
+        checks(bad)
 
 
 LIMITS = [(point, cell, name) for point, cell in CLAIMED

@@ -4,6 +4,7 @@ process corner and T (their chains), and every edge of supply.edges (a run the
 last search saw fail) fails again, one test item an edge."""
 import copy
 import dataclasses
+import re
 import threading
 import time
 from pathlib import Path
@@ -51,11 +52,24 @@ def _past(tpl, over, vphi=1.1):
     return _run(tpl, vphi, **{k: values.get(v, v) for k, v in over.items()})
 
 
-@pytest.mark.parametrize("over, says", [*PAST, ({"error": "ngspice failed"}, "ngspice failed")])
+@pytest.mark.parametrize("over, says", PAST)
 def test_problems_just_past_each_limit(tpl, over, says):
     """Each gate of the supply choice, one grid step of its own kind past it."""
     found = supply.problems(_past(tpl, over), tpl)
     assert len(found) == 1 and says in found[0], found
+
+
+@pytest.mark.parametrize("edge", [None, 0], ids=["bare", "an-edge"])
+def test_problems_refuse_an_error(tpl, edge):
+    """Deliberate test bug: a run that could not be made (run_one's
+    {"error": ...}) is no verdict: problems raises, naming it, instead of
+    listing the error as a missed figure (which "must fail" would take)."""
+    run = {"error": "ngspice failed (rc=1)", **(EDGES[edge] if edge is not None else {})}
+    name = supply.edge_id(EDGES[edge]) if edge is not None else "a chain run"
+    with pytest.raises(supply.SupplyError, match=f"{re.escape(name)} could not be made.*ngspice failed"):
+        supply.problems(run, tpl)
+    with pytest.raises(supply.SupplyError):
+        supply.first_failure([_run(tpl), run], tpl)
 
 
 def test_claims_cover_a_nominal_point(tpl):
@@ -317,6 +331,26 @@ def test_search_refuses_an_error(monkeypatch, tpl):
     monkeypatch.setattr(supply, "run_one", lambda *a: _fake_run_one(*a, error_at=bad))
     seqs = supply.search(fake, PARTS, None)
     with pytest.raises(supply.SupplyError, match="-40C-1V-nrerl_buf_x1-.*ngspice failed"):
+        supply.settle(fake, seqs)
+
+
+def test_search_starts_no_run_after_an_error(monkeypatch, tpl):
+    """Deliberate test bug: the search's third run is an ngspice error. One
+    run at a time, it is the last run made: an error settles nothing, and
+    the search stops there for settle to name it."""
+    fake = _fake_tpl(tpl)
+    made = []
+
+    def run_one(*args):
+        res = _fake_run_one(*args)
+        made.append(res)
+        return {**res, "error": "ngspice failed"} if len(made) == 3 else res
+
+    monkeypatch.setattr(simulate, "cores", lambda: 1)
+    monkeypatch.setattr(supply, "run_one", run_one)
+    seqs = supply.search(fake, PARTS, None)
+    assert len(made) == 3 and sum(len(rs) for rs in seqs.values()) == 3
+    with pytest.raises(supply.SupplyError, match="ngspice failed"):
         supply.settle(fake, seqs)
 
 

@@ -91,7 +91,7 @@ def _phase_bar(committed_lef, cell, pin):
 
 
 def _with_bar(tpl, cell, cell_gds, committed_lef, pin, rect_um, folder):
-    """(LEF text, GDS path) of copies where the pin's bar is rect_um instead."""
+    """Deliberate test bug: (LEF text, GDS path) of copies where the pin's bar is rect_um instead."""
     m = re.search(rf"^  PIN {pin}\n.*?^        RECT ([^;]+) ;", committed_lef, re.S | re.M)
     lef = committed_lef[:m.start(1)] + " ".join(f"{round(v, 6):g}" for v in rect_um) + committed_lef[m.end(1):]
     layout = kdb.Layout()

@@ -72,6 +72,10 @@ foreach y_um [nrerl::env NRERL_PHASE_TRACKS_UM] {
 # power-grid shapes on those layers: (layer x0 y0 x1 y1 net)
 set shapes [lmap shape [nrerl::special_shapes] {
   expr { [dict exists $band [lindex $shape 0]] ? $shape : [continue] } }]
+# none: the grid is not there yet (or on other layers), and nothing would be cut
+if { [llength $shapes] == 0 } {
+  nrerl::fail 33 "cut_rows.tcl: no power-grid shape on [lsort [dict keys $band]] (run it after the power grid)"
+}
 
 # per row: the sites within reach of a shape go; the rest stay as segments
 set cut 0

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_block.py): a stage of ours moved onto an odd kit row of the flow's placed odb, written to a copy (ODD_ODB).
 # The odd-row test (openroad, on the flow's placed odb, ORFS 3_place): put one
 # of our stages (NRERL_ODD_INST) with its bottom on the odd kit row above its
 # own, where VDD is at the bottom, as a placer that knew only the kit's rows

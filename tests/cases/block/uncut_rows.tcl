@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_block.py, the stripe run without the fix): our rows made whole again and a stage moved onto a VDD stripe.
 # PRE_DETAIL_PLACE hook of the stripe test without the fix: make the rows of
 # our site whole again, as they were before views/flow/cut_rows.tcl cut them,
 # then move a stage onto a VDD stripe (under_stripe.tcl). Detailed placement

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_block.py, the stripe runs): a stage of ours moved onto a VDD stripe before detailed placement.
 # PRE_DETAIL_PLACE hook of the stripe test: move one of our stages
 # (NRERL_STRIPE_INST, template block.stripe_inst) onto the first VDD stripe
 # that crosses its row, where the power grid's via stack lands on the middle

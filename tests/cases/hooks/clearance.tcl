@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUGS (tests/test_hooks.py): the *_past cases put a stage of ours one grid step too close to a VDD via pad, in copies of a placed odb (the *_limit cases keep exactly the spacing).
 # Power-grid clearance gate of block/check_place.tcl, its cases in one run.
 # On a placed odb (ORFS 3_place): instance CLEAR_INST is moved along its
 # row beside the nearest pad a VDD via stack puts on the bar layer

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUGS (tests/test_hooks.py): each case but none plants one VDD shape in a copy of the flow's power-grid odb, for the hook to cut our rows around.
 # Gate of views/flow/cut_rows.tcl, case by case in one run. On the flow's
 # power-grid odb (ORFS 2_4_floorplan_pdn, rows as the run cut them) each case
 # adds one shape of VDD on the bar layer (the drop via's bottom layer), the

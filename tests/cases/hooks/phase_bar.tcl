@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_hooks.py) for BAR_STEPS > 0: a phase track moved off the end of a phase bar in a copy of the flow's odb (at 0 the drop via's pad ends where the bar does).
 # Bar gate of views/flow/phase_lines.tcl (NRL-0044), one case a run. On the
 # flow's odb before global route (ORFS 4_cts): the top track (BAR_END=top)
 # is moved to the top of the shortest phase bar on its phase less half the

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_hooks.py) for GAP_STEPS > 0: a phase track closer than its spacing to a VDD pad in a copy of the flow's odb (at 0 it keeps exactly the spacing).
 # Spacing gate of views/flow/phase_lines.tcl (NRL-0047), one case a run. On
 # the flow's odb before global route (ORFS 4_cts): phase track GAP_TRACK is
 # moved to exactly its layer's spacing (NRERL_PHASE_LAYER) from the pad a

@@ -1,3 +1,4 @@
+# DELIBERATE TEST BUG (tests/test_hooks.py): with ORDER_PIN set, a pin of ours moved onto another phase net in a copy of the flow's odb.
 # Phase-order gate of views/flow/phase_lines.tcl (NRL-0045), one case a run.
 # On the flow's odb before global route (ORFS 4_cts): with ORDER_PIN and
 # ORDER_TO set, the first of our instances has its ORDER_PIN reconnected

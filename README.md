@@ -53,7 +53,7 @@ One module a stage, data one way; every number is in
 | route | `nrerl/route.py` | placement (CP-SAT, fixed seed, conflict limit) | Metal1 segments, Via1, a Metal2 bar per pin (its pin) and per internal net that crosses the VDD rail (G1/G2) |
 | draw | `nrerl/draw.py` | placement + routing | `build/cells/<cell>.gds` |
 | extract | `nrerl/extract.py`, `nrerl/tcl/extract.tcl` | GDS | Magic RC netlist |
-| simulate | `nrerl/simulate.py` | extracted netlists (parts) | chains of one or several cells, rewired or fanned out; Liberty arcs; Verilog twin |
+| simulate | `nrerl/simulate.py` | extracted netlists (parts) | chains of one or several cells (stage k takes parts[k % len]; a part's phase_pins are its wiring), fanned out; Liberty arcs; Verilog twin |
 | supply | `nrerl/supply.py` | every cell at the candidates of `sim.sweep.vphi_v`, five process corners, each temperature of `sim.temperatures_c` | `supply.claims` in the template (amplitude and cells per temperature) and `supply.edges` (the failing runs the claims stand on) |
 | characterize | `nrerl/characterize.py` | extracted netlists, claims | per claimed kit PVT point its figures `views/nrerl_<pvt>_<vphi>V_<T>C.json` (tables, pin capacitances, energy per neighbourhood, leakage, where each limit's search stopped) |
 | views | `nrerl/views.py` | GDS, hand CDL, `cells/<cell>.func.v`, claims, the figures | `views/<cell>.lef`, `.v`, `.cdl`; one `views/nrerl_<pvt>_<vphi>V_<T>C.lib` per claimed kit PVT point with its claimed cells, written from its figures |
@@ -352,18 +352,24 @@ placement, nothing fixed by hand), then:
 - checks nets (`block/check_nets.tcl`): the phases and chain nets reach only
   our pins and ports and stay dont_touch; the phase nets carry their lines
   (a test holds every line, drop and spine against the template);
-- copies the flow's datatype-16 pins to the kit's datatype 2, runs the kit's
+- checks that the routed GDS's top cell has pin shapes on the kit's
+  datatype 2 (copying any a flow writes on `block.flow_pin_datatype`; the
+  platform here writes 2 itself, and the sign-off log says `copied=0
+  top_pins=27`), runs the kit's
   `run_drc.py --no_density` (items from the `.lyrdb`) and `run_lvs.py
   --run_mode=deep` against `write_cdl -include_fillers` with the flow's
   `CDL_FILE`;
 - sign-off STA at each claimed PVT point (`block/sta.tcl`): that point's
   Liberty files as the flow reads them, the flow's SPEF, the flow's SDC,
   `views/nrerl_signoff.sdc` and `tests/cases/block/signoff.sdc` (the chain's
-  ports); the worst setup and hold slack from each stage into the next, the
+  ports); the worst setup and hold slack from each stage into the next,
+  judged against the claims by `block/sta_pairs.py` (every claimed pair
+  timed and met, no unclaimed pair timed, no line unread: `STA met`), the
   inputs no constraint reaches, an arc against our table
   (`block/sta_arc.py`), `report_power` of our stages with the activity of an
   Icarus run of the routed netlist (`tests/cases/block/block_tb.v`, the kit's
-  and our Verilog models), and the constraints STA held and the corner/RC
+  and our Verilog models; a VCD that ends before its window or leaves a pin
+  unannotated stops the step), and the constraints STA held and the corner/RC
   pair it read against the template (`block/spec.py`).
 
 Two runs, `block.runs`: 180 and 157 kit sites wide at placement density
@@ -447,56 +453,65 @@ clock wiring or tree: a lower bound.
 ### M_T's phase (nrerl_buft_x1)
 
 Why MT1/MT2 take phase i (PHI_FI) is in `cells/nrerl_buft_x1.cdl`. The
-extracted chain with M_T's gate split onto its own pin, on each phase (whole
-bench's energy per cycle, every source; tt, 1.12 V):
+extracted chain with M_T's gate split onto its own pin (a deliberate test
+bug, `tests/patches.py`), on each phase, at buft_x1's claim (mos_ss, 125 C,
+1.0 V; whole bench's energy per cycle, every source). Run: `.venv/bin/python -m pytest tests/test_sim.py -k "wrong or isolation or fanout"` on this commit's cells, its `build/reports/isolation_phase_nrerl_buft_x1.json`:
 
-Measured when the library claimed tt at 27 C, 1.12 V (issue 5); the test now
-runs at buft_x1's claim (mos_ss, 125 C, 1.0 V), its figures in `build/reports/`.
-
-| M_T's gate | T = 100 ns | per stage T = 50 / 100 ns | verdict |
+| M_T's gate | bench, T = 100 ns | per stage T = 50 / 100 ns | verdict |
 |---|---|---|---|
-| phase i (chosen) | 17.8 fJ | 2.595 / 2.535 fJ | every stated figure met |
-| phase i+1 | 23.5 fJ | | logic breaks, G not isolated during the boost |
-| phase i+2 | 1390 fJ | | logic breaks, G never charged |
-| phase i+3 | 157 fJ | | logic breaks, G never charged |
-| phase i+4 | 1040 fJ | | logic breaks, G charged to half |
-| phase i-1 | 15.4 fJ | 2.138 / 2.188 fJ | energy rises as T slows (non-adiabatic: G's charge dumped every token) |
+| phase i (chosen) | 15.3 fJ | 2.237 / 2.186 fJ | every stated figure met |
+| phase i+1 | 19.8 fJ | | logic breaks, boost 0.37 V at T = 50 ns |
+| phase i+2 | 519 fJ | | logic breaks, undriven rail 0.92 V |
+| phase i+3 | 78.1 fJ | | logic breaks, boost 0.59 V |
+| phase i+4 | 363 fJ | | logic breaks, boost 0.63 V |
+| phase i-1 | 15.6 fJ | 2.075 / 2.225 fJ | energy rises as T slows |
 
 ### Fan-out of 4 (buft_x1 against buf_x1)
 
 The input net of one inner stage loaded by three more extracted inputs of the
-same cell, each with its own load (T = 100 ns, 1.12 V, 27 C, as measured for issue 5;
-the test now runs at the pair's claim, 125 C, 1.0 V, every process corner; fan-out 1 -> 4):
+same cell, each with its own load, at the pair's claim (125 C, 1.0 V), T =
+100 ns, every process corner (two shown; fan-out 1 -> 4). Run: `.venv/bin/python -m pytest tests/test_sim.py -k "wrong or isolation or fanout"` on this commit's cells, its `build/reports/fanout_nrerl_buft_x1.json`:
 
 | | n1 high, tt | n1 high, ss | stage energy, tt | stage energy, ss | bench energy, tt |
 |---|---|---|---|---|---|
-| buf_x1 | 0.922 -> 0.942 vphi | 0.753 -> 0.770 | 0.71 -> 1.85 fJ | 1.11 -> 1.81 fJ | 5.0 -> 9.4 fJ |
-| buft_x1 | 0.990 -> 0.966 vphi | 0.835 -> 0.789 | 2.53 -> 3.37 fJ | 2.66 -> 3.23 fJ | 17.8 -> 33.0 fJ |
+| buf_x1 | 0.994 -> 0.995 vphi | 0.899 -> 0.903 | 1.72 -> 2.72 fJ | 0.88 -> 1.66 fJ | 12.3 -> 23.0 fJ |
+| buft_x1 | 0.999 -> 0.998 vphi | 0.960 -> 0.911 | 3.06 -> 3.78 fJ | 2.18 -> 2.74 fJ | 21.5 -> 39.6 fJ |
 
 buft_x1's logic node stays the higher of the two, but not for the reason the
 paper gives: four same-phase inputs on a net all boost it together, so
-buf_x1's b rises with fan-out. What buft_x1 is for is a long net (`GAPS.md`).
+buf_x1's node holds or rises with fan-out while buft_x1's falls. What
+buft_x1 is for is a long net (`GAPS.md`).
 
 ### An isolation gate on the wrong phase
 
 One inner stage of each chain with PHI_FI on phase k+1 (instead of k), or
-PHI_BI on k+4 (instead of k+3); the whole bench's energy per cycle (every
-source) against the correct chain (tt, T = 100 ns, 1.12 V, 27 C, as measured for
-issue 5; the test now runs at each cell's claim point). Threshold: the
-correct chain's own spread (its inner stages' largest energy difference) times
-the bench's seven instances.
+PHI_BI on k+4 (instead of k+3) (deliberate test bugs, `tests/patches.py`);
+the whole bench's energy per cycle (every source) against the correct chain,
+T = 100 ns, at each cell's claim (buf_x1, inv_x1: mos_tt, 25 C, 1.15 V;
+buft_x1: mos_ss, 125 C, 1.0 V). Threshold: the correct chain's own spread
+(its inner stages' largest energy difference) times the bench's seven
+instances. Run: `.venv/bin/python -m pytest tests/test_sim.py -k "wrong or isolation or fanout"` on this commit's cells, its `build/reports/wrong_phase_<cell>_<pin>.json`:
 
 | cell | correct | PHI_FI on k+1 | PHI_BI on k+4 | threshold |
 |---|---|---|---|---|
-| buf_x1 | 5.02 fJ | 8.01 fJ (+2.99, logic right) | 5.85 fJ (+0.84, logic right) | 0.076 fJ |
-| inv_x1 | 5.18 fJ | 8.28 fJ (+3.10, logic right) | 6.08 fJ (+0.91, logic right) | 0.074 fJ |
-| buft_x1 | 17.80 fJ | 20.57 fJ (+2.78, logic wrong) | 18.25 fJ (+0.45, logic right) | 0.115 fJ |
+| buf_x1 | 5.01 fJ | 8.15 fJ (+3.13, logic right) | 5.92 fJ (+0.90, logic right) | 0.080 fJ |
+| inv_x1 | 5.16 fJ | 8.41 fJ (+3.24, logic right) | 6.14 fJ (+0.98, logic right) | 0.078 fJ |
+| buft_x1 | 15.33 fJ | 17.47 fJ (+2.14, logic wrong) | 15.65 fJ (+0.32, logic right) | 0.143 fJ |
 
 The figures of a test run are in `build/reports/` (chains, kit reference,
 M_T's phase, fan-out, wrong phase) and the block's under
 `build/tests/run-*/shared/block/`.
 
 ## Tests
+
+**The gap list.** `GAPS.md` holds every figure of the specification not met
+and every part of it not built, one row each, and `.ci/run` prints it last. A
+test of a row's figure that fails is a listed miss: it carries
+`@pytest.mark.gap(<row>)` (`tests/gaps.py`), CI prints it under "listed
+misses" and does not fail on it; once it passes, or its row is gone, it
+fails CI (`tests/test_targets.py`: the logic node at the phase, the undriven
+rail's first target, energy falling with T at every claimed corner, the
+fast Liberty, buft_x1 at 25 C).
 
 `make test` runs `tests/` with pytest-xdist, one worker a core, tests handed
 out one by one, the flow runs first. Every test that takes the `cell` fixture runs for every cell of
