@@ -21,7 +21,6 @@ chains of each claim) and rows 4, 10 (the claims).
 | 11 | Liberty slew index from the ideal edge | index_1 from a phase transition near 0 to past the largest claimed T | index_1 is 0.6 T for T = 25 ... 125 ns (15-75 ns): below T = 30 ns the stated full swing fails at mos_ss 25 C, 1.15 V (boost 1.110 V at T = 20 ns, 0.961 V at 10 ns; logic still right at 10 ns), and at T = 2 ns the chain gives wrong bits at mos_tt. The phase pins carry min_period = 6 x the smallest claimed T and max_transition = 0.6 x the largest, so STA flags a faster or slower phase | sizing loop (isolation switch W) |
 | 12 | energy per cycle falls as T slows, at every claimed process corner and temperature | E(T = 100 ns) < E(T = 50 ns) | holds at 25 C for mos_tt, mos_ss, mos_sf, mos_fs (buf_x1 tt 0.823 -> 0.710 fJ); fails at mos_ff 25 C (buf_x1 0.754 -> 0.784 fJ) and at 125 C at every corner but mos_ss (buf_x1 tt 1.254 -> 1.722 fJ, ff 3.01 -> 5.34 fJ; buft_x1 tt 2.60 -> 3.07 fJ): the held stage's leakage (Liberty cell_leakage_power) times the 6T period outgrows the adiabatic saving. Tested where it holds (`sim.energy_falls_corners` at the nominal point, buft_x1 at mos_ss 125 C) | sizing loop (leakage: clamp and isolation switch W, L) |
 | 13 | a routed stage-to-stage net within max_capacitance (full swing at mos_ss) | the block's Y -> next A net <= the Liberty's max_capacitance | flow-placed block (run wide): typ (25 C) all 8 buf_x1 outputs over it (into an inv_x1 input), Y 5.78-7.41 fF against 5.25 fF, YB 4.49-5.11 fF against 4.23 fF, no inv_x1 output; slow (125 C) 7 of 24 outputs over it (buft_x1 Y 6.75 fF against 5.18 fF, YB 5.96 against 4.15). With the stages abutted (the old fixed block) the wire alone (~0.76 fF) was already over what the mos_ss boost margin at 25 C leaves; flow placement adds 0.3-2.4 fF. STA reads the table (it runs to twice the extra load, extrapolated past it) | sizing loop (boost margin at ss) and placement (stages kept next to each other) |
-| 15 | `.ci/run` on a later 2-core machine | within the 120-min hard limit | not measured on 2 cores. On 8 cores the run makes about 480 ngspice runs, 230 ngspice core-min as logged (under contention, so an upper bound of the runs' own time), besides four flow runs: on 2 cores that is about 2 h of ngspice alone | tests (fewer or shorter benches) |
 | 16 | the rail-driver slice and the six-phase clocked power generator (nRERL paper, section IV, Fig. 11) | `nrerl_rdrv_x1` (T1, T2, M15, M16), the kit-cell mod-6 controller, a bench of the whole clocked power with an extracted chain and the energy split | not built: the phases come from ideal sources | a cell and bench of their own |
 | 17 | the serialiser family | `nrerl_buf_x2`, `nrerl_xorp_x1` (with its a/b swap test), an entry cell, an exit cell with scale-down staging, ser4, des4 | not built | cells |
 | 18 | PRBS7 and the full adder | built from the library, checked against their Verilog | not built | cells, block |

@@ -23,7 +23,9 @@ template entry and `views/<cell>.*`; the Liberty holds them all):
 `make library` takes about 9 min on 8 cores (538 s, `docs/reports/ci_time.md`):
 the cells 8 s, the supply search 98 s (102 chain runs), the characterization
 of two PVT points 431 s (388 ngspice runs, every core busy throughout).
-`make test` (what `.ci/run` calls) about 25 min.
+`make test` (what `.ci/run` calls) about 23 min on 8 cores (1,364 s, a
+clean clone of c999e05, `docs/reports/ci_time.md`) and 76 min on two
+(4,572 s, the same clone's run pinned to two cores).
 
 Both create `.venv` (Python 3.11) from `requirements.txt`. The machine
 provides the rest: `$PDK_ROOT/ihp-sg13g2` (the kit), `$FLOW_HOME`

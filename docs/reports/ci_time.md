@@ -61,6 +61,37 @@ The longest items now are the ones that wait for each cell's chains (made
 first, beside the four flow runs) and the two benches of twelve and ten
 runs side by side under a full machine; no item holds a search in series.
 
+## After the verdict max step and issues 15-16
+
+Commit c999e05 (this session's last code: the verdict max step, the kit
+neighbour and LVS checks, the garble tests), clean clone with `../shared`
+beside it, `HOME` empty, `bash .ci/run` on 8 cores, a quiet machine: green,
+**1,364 s** (pytest 1,336 s), **1,133 test items**, **915 Liberty entries**
+checked against a fresh measurement; 480 ngspice runs, 156 core-min as the
+shim logged them; 11 listed misses (`GAPS.md` rows 1, 4, 6, 10, 12). From
+that run's `build/reports/ci_time.md`:
+
+| result | wall | ngspice runs |
+|---|---|---|
+| `test_liberty_agrees_with_bench2`: 50 items | longest item 91 s | 155 |
+| block runs: narrow, wide, stripe fixed, stripe unfixed | 199, 196, 185, 109 s | 0 |
+| each cell's chains at its claims (inv_x1, buft_x1, buf_x1) | 446, 444, 407 s | 20, 10, 20 |
+| the limits' brackets (25 items) | longest 66 s | 55 (at the verdict max step) |
+| each limit at the nominal T at the energy max step (15 items) | longest 62 s | 35 |
+| supply edges (45 items) | longest 13 s | 45 (at the verdict max step; 46 s before) |
+| M_T's phase, fan-out 4 | 449, 363 s | 12, 10 |
+| kit DRC beside every kit cell (3 items) | longest 186 s | 0 |
+| cut-gate damage | 454-481 s, mostly waiting for the chains | 1 a cell |
+
+The same commit on two cores: a clean clone as above, `.ci/run` under
+`taskset -c 6,7` (nproc 2: two pytest workers, two ngspice slots) while the
+machine's other six cores were all but idle: green, **4,572 s** (76 min;
+pytest 4,527 s), 1,133 items, 915 Liberty entries, 480 ngspice runs, 120
+core-min; the longest items the cut-gate damage (setup 348-496 s, waiting
+for the chains), M_T's phase 370 s, fan-out 339 s, a block run 336 s. Within
+the 120-minute hard limit a later 2-core machine has; a machine of two real
+cores was not run.
+
 ## make library
 
 `make library` on a quiet machine, each step timed by the shell around it:
