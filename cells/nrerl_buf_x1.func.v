@@ -8,7 +8,7 @@
 //                    our own PHI_BL (which only takes away Y's boost and
 //                    discharges our input A/AB).
 // PHI_FI and PHI_BL gate isolation/backward switches only; they do not move Y.
-module nrerl_buf_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
+module nrerl_buf_x1 (A, AB, Y, YB, PHI_FI, PHI_FL, PHI_BL, PHI_BI);
   input A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI;
   output Y, YB;
   reg Y, YB;

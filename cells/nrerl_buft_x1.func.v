@@ -6,7 +6,7 @@
 //   rising  PHI_FL : the forward path charges Y/YB from A/AB (one of them goes to 1)
 //   falling PHI_BI : Y/YB return to null (through the next stage's backward path)
 // PHI_FI and PHI_BL gate isolation/backward switches only; they do not move Y.
-module nrerl_buft_x1 (A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI, Y, YB);
+module nrerl_buft_x1 (A, AB, Y, YB, PHI_FI, PHI_FL, PHI_BL, PHI_BI);
   input A, AB, PHI_FI, PHI_FL, PHI_BL, PHI_BI;
   output Y, YB;
   reg Y, YB;

@@ -724,9 +724,8 @@ def verilog(tpl, cell, liberty_text):
     # ports in the library's pin order, without the rails (as the kit's models)
     ports = [p for p in pin_order(tpl, cell) if p not in tpl["rails"]["use"]]
     header = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\(([^)]*)\)\s*;", func)
-    if not header or sorted(p.strip() for p in header.group(1).split(",")) != sorted(ports):
-        raise ViewError(f"{entry['func_v']}: module {cell} must have the ports {', '.join(ports)}")
-    func = func[:header.start(1)] + ", ".join(ports) + func[header.end(1):]
+    if not header or [p.strip() for p in header.group(1).split(",")] != ports:
+        raise ViewError(f"{entry['func_v']}: module {cell} must list the ports {', '.join(ports)} in that order")
     figs = read_liberty(liberty_text, cell)
     t_pos = tpl["views"]["liberty"]["t_ns"].index(tpl["views"]["nominal_t_ns"])
     lines = ["  // delays (ns): Liberty cell_rise/cell_fall at T = "

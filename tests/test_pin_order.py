@@ -5,6 +5,8 @@ between views miswires the cell without a word.
 """
 import re
 
+import pytest
+
 from nrerl import extract, netlist, views
 from nrerl import template as tmpl
 
@@ -68,3 +70,20 @@ def test_extracted_netlist_lists_the_library_order(tpl, cell, extracted):
     rails included."""
     ports, _ = extract._read_subckt(extracted[0], cell)
     assert ports == views.pin_order(tpl, cell)
+
+
+def test_model_in_another_order_is_refused(tpl, cell, tmp_path):
+    """A functional model whose module lists Y after YB (a deliberate test bug
+    on a copy) is refused by the Verilog writer, never reordered or written."""
+    import copy
+    entry = tpl["cells"][cell]
+    text = (tmpl.ROOT / entry["func_v"]).read_text()
+    swapped = text.replace("Y, YB,", "YB, Y,", 1)
+    assert swapped != text
+    bad = tmp_path / f"{cell}.func.v"
+    bad.write_text("// deliberate test bug: Y and YB swapped in the module's port list\n" + swapped)
+    t = copy.deepcopy(tpl)
+    t["cells"][cell]["func_v"] = str(bad)
+    liberty = views.liberty_path(tpl, tmpl.claimed_pvts(tpl)[0][0]["name"]).read_text()
+    with pytest.raises(views.ViewError, match="in that order"):
+        views.verilog(t, cell, liberty)
